@@ -1,0 +1,208 @@
+"""Figures of ENKIB's benches from ngspice raw files: decision point, gm*R, ripple and ready time."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The data cannot give the figure: a broken file, a short run, or a sweep that does not decide."""
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Every plot of an ngspice raw file (binary or ascii, real data) as a list of {name: array}."""
+    data = Path(path).read_bytes()
+    plots, position = [], 0
+    while position < len(data):
+        if not data[position:].strip():
+            break
+        header_end = _header_end(data, position)
+        header = data[position:header_end].decode("ascii", errors="replace")
+        fields = dict(re.findall(r"(?m)^([A-Za-z. ]+):\s*(.*)$", header))
+        try:
+            count = int(fields["No. Variables"])
+            points = int(fields["No. Points"])
+        except (KeyError, ValueError):
+            raise MeasureError(f"{path}: the raw header has no variable or point count") from None
+        if "complex" in fields.get("Flags", ""):
+            raise MeasureError(f"{path}: complex data is not read here")
+        names = re.findall(r"(?m)^[ \t]+\d+[ \t]+(\S+)[ \t]+\S+", header.split("Variables:", 1)[1])
+        if len(names) != count:
+            raise MeasureError(f"{path}: the header lists {len(names)} variables but counts {count}")
+        if points == 0:
+            raise MeasureError(f"{path}: the plot holds no points")
+        body_start = data.index(b"\n", header_end) + 1
+        if data[header_end:header_end + 7] == b"Binary:":
+            size = 8 * count * points
+            if len(data) - body_start < size:
+                raise MeasureError(f"{path}: truncated, {len(data) - body_start} of {size} bytes of data")
+            values = np.frombuffer(data[body_start:body_start + size], dtype="<f8").reshape(points, count)
+            position = body_start + size
+        else:
+            values, position = _ascii_values(data, body_start, count, points, path)
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{path}: the data hold a value that is not finite")
+        plots.append({name.lower(): values[:, index].copy() for index, name in enumerate(names)})
+    if not plots:
+        raise MeasureError(f"{path}: no plot in the file")
+    return plots
+
+
+def _header_end(data, start):
+    ends = [found for found in (data.find(b"Binary:", start), data.find(b"Values:", start)) if found >= 0]
+    if not ends:
+        raise MeasureError("the raw file ends inside a header")
+    return min(ends)
+
+
+def _ascii_values(data, start, count, points, path):
+    text = data[start:].decode("ascii", errors="replace").split("\n")
+    values, line = np.empty((points, count)), 0
+    for point in range(points):
+        for variable in range(count):
+            while line < len(text) and not text[line].strip():
+                line += 1
+            if line >= len(text):
+                raise MeasureError(f"{path}: truncated in point {point} of {points}")
+            words = text[line].split()
+            try:
+                values[point, variable] = float(words[-1])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}: unreadable value on data line {line}") from None
+            line += 1
+    consumed = len("\n".join(text[:line])) + 1
+    return values, start + consumed
+
+
+def vector(plot, name):
+    try:
+        return plot[name.lower()]
+    except KeyError:
+        raise MeasureError(f"the plot has no vector {name}; it has {', '.join(sorted(plot))}") from None
+
+
+def require_end(axis, end, tolerance=1e-3):
+    """A run that stopped before its requested end still writes a well-formed file, so check its last point."""
+    if len(axis) < 2 or axis[-1] < end * (1 - tolerance):
+        raise MeasureError(f"the run stops at {axis[-1]:.6g}, before its requested end {end:.6g}")
+
+
+# DECISION POINT AND GM*R
+
+def crossing(x, y):
+    """The single x where y changes sign, by linear interpolation; none or several is an error."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) != len(y) or len(x) < 3:
+        raise MeasureError("a sweep needs at least three points of x and y")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("the sweep is not monotonic in x")
+    sign = np.sign(y)
+    nonzero = np.flatnonzero(sign != 0)
+    changes = [index for index, after in zip(nonzero[:-1], nonzero[1:]) if sign[index] != sign[after]]
+    if not changes:
+        raise MeasureError(f"no crossing between {x[0]:.6g} and {x[-1]:.6g}")
+    if len(changes) > 1:
+        places = ", ".join(f"{x[index]:.6g}" for index in changes)
+        raise MeasureError(f"{len(changes)} crossings, near {places}: the decision is not unique")
+    low = changes[0]
+    high = nonzero[nonzero > low][0]
+    if y[low + 1:high].size and np.all(y[low + 1:high] == 0):
+        return 0.5 * (x[low + 1] + x[high - 1])
+    return x[low] - y[low] * (x[high] - x[low]) / (y[high] - y[low])
+
+
+def slope_at(x, y, at, span):
+    """dy/dx at x = at from a quadratic fit over at +- span."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    near = np.abs(x - at) <= span
+    if near.sum() < 5:
+        raise MeasureError(f"fewer than five points within {span:.3g} of {at:.6g}")
+    fit = np.polyfit(x[near] - at, y[near], 2)
+    return fit[1]
+
+
+def value_at(x, y, at):
+    x = np.asarray(x, float)
+    if not x[0] <= at <= x[-1]:
+        raise MeasureError(f"{at:.6g} lies outside the sweep {x[0]:.6g} to {x[-1]:.6g}")
+    return float(np.interp(at, x, y))
+
+
+def gm_r(vg, current_a, current_b, source_b, at, span=2e-3):
+    """gm of A as dI_A/dVG at VG = at, times R = V(sb)/I_B there."""
+    gm = slope_at(vg, current_a, at, span)
+    current = value_at(vg, current_b, at)
+    if current <= 0:
+        raise MeasureError(f"I_B is {current:.3g} A at the decision point, so R is undefined")
+    return gm * value_at(vg, source_b, at) / current
+
+
+def decision_gmr(vg, difference, current_a, current_b, source_b, span=2e-3):
+    """The decision point, where the comparator's difference is zero, and gm*R there."""
+    at = crossing(vg, difference)
+    return at, gm_r(vg, current_a, current_b, source_b, at, span)
+
+
+# TRANSIENT FIGURES
+
+def window(time, signal, start, stop):
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two points between {start:.6g} and {stop:.6g}")
+    return time[inside], signal[inside]
+
+
+def time_mean(time, signal, start, stop):
+    time, signal = window(time, signal, start, stop)
+    return float(np.trapezoid(signal, time) / (time[-1] - time[0]))
+
+
+def ripple_pct(time, signal, start, stop):
+    """Peak to peak over the mean, in percent, within start..stop."""
+    mean = time_mean(time, signal, start, stop)
+    if mean == 0:
+        raise MeasureError("the mean is zero, so ripple is undefined")
+    _, part = window(time, signal, start, stop)
+    return float((part.max() - part.min()) / abs(mean) * 100)
+
+
+def worst(figures):
+    """The name and value of the largest figure of {name: value}."""
+    if not figures:
+        raise MeasureError("no figure to pick the worst of")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
+def ready_time(time, lock, outputs, final_start, band_pct=1.5, threshold=0.5):
+    """The first time after which lock stays high and every output stays within band_pct of its mean after final_start.
+
+    A run that ends with lock low or an output out of band gives its own end time.
+    """
+    time, lock = np.asarray(time, float), np.asarray(lock, float)
+    outside = lock < threshold
+    for name, signal in outputs.items():
+        signal = np.asarray(signal, float)
+        final = time_mean(time, signal, final_start, time[-1])
+        if final == 0:
+            raise MeasureError(f"{name} has a zero final mean")
+        outside |= np.abs(signal - final) > abs(final) * band_pct / 100
+    if not outside.any():
+        return float(time[0])
+    last = np.flatnonzero(outside)[-1]
+    return float(time[min(last + 1, len(time) - 1)])
+
+
+def last_rise(time, signal, threshold=0.5):
+    """The time at which the signal last rose through threshold; it must end high."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    high = signal >= threshold
+    if not high[-1]:
+        raise MeasureError("the signal ends low")
+    if high.all():
+        return float(time[0])
+    return float(time[np.flatnonzero(~high)[-1] + 1])

@@ -1,0 +1,16 @@
+// Vector wrapper of the controller for ngspice's d_cosim, which reorders separate ports.
+`timescale 1ns / 1ps
+module enkib_ctrl_cosim (
+  input  wire [2:0] inputs,   // {cmp, rst_n, clk}
+  output wire [9:0] outputs   // {lock, code}
+);
+
+  enkib_ctrl controller (
+    .clk   (inputs[0]),
+    .rst_n (inputs[1]),
+    .cmp   (inputs[2]),
+    .code  (outputs[8:0]),
+    .lock  (outputs[9])
+  );
+
+endmodule

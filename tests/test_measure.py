@@ -1,0 +1,147 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from enkib import measure
+
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
+import make_cases as square  # noqa: E402
+
+
+def sweep(name):
+    plot = measure.read_raw(CASES / name)[0]
+    return [measure.vector(plot, key) for key in ("v(v-sweep)", "v(difference)", "i(vsense_a)", "i(vsense_b)", "v(sb)")]
+
+
+def exact_crossing(offset):
+    """Bisection on the closed forms of the two devices, far finer than any sweep."""
+    low, high = square.THRESHOLD + abs(offset) + 1e-4, 0.7
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if square.current_a(middle, offset) > square.current_b(middle):
+            high = middle
+        else:
+            low = middle
+    vg = 0.5 * (low + high)
+    return vg, square.BETA * (vg - square.THRESHOLD - offset) * square.RESISTANCE
+
+
+# SQUARE-LAW PAIR
+
+def test_square_law_pair_gives_its_known_gmr():
+    vg, difference, ia, ib, sb = sweep("square_law_pair.raw")
+    at, gmr = measure.decision_gmr(vg, difference, ia, ib, sb)
+    # In square law gm*R = 2(1 - 1/sqrt(K)) at the crossing, 1.0 for K = 4.
+    assert gmr == pytest.approx(2 * (1 - 1 / np.sqrt(square.WIDTH_RATIO)), rel=2e-3)
+    assert at == pytest.approx(exact_crossing(0.0)[0], abs=1e-5)
+
+
+@pytest.mark.parametrize("offset", [+5e-3, -5e-3])
+def test_unequal_devices_in_both_orders(offset):
+    vg = np.linspace(0.32, 0.70, 3801)
+    ia, ib = square.current_a(vg, offset), square.current_b(vg)
+    at, gmr = measure.decision_gmr(vg, ia - ib, ia, ib, ib * square.RESISTANCE)
+    expected_at, expected_gmr = exact_crossing(offset)
+    assert at == pytest.approx(expected_at, abs=2e-6)
+    assert gmr == pytest.approx(expected_gmr, rel=1e-3)
+    # A higher threshold on A moves the crossing up, where B's degeneration gives a larger gm*R.
+    assert (gmr > 1.0) == (offset > 0)
+
+
+def test_swapped_difference_finds_the_same_point():
+    vg, difference, ia, ib, sb = sweep("square_law_pair.raw")
+    assert measure.crossing(vg, -difference) == pytest.approx(measure.crossing(vg, difference))
+
+
+# BROKEN INPUTS
+
+def test_truncated_raw_file_fails():
+    with pytest.raises(measure.MeasureError, match="truncated"):
+        measure.read_raw(CASES / "truncated.raw")
+
+
+def test_run_that_stops_early_fails():
+    plot = measure.read_raw(CASES / "short_run.raw")[0]
+    with pytest.raises(measure.MeasureError, match="before its requested end"):
+        measure.require_end(measure.vector(plot, "time"), 100e-6)
+
+
+def test_sweep_with_no_crossing_fails():
+    vg, difference, ia, ib, sb = sweep("no_crossing.raw")
+    with pytest.raises(measure.MeasureError, match="no crossing"):
+        measure.decision_gmr(vg, difference, ia, ib, sb)
+
+
+def test_sweep_with_two_crossings_fails():
+    vg, difference, ia, ib, sb = sweep("two_crossings.raw")
+    with pytest.raises(measure.MeasureError, match="crossings"):
+        measure.decision_gmr(vg, difference, ia, ib, sb)
+
+
+def test_missing_vector_fails():
+    plot = measure.read_raw(CASES / "square_law_pair.raw")[0]
+    with pytest.raises(measure.MeasureError, match="no vector"):
+        measure.vector(plot, "v(outp)")
+
+
+def test_garbled_header_fails(tmp_path):
+    broken = tmp_path / "garbled.raw"
+    broken.write_bytes((CASES / "square_law_pair.raw").read_bytes().replace(b"No. Points: 801", b"No. Points: many"))
+    with pytest.raises(measure.MeasureError, match="count"):
+        measure.read_raw(broken)
+
+
+# TRANSIENT FIGURES
+
+def test_ripple_of_a_known_square_wave():
+    time = np.linspace(0, 20e-6, 2001)
+    signal = 10e-6 * (1 + 0.01 * np.sign(np.sin(2 * np.pi * 1e6 * time)))
+    assert measure.ripple_pct(time, signal, 0, 20e-6) == pytest.approx(2.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_output_in_both_orders(order):
+    time = np.linspace(0, 20e-6, 2001)
+    calm = 10e-6 * (1 + 0.002 * np.sin(2 * np.pi * 1e6 * time))
+    noisy = 10e-6 * (1 + 0.010 * np.sin(2 * np.pi * 1e6 * time))
+    named = [("isnk0", calm), ("isrc1", noisy)][::1 - 2 * order]
+    figures = {name: measure.ripple_pct(time, signal, 0, 20e-6) for name, signal in named}
+    name, value = measure.worst(figures)
+    assert name == "isrc1"
+    assert value == pytest.approx(2.0, rel=2e-2)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ready_time_takes_the_later_of_lock_and_outputs(order):
+    time = np.linspace(0, 100e-6, 10001)
+    lock = (time > 30e-6) * 1.2
+    early = 10e-6 * (1 - np.exp(-np.maximum(time - 20e-6, 0) / 1e-6))
+    late = 10e-6 * (1 - np.exp(-np.maximum(time - 35e-6, 0) / 3e-6))
+    outputs = dict([("isnk0", early), ("isrc0", late)][::1 - 2 * order])
+    ready = measure.ready_time(time, lock / 1.2, outputs, 80e-6)
+    # The late output enters its 1.5% band at 35 us + 3 us * ln(1 / 0.015).
+    assert ready == pytest.approx(35e-6 + 3e-6 * np.log(1 / 0.015), abs=2e-8)
+
+
+def test_lock_that_never_rises_gives_the_end_of_the_run():
+    time = np.linspace(0, 100e-6, 1001)
+    outputs = {"isnk0": np.full_like(time, 10e-6)}
+    assert measure.ready_time(time, np.zeros_like(time), outputs, 80e-6) == pytest.approx(100e-6)
+
+
+# NGSPICE'S OWN FORMAT
+
+@pytest.mark.parametrize("kind", ["binary", "ascii"])
+def test_reads_ngspice_raw_files(tmp_path, kind):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(
+        "divider sweep\nv1 in 0 0\nr1 in out 1k\nr2 out 0 3k\n.control\n"
+        f"set filetype={kind}\ndc v1 0 1 0.25\nwrite {tmp_path}/divider.raw v(out) i(v1)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", str(deck)], check=True, capture_output=True, cwd=tmp_path)
+    plot = measure.read_raw(tmp_path / "divider.raw")[0]
+    assert measure.vector(plot, "v(out)") == pytest.approx([0, 0.1875, 0.375, 0.5625, 0.75])
+    assert measure.vector(plot, "i(v1)") == pytest.approx([0, -62.5e-6, -125e-6, -187.5e-6, -250e-6])
