@@ -1,0 +1,50 @@
+PYTHON   ?= python3
+KIT      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELLS := $(KIT)/spice/sg13g2_stdcell.spice
+JOBS     ?= $(shell nproc)
+
+.PHONY: all cosim ctrl sim test signoff crossings clean
+
+all: cosim ctrl
+
+# CONTROLLER FOR D_COSIM
+cosim: build/cosim/enkib_ctrl_cosim.so
+
+build/cosim/enkib_ctrl_cosim.so: rtl/enkib_ctrl.sv rtl/enkib_ctrl_cosim.v
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- $(abspath rtl/enkib_ctrl_cosim.v) $(abspath rtl/enkib_ctrl.sv) > vlnggen.log 2>&1
+	@test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# CONTROLLER AS STANDARD CELLS
+ctrl: build/ctrl/enkib_ctrl_cells.spice
+
+build/ctrl/enkib_ctrl_cells.v: rtl/enkib_ctrl.sv scripts/synth_ctrl.ys
+	mkdir -p build/ctrl
+	cp $(LIBERTY) build/ctrl/typical.lib
+	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log scripts/synth_ctrl.ys
+
+build/ctrl/enkib_ctrl_cells.spice: build/ctrl/enkib_ctrl_cells.v scripts/ctrl_netlist.py
+	$(PYTHON) scripts/ctrl_netlist.py $< $(STDCELLS) $@
+
+# WHOLE CIRCUIT AT TYPICAL
+sim: cosim
+	$(PYTHON) -m enkib.powerup --corner typical --set window_shift=0 --dir build/sim/powerup
+	$(PYTHON) scripts/plot_powerup.py build/sim/powerup/loop/tran.raw build/sim/powerup_typical.png
+
+# TESTS AND SIGN-OFF
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+signoff: all
+	signoff run signoff/enkib.toml -j $(JOBS)
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+
+# CROSSINGS, OUTSIDE CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
+clean:
+	rm -rf build

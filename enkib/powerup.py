@@ -1,0 +1,43 @@
+"""The whole circuit from a 10 us supply ramp: ready and lock times, ripple, and closed-loop gm*R."""
+
+import sys
+
+from enkib import bench, crossover, loop, measure
+
+STOP = 100e-6
+FINAL = 20e-6        # the last 20 us are the settled, tracking part
+SPAN = 2e-3          # V either side for the slope of I_A
+
+
+def figures(context):
+    shift = context.parameters.get("window_shift", "0")
+    plot = loop.run(context, "loop", shift, STOP)
+    time = measure.vector(plot, "time")
+    lock = measure.vector(plot, "v(lock)") / measure.vector(plot, "v(lock)").max()
+    currents = loop.output_currents(plot)
+    final_start = STOP - FINAL
+
+    ripple = {name: measure.ripple_pct(time, current, final_start, STOP) for name, current in currents.items()}
+    ripple_name, ripple_worst = measure.worst(ripple)
+    vg_mean = measure.time_mean(time, measure.vector(plot, "v(xip.vg)"), final_start, STOP)
+
+    # gm*R at the loop's mean VG, on the DC characteristic of the same corner
+    vg, _, current_a, current_b, source_b = crossover.characteristic(context, "characteristic", low=vg_mean - 3 * SPAN, high=vg_mean + 3 * SPAN)
+    gmr = measure.gm_r(vg, current_a, current_b, source_b, vg_mean, SPAN)
+    reference = crossover.reference_gmr(context)
+
+    found = {
+        "ready_us": measure.ready_time(time, lock, currents, final_start) * 1e6,
+        "lock_us": measure.last_rise(time, lock) * 1e6 if lock[-1] >= 0.5 else STOP * 1e6,
+        "ripple_pct": ripple_worst,
+        "gmr_error_pct": (gmr / reference - 1) * 100,
+        "gmr": gmr,
+        "vg_loop_mv": vg_mean * 1e3,
+    }
+    found |= {f"ripple_{name}_pct": value for name, value in ripple.items()}
+    found |= {f"{name}_ua": measure.time_mean(time, current, final_start, STOP) * 1e6 for name, current in currents.items()}
+    return found
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(figures, __doc__))

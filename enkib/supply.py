@@ -1,0 +1,74 @@
+"""Supply current at typical: the analog circuit while tracking, less its sourced outputs, plus the controller's own cells."""
+
+import sys
+
+from enkib import bench, loop, measure
+
+LOOP_STOP = 50e-6
+LOOP_CYCLES = (40e-6, 50e-6)        # ten tracking cycles, from rising edge to rising edge
+CONTROLLER_STOP = 30e-6
+CONTROLLER_CYCLES = (20e-6, 30e-6)
+
+CONTROLLER = """\
+.include "{stdcells}"
+.include "{cells}"
+* Without the smaller gmin the clock node stops with 'timestep too small' at a rising edge.
+.options method=gear reltol=1e-4 gmin=1e-14
+VDD vdd 0 {{vdd}}
+
+* CLOCK, RESET AND A TRACKING PATTERN
+VCLK clock 0 pulse(0 {{vdd}} 1u 2n 2n 498n 1u)
+RCLK clock clk 1k
+VRST reset 0 pwl(0 0 2.25u 0 2.252u {{vdd}})
+RRST reset rst_n 1k
+* The latch changes its decision on the falling edge, so the pattern toggles at 1.5 us, 2.5 us and so on.
+VCMP decision 0 pulse(0 {{vdd}} 1.5u 0.2n 0.2n 999.8n 2u)
+RCMP decision cmp 1k
+
+XCONTROLLER clk rst_n cmp code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 lock vdd 0 enkib_ctrl_cells
+
+* OUTPUT BUFFERS AND DAC INPUTS
+{buffers}
+
+.control
+save i(vdd) v(code_0) v(lock)
+tran 5n {stop} 0 50n
+write tran.raw
+.endc
+"""
+
+
+def controller_current(context):
+    cells = bench.ROOT / "build/ctrl/enkib_ctrl_cells.spice"
+    if not cells.exists():
+        raise measure.MeasureError(f"{cells} is missing: run make ctrl")
+    buffers = "\n".join(f"XDRIVE{bit} drive{bit} code_{bit} vdd 0 sg13g2_buf_1\nXCWDRIVE{bit} drive{bit} 0 cparasitic c=10f" for bit in range(9))
+    body = CONTROLLER.format(stdcells=loop.STDCELLS, cells=cells, buffers=buffers, stop=CONTROLLER_STOP)
+    folder = context.run("controller", body)
+    plot = measure.read_raw(folder / "tran.raw")[0]
+    time = measure.vector(plot, "time")
+    measure.require_end(time, CONTROLLER_STOP)
+    code = measure.vector(plot, "v(code_0)")
+    _, tracking = measure.window(time, code, *CONTROLLER_CYCLES)
+    if tracking.max() - tracking.min() < 0.5:
+        raise measure.MeasureError("the controller's code does not move while the pattern tracks")
+    return -measure.time_mean(time, measure.vector(plot, "i(vdd)"), *CONTROLLER_CYCLES)
+
+
+def figures(context):
+    plot = loop.run(context, "loop", 0, LOOP_STOP)
+    time = measure.vector(plot, "time")
+    analog = -measure.time_mean(time, measure.vector(plot, "i(vdd)"), *LOOP_CYCLES)
+    currents = loop.output_currents(plot)
+    sourced = sum(measure.time_mean(time, currents[name], *LOOP_CYCLES) for name in ("isrc0", "isrc1"))
+    controller = controller_current(context)
+    return {
+        "idd_ua": (analog - sourced + controller) * 1e6,
+        "analog_ua": (analog - sourced) * 1e6,
+        "controller_ua": controller * 1e6,
+        "sourced_ua": sourced * 1e6,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(figures, __doc__))
