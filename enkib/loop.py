@@ -23,10 +23,11 @@ DECK = """\
 VDD vdd 0 pwl(0 0 {ramp} {{vdd}})
 
 * WINDOW FROM THE CHIP REFERENCE
+* The ladder draws 11 to 24 uA that change with the code, so the reference must stay near 1 ohm to hold the DNL.
 VWINLO window_lo 0 {{vwin_lo + {shift} * lsb}}
-RWINLO window_lo vwin_lo 200
+RWINLO window_lo vwin_lo 1
 VWINHI window_hi 0 {{vwin_hi + {shift} * lsb}}
-RWINHI window_hi vwin_hi 200
+RWINHI window_hi vwin_hi 1
 
 * CLOCK AND RESET
 * The clock starts once the supply is up; its first rising edge is at 11 us.
