@@ -5,7 +5,7 @@ DAC and filter step response at VG with the comparator front end as load
 .include $ROOT/design/enkib_tia.spice
 .include $ROOT/design/enkib_bias.spice
 
-.param vwin_lo=0.08 vwin_hi=0.26
+.include $ROOT/benches/window.spice
 .param rwin=1 rbit=1k edge=0.3n
 
 * SUPPLY AND WINDOW

@@ -3,7 +3,7 @@ DAC linearity over every code at DC, DAC and filter loaded by the core
 .include $ROOT/design/enkib_filter.spice
 .include $ROOT/design/enkib_core.spice
 
-.param vwin_lo=0.08 vwin_hi=0.26
+.include $ROOT/benches/window.spice
 .param rwin=1 rbit=1k
 
 * SUPPLY AND WINDOW

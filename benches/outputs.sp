@@ -1,16 +1,27 @@
 ENKIB outputs, compliance of the four mirrors at the decision point
 .include $ROOT/design/enkib_core.spice
+.include $ROOT/design/enkib_tia.spice
+.include $ROOT/design/enkib_bias.spice
 .include $ROOT/design/enkib_outputs.spice
 
-* CORE FOR THE DECISION POINT
-vcore vgc 0 0.18
-vda da 0 0.5
-vdb db 0 0.5
-xcore vgc da db sb 0 enkib_core
+* COMPARATOR FOR THE DECISION POINT
+vcomp vddc 0 {vdd}
+vcore vgc 0 0.17
+xcore vgc dacore dbcore sb 0 enkib_core
+vma da dacore 0
+vmb db dbcore 0
+xtia vddc 0 da db vbp vbpc vbnc outp outn enkib_tia
+xbias vddc 0 vgc vbp vbpc vbnc enkib_bias
 
 * OUTPUTS
+* Newton from an all-zero start diverges in the self-biased cascodes and then
+* trips the rppd body check, so every operating point starts near the answer
+.nodeset v(xout.vpm)={vdd-0.38} v(xout.vpc)={vdd-0.46} v(xout.pa0)={vdd-0.1} v(xout.pa1)={vdd-0.1}
+.nodeset v(xout.nq0)={vdd-0.1} v(xout.nq1)={vdd-0.1}
+.nodeset v(xout.vgn)=0.29 v(xout.vcn)=0.35 v(xout.na0)=0.14 v(xout.ns0)=0.15 v(xout.ns1)=0.15
+.options reltol=1e-4
 vsupply vdd 0 {vdd}
-vgate gate 0 0.18
+vgate gate 0 0.15
 rgate gate vg 100
 xout vdd 0 vg isnk0 isnk1 isrc0 isrc1 enkib_outputs
 
@@ -24,14 +35,95 @@ rsrc0 isrc0 dsrc0 100
 vsrc1 dsrc1 0 {vdd/2}
 rsrc1 isrc1 dsrc1 100
 
-.save i(vda) i(vdb) i(vsupply) i(vsnk0) i(vsnk1) i(vsrc0) i(vsrc1) v(vg) v(xout.vgf) v(vdd)
+.save v(outp) v(outn) i(vma) i(vsupply) i(vsnk0) i(vsnk1) i(vsrc0) i(vsrc1) v(vg) v(xout.vgf) v(vdd) v(isnk0) v(isnk1) v(isrc0) v(isrc1)
 
 .control
-op
-print v(xout.vgf)
+* DECISION POINT
 dc vcore 0.05 0.30 0.5m
-let imbalance = i(vdb) - i(vda)
-meas dc vg_cross when imbalance=0
-print vg_cross
+let decision = v(outp) - v(outn)
+meas dc vg_cross when decision=0 cross=1
+meas dc ia_cross find i(vma) when decision=0 cross=1
+set vg_cross = "$&vg_cross"
+let value = ia_cross*1e6
+set ia_cross_ua = "$&value"
+alter vgate dc = $vg_cross
+
+* MID-RAIL DRAINS
+op
+let value = v(vdd)
+set supply = "$&value"
+let value = v(vdd)/2
+set mid = "$&value"
+let value = v(vdd) - 0.4
+set near_vdd = "$&value"
+let value = -i(vsnk0)*1e6
+set isnk0_ua = "$&value"
+let value = -i(vsnk1)*1e6
+set isnk1_ua = "$&value"
+let value = i(vsrc0)*1e6
+set isrc0_ua = "$&value"
+let value = i(vsrc1)*1e6
+set isrc1_ua = "$&value"
+let value = -i(vsupply)*1e6 - $isrc0_ua - $isrc1_ua
+set reference_ua = "$&value"
+let value = (v(vg) - v(xout.vgf))*1e6
+set filter_drop_uv = "$&value"
+
+* EACH DRAIN 0.4 V FROM ITS RAIL
+alter vsnk0 dc = 0.4
+op
+let value = 100*abs(-i(vsnk0)*1e6 - $isnk0_ua)/$isnk0_ua
+set shift_snk0_pct = "$&value"
+alter vsnk0 dc = $mid
+alter vsnk1 dc = 0.4
+op
+let value = 100*abs(-i(vsnk1)*1e6 - $isnk1_ua)/$isnk1_ua
+set shift_snk1_pct = "$&value"
+alter vsnk1 dc = $mid
+alter vsrc0 dc = $near_vdd
+op
+let value = 100*abs(i(vsrc0)*1e6 - $isrc0_ua)/$isrc0_ua
+set shift_src0_pct = "$&value"
+alter vsrc0 dc = $mid
+alter vsrc1 dc = $near_vdd
+op
+let value = 100*abs(i(vsrc1)*1e6 - $isrc1_ua)/$isrc1_ua
+set shift_src1_pct = "$&value"
+alter vsrc1 dc = $mid
+let shifts = vector(4)
+let shifts[0] = $shift_snk0_pct
+let shifts[1] = $shift_snk1_pct
+let shifts[2] = $shift_src0_pct
+let shifts[3] = $shift_src1_pct
+let value = vecmax(shifts)
+set compliance_pct = "$&value"
+
+* HEADROOM AT A 1 PERCENT DROP
+dc vsnk0 $mid 0 -2m
+let ratio = -i(vsnk0)*1e6/$isnk0_ua
+meas dc knee_snk0 find v(isnk0) when ratio=0.99 cross=1
+let value = knee_snk0*1e3
+set headroom_snk0_mv = "$&value"
+dc vsrc0 $mid $supply 2m
+let ratio = i(vsrc0)*1e6/$isrc0_ua
+meas dc knee_src0 find v(isrc0) when ratio=0.99 cross=1
+let value = ($supply - knee_src0)*1e3
+set headroom_src0_mv = "$&value"
+
+echo "vg_cross = $vg_cross"
+echo "ia_cross_ua = $ia_cross_ua"
+echo "isnk0_ua = $isnk0_ua"
+echo "isnk1_ua = $isnk1_ua"
+echo "isrc0_ua = $isrc0_ua"
+echo "isrc1_ua = $isrc1_ua"
+echo "shift_snk0_pct = $shift_snk0_pct"
+echo "shift_snk1_pct = $shift_snk1_pct"
+echo "shift_src0_pct = $shift_src0_pct"
+echo "shift_src1_pct = $shift_src1_pct"
+echo "compliance_pct = $compliance_pct"
+echo "headroom_snk0_mv = $headroom_snk0_mv"
+echo "headroom_src0_mv = $headroom_src0_mv"
+echo "reference_ua = $reference_ua"
+echo "filter_drop_uv = $filter_drop_uv"
 .endc
 .end

@@ -2,18 +2,18 @@
 .subckt enkib_core vg da db sb vss
 
 * UNIT DEVICE A
-* L = 2.5 um and 125 um2 hold the pair's VT mismatch near 0.35 mV sigma
-XMA da vg vss vss sg13_lv_nmos w=50u l=2.5u ng=5 as=11u ad=11u ps=62.2u pd=62.2u
+* 200 um2 of gate hold the pair's VT mismatch near 0.31 mV sigma; W/L = 12.5 puts the crossing in moderate inversion
+XMA da vg vss vss sg13_lv_nmos w=50u l=4u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 
 * DEVICE B, FOUR COPIES OF A
-XMB1 db vg sb vss sg13_lv_nmos w=50u l=2.5u ng=5 as=11u ad=11u ps=62.2u pd=62.2u
-XMB2 db vg sb vss sg13_lv_nmos w=50u l=2.5u ng=5 as=11u ad=11u ps=62.2u pd=62.2u
-XMB3 db vg sb vss sg13_lv_nmos w=50u l=2.5u ng=5 as=11u ad=11u ps=62.2u pd=62.2u
-XMB4 db vg sb vss sg13_lv_nmos w=50u l=2.5u ng=5 as=11u ad=11u ps=62.2u pd=62.2u
+XMB1 db vg sb vss sg13_lv_nmos w=50u l=4u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+XMB2 db vg sb vss sg13_lv_nmos w=50u l=4u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+XMB3 db vg sb vss sg13_lv_nmos w=50u l=4u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+XMB4 db vg sb vss sg13_lv_nmos w=50u l=4u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 
 * DEGENERATION
-* 26 squares of rppd, about 6.8 kOhm, put the crossing near 6.6 uA at typical
-XR sb vss vss rppd w=2u l=52u b=0
+* 35 squares of rppd, about 9.3 kOhm, put the crossing near 5 uA at typical
+XR sb vss vss rppd w=2u l=70.5u b=0
 
 * WIRE LOADS
 XCWDA da vss cparasitic c=15f

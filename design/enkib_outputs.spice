@@ -2,64 +2,81 @@
 .subckt enkib_outputs vdd vss vg isnk0 isnk1 isrc0 isrc1
 
 * GATE FILTER
-* 8 x 240 squares of rppd (about 500 kOhm) with 6 pF give about 3 us
-XRF1 vg f1 vss rppd w=0.5u l=120u b=0
-XRF2 f1 f2 vss rppd w=0.5u l=120u b=0
-XRF3 f2 f3 vss rppd w=0.5u l=120u b=0
-XRF4 f3 f4 vss rppd w=0.5u l=120u b=0
-XRF5 f4 f5 vss rppd w=0.5u l=120u b=0
-XRF6 f5 f6 vss rppd w=0.5u l=120u b=0
-XRF7 f6 f7 vss rppd w=0.5u l=120u b=0
-XRF8 f7 vgf vss rppd w=0.5u l=120u b=0
+* 16 x 120 squares of rppd (about 500 kOhm) with 6 pF give about 3 us
+XRF1 vg f1 vss rppd w=0.5u l=60u b=0
+XRF2 f1 f2 vss rppd w=0.5u l=60u b=0
+XRF3 f2 f3 vss rppd w=0.5u l=60u b=0
+XRF4 f3 f4 vss rppd w=0.5u l=60u b=0
+XRF5 f4 f5 vss rppd w=0.5u l=60u b=0
+XRF6 f5 f6 vss rppd w=0.5u l=60u b=0
+XRF7 f6 f7 vss rppd w=0.5u l=60u b=0
+XRF8 f7 f8 vss rppd w=0.5u l=60u b=0
+XRF9 f8 f9 vss rppd w=0.5u l=60u b=0
+XRF10 f9 f10 vss rppd w=0.5u l=60u b=0
+XRF11 f10 f11 vss rppd w=0.5u l=60u b=0
+XRF12 f11 f12 vss rppd w=0.5u l=60u b=0
+XRF13 f12 f13 vss rppd w=0.5u l=60u b=0
+XRF14 f13 f14 vss rppd w=0.5u l=60u b=0
+XRF15 f14 f15 vss rppd w=0.5u l=60u b=0
+XRF16 f15 vgf vss rppd w=0.5u l=60u b=0
 XCF vgf vss cap_cmim w=63.2u l=63.2u
 
 * REPLICA
-* two of the core's 10 um fingers at the same L, so 0.4 I_A
-XMR vpc vgf vss vss sg13_lv_nmos w=20u l=2.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* two of the core's 10 um fingers at its L, so 0.4 I_A
+* MA's current depends on its drain voltage, so the replica drain is left at vdd - 0.45 V,
+* close to where the comparator holds the core's drains, rather than cascoded to a fixed level
+XMR vpc vgf vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * SOURCING REFERENCE
-XMP0 pa0 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMPC0 vpm vpc pa0 vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XRP vpm vpc vss rppd w=0.5u l=88u b=0
+* 10 um fingers in weak inversion keep the diode voltage low
+XMP0 pa0 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMPC0 vpm vpc pa0 vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* about 37 kOhm, 75 mV across the source mains at typical
+XRP vpm vpc vss rppd w=0.5u l=72u b=0
 
 * SINKING REFERENCE
-XMP1 pa1 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMPC1 vcn vpc pa1 vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XRN vcn vgn vss rppd w=0.5u l=88u b=0
-XMNC0 vgn vcn na0 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMN0 na0 vgn vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMP1 pa1 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMPC1 vcn vpc pa1 vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* about 29 kOhm, puts the sink mains near 0.16 V at typical
+XRN vcn vgn vss rppd w=0.5u l=55u b=0
+* L = 2 um keeps the cascode's DIBL low, wide for a low saturation voltage
+XMNC0 vgn vcn na0 vss sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* W/L = 2 puts the mains in moderate inversion, so vgn leaves XMNC0 room to conduct
+XMN0 na0 vgn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * SINK 0
-XMS0A ns0 vgn vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS0B ns0 vgn vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS0C ns0 vgn vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS0D ns0 vgn vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS0E ns0 vgn vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMSC0 isnk0 vcn ns0 vss sg13_lv_nmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+* five units per output for 2 I_A
+XMS0A ns0 vgn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS0B ns0 vgn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS0C ns0 vgn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS0D ns0 vgn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS0E ns0 vgn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC0 isnk0 vcn ns0 vss sg13_lv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
 * SINK 1
-XMS1A ns1 vgn vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS1B ns1 vgn vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS1C ns1 vgn vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS1D ns1 vgn vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMS1E ns1 vgn vss vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMSC1 isnk1 vcn ns1 vss sg13_lv_nmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+XMS1A ns1 vgn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS1B ns1 vgn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS1C ns1 vgn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS1D ns1 vgn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS1E ns1 vgn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSC1 isnk1 vcn ns1 vss sg13_lv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
 * SOURCE 0
-XMQ0A nq0 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMQ0B nq0 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMQ0C nq0 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMQ0D nq0 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMQ0E nq0 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMQC0 isrc0 vpc nq0 vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+* five units per output for 2 I_A
+XMQ0A nq0 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ0B nq0 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ0C nq0 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ0D nq0 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ0E nq0 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQC0 isrc0 vpc nq0 vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
 * SOURCE 1
-XMQ1A nq1 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMQ1B nq1 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMQ1C nq1 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMQ1D nq1 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMQ1E nq1 vpm vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMQC1 isrc1 vpc nq1 vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XMQ1A nq1 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ1B nq1 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ1C nq1 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ1D nq1 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ1E nq1 vpm vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQC1 isrc1 vpc nq1 vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
 * WIRE LOADS
 XCWF vgf vss cparasitic c=20f

@@ -76,9 +76,9 @@ def typical_header(header):
     """The same header at typical, 27 C and 1.2 V with no mismatch."""
     sections = [("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"), ("HBT", "hbt_typ"), ("DIO", "dio_tt")]
     for file, section in sections:
-        header = replace_once(header, rf"^(\.lib\s+\S*corner{file}\.lib\s+)\w+\s*$", rf"\g<1>{section}", f"corner{file}.lib")
-    header = replace_once(header, r"^\.temp\s+\S+\s*$", ".temp 27", ".temp")
-    return replace_once(header, r"^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=1.2", ".param vdd")
+        header = replace_once(header, rf"^(\.lib\s+\S*corner{file}\.lib\s+)\w+[ \t]*$", rf"\g<1>{section}", f"corner{file}.lib")
+    header = replace_once(header, r"^\.temp[ \t]+\S+[ \t]*$", ".temp 27", ".temp")
+    return replace_once(header, r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", ".param vdd=1.2", ".param vdd")
 
 
 def report(figures):

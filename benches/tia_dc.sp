@@ -1,0 +1,80 @@
+TIA DC decision point and sign over the DAC window
+.include $ROOT/design/enkib_core.spice
+.include $ROOT/design/enkib_tia.spice
+.include $ROOT/design/enkib_bias.spice
+
+* SUPPLIES
+Vtia vddt 0 {vdd}
+Vbias vddb 0 {vdd}
+
+* COMMON GATE
+Vg vgs 0 0.17
+Rg vgs vg 10k
+
+* CORE, WITH AMMETERS ON THE DRAINS
+Xcore vg dacore dbcore sb 0 enkib_core
+Vma da dacore 0
+Vmb db dbcore 0
+
+* COMPARATOR AND BIAS
+Xtia vddt 0 da db vbp vbpc vbnc outp outn enkib_tia
+Xbias vddb 0 vg vbp vbpc vbnc enkib_bias
+
+.options method=gear reltol=1e-4
+.control
+save v(outp) v(outn) v(sb) v(da) v(db) v(vbp) v(vbpc) v(vbnc) v(xtia.cm) i(Vma) i(Vmb) i(Vtia) i(Vbias)
+dc Vg 0.05 0.30 0.0005
+let diff = v(outp) - v(outn)
+let ia = i(Vma)
+let ib = i(Vmb)
+let gm = deriv(ia)
+let cm = (v(outp) + v(outn))/2
+meas dc vcross when diff=0 cross=1
+meas dc iacross find ia at=vcross
+meas dc gmcross find gm at=vcross
+meas dc sbcross find v(sb) at=vcross
+meas dc ibcross find ib at=vcross
+meas dc cmcross find cm at=vcross
+meas dc dacross find v(da) at=vcross
+meas dc dbcross find v(db) at=vcross
+meas dc vbpcross find v(vbp) at=vcross
+meas dc vbpccross find v(vbpc) at=vcross
+meas dc vbnccross find v(vbnc) at=vcross
+meas dc itia find i(Vtia) at=vcross
+meas dc ibias find i(Vbias) at=vcross
+meas dc difflo find diff at=0.08
+meas dc diffhi find diff at=0.26
+meas dc cmlo find cm at=0.08
+meas dc cmhi find cm at=0.26
+meas dc cmmax max cm from=0.08 to=0.26
+meas dc cmmin min cm from=0.08 to=0.26
+let vg_cross_mv = vcross*1000
+let ia_ua = iacross*1e6
+let gmr = gmcross*sbcross/ibcross
+let cm_v = cmcross
+let da_v = dacross
+let db_v = dbcross
+let vbp_v = vbpcross
+let vbpc_v = vbpccross
+let vbnc_v = vbnccross
+let idd_tia_ua = -itia*1e6
+let idd_bias_ua = -ibias*1e6
+let diff_lo_mv = difflo*1000
+let diff_hi_mv = diffhi*1000
+let cm_lo_v = cmlo
+let cm_hi_v = cmhi
+let cm_min_v = cmmin
+let cm_max_v = cmmax
+print vg_cross_mv ia_ua gmr cm_v da_v db_v vbp_v vbpc_v vbnc_v idd_tia_ua idd_bias_ua diff_lo_mv diff_hi_mv cm_lo_v cm_hi_v cm_min_v cm_max_v
+
+wrdata tia_dc.txt diff cm v(da) v(db) ia ib v(vbp) v(vbpc) v(vbnc)
+* HEADROOM AT THE DECISION POINT
+alter Vg dc = vcross
+op
+let src_margin_mv = (abs(@n.xtia.xmpa.nsg13_lv_pmos[vds]) - @n.xtia.xmpa.nsg13_lv_pmos[vdss])*1000
+let cascode_margin_mv = (abs(@n.xtia.xmca.nsg13_lv_pmos[vds]) - @n.xtia.xmca.nsg13_lv_pmos[vdss])*1000
+let core_margin_mv = (@n.xcore.xma.nsg13_lv_nmos[vds] - @n.xcore.xma.nsg13_lv_nmos[vdss])*1000
+let load_margin_mv = (v(outn) - @n.xtia.xmla1.nsg13_lv_nmos[vdss] - @n.xtia.xmla2.nsg13_lv_nmos[vds])*1000
+print src_margin_mv cascode_margin_mv core_margin_mv load_margin_mv
+.endc
+.end

@@ -1,0 +1,127 @@
+TIA recovery from a full opposite decision, read at the strobe
+.include $ROOT/design/enkib_core.spice
+.include $ROOT/design/enkib_tia.spice
+.include $ROOT/design/enkib_bias.spice
+
+* SUPPLIES
+Vtia vddt 0 {vdd}
+Vbias vddb 0 {vdd}
+
+* COMMON GATE, THROUGH THE DAC AND FILTER RESISTANCE
+Vg vgs 0 dc 0.17 pwl(0 0.17 1u 0.17)
+Rg vgs vg 10k
+XCWVG vg 0 cparasitic c=40f
+
+* CORE, WITH AMMETERS ON THE DRAINS
+Xcore vg dacore dbcore sb 0 enkib_core
+Vma da dacore 0
+Vmb db dbcore 0
+
+* COMPARATOR AND BIAS
+Xtia vddt 0 da db vbp vbpc vbnc outp outn enkib_tia
+Xbias vddb 0 vg vbp vbpc vbnc enkib_bias
+
+* LATCH STAND-IN
+* input devices of about 20 fF each, held inverted from vdd
+XLP vddt outp vddt vddt sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XLN vddt outn vddt vddt sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XCWP outp 0 cparasitic c=5f
+XCWN outn 0 cparasitic c=5f
+
+.options method=gear reltol=1e-4
+.control
+save v(outp) v(outn) v(vg) v(vbp) v(vbpc) v(vbnc) v(xtia.cm)
+
+* DECISION POINT OF THIS CORNER
+* The settled outputs one and half an LSB either side come from the fine sweep, which follows one
+* solution from below; a fresh operating point there can land on a starved state instead.
+dc Vg 0.05 0.30 0.0005
+let diff = v(outp) - v(outn)
+meas dc vcoarse when diff=0 cross=1
+let lo = vcoarse - 0.002
+let hi = vcoarse + 0.002
+dc Vg $&lo $&hi 0.00001
+let diff = v(outp) - v(outn)
+meas dc vcross when diff=0 cross=1
+let lsbv = 0.3516e-3
+let at0 = vcross + lsbv
+let at1 = vcross - lsbv
+let at2 = vcross + lsbv/2
+let at3 = vcross - lsbv/2
+meas dc level0 find diff at=$&at0
+meas dc level1 find diff at=$&at1
+meas dc level2 find diff at=$&at2
+meas dc level3 find diff at=$&at3
+set value = "$&vcross"
+set value0 = "$&level0"
+set value1 = "$&level1"
+set value2 = "$&level2"
+set value3 = "$&level3"
+
+* RESULTS ARE KEPT IN A PLOT OF THEIR OWN
+set curplot = new
+set keep = $curplot
+let vx = $value
+let lsbv = 0.3516e-3
+let starts = vector(8)
+let targets = vector(8)
+let settled = vector(8)
+let strobed = vector(8)
+let vgleft = vector(8)
+let shift = vector(4)
+let shift[0] = lsbv
+let shift[1] = -lsbv
+let shift[2] = lsbv/2
+let shift[3] = -lsbv/2
+let level = vector(4)
+let level[0] = $value0
+let level[1] = $value1
+let level[2] = $value2
+let level[3] = $value3
+
+* STEPS FROM 16 LSB ON THE OTHER SIDE AND FROM THE FAR END OF THE WINDOW
+let side = vector(8)
+let k = 0
+while k < 8
+  let n = k - 4*floor(k/4)
+  let sign = 1 - 2*(n - 2*floor(n/2))
+  let targets[k] = vx + shift[n]
+  let settled[k] = level[n]
+  let starts[k] = vx - sign*16*lsbv
+  let k = k + 1
+end
+let starts[4] = 0.08
+let starts[5] = 0.26
+let starts[6] = 0.08
+let starts[7] = 0.26
+let k = 0
+while k < 8
+  let a = starts[k]
+  let b = targets[k]
+  alter @Vg[pwl] = [ 0 $&a 2u $&a 2.002u $&b 3u $&b ]
+  tran 1n 3u
+  let d = v(outp) - v(outn)
+  meas tran ds find d at=2.502u
+  meas tran vgs find v(vg) at=2.502u
+  set value = "$&ds"
+  set gate = "$&vgs"
+  setplot $keep
+  let strobed[k] = $value
+  let vgleft[k] = ($gate - b)/lsbv
+  let k = k + 1
+end
+
+* FIGURES
+let lsb_mv = (level[0] - level[1])/2*1000
+let residue = abs(strobed - settled)/(lsb_mv/1000)
+let vg_cross_mv = vx*1000
+let residue_lsb = max(residue[0], residue[1])
+let residue_window_lsb = max(residue[4], residue[5])
+let half_lsb_mv = min(strobed[2], -strobed[3])*1000
+let half_lsb_window_mv = min(strobed[6], -strobed[7])*1000
+let vg_left_lsb = max(abs(vgleft[0]), abs(vgleft[1]))
+let vg_left_window_lsb = max(abs(vgleft[4]), abs(vgleft[5]))
+print vg_cross_mv lsb_mv residue_lsb half_lsb_mv residue_window_lsb half_lsb_window_mv vg_left_lsb vg_left_window_lsb
+print starts targets strobed settled vgleft
+.endc
+.end

@@ -1,0 +1,39 @@
+* enkib_bias
+.subckt enkib_bias vdd vss vg vbp vbpc vbnc
+
+* SOURCE GATE
+* a 0.8 scale copy of MA into a short diode; the diode needs no match to the sources and its small gate
+* leaves the sources as the only large load on vbp
+XMRP vbp vg vss vss sg13_lv_nmos w=60u l=4u ng=6 as=14.2p ad=11.4p ps=82.28u pd=62.28u
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* CASCODE GATE
+* A tenth-scale branch of the comparator (source, MA, cascode and load) whose drain node is held
+* by an amplifier, so the core drains stay put while vbp and VG settle.
+XMPS rep vbp vdd vdd sg13_lv_pmos w=4u l=9u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAR rep vg vss vss sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMCR sink vbpc rep rep sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSR1 sink sink sinkmid vss sg13_lv_nmos w=1.4u l=10u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMSR2 sinkmid sink vss vss sg13_lv_nmos w=1.4u l=10u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMAMP vbpc rep vdd vdd sg13_lv_pmos w=1.5u l=2.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMAS vbpc vg ampdeg vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRAS ampdeg vss vss rppd w=0.5u l=357.5u b=0
+
+* CLAMP GATE
+* load replica at a twentieth of I_A with the clamp device diode-connected on top
+XMPN vbnc vbp vdd vdd sg13_lv_pmos w=1u l=9u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNC vbnc vbnc clamprep vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNG1 clamprep clamprep clampmid vss sg13_lv_nmos w=0.7u l=10u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMNG2 clampmid clamprep vss vss sg13_lv_nmos w=0.7u l=10u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+
+* WIRE LOADS
+XCWBP vbp vss cparasitic c=20f
+XCWBC vbpc vss cparasitic c=20f
+XCWBN vbnc vss cparasitic c=20f
+XCWREP rep vss cparasitic c=5f
+XCWSNK sink vss cparasitic c=5f
+XCWAD ampdeg vss cparasitic c=10f
+XCWSMD sinkmid vss cparasitic c=2f
+XCWCR clamprep vss cparasitic c=5f
+XCWCM clampmid vss cparasitic c=2f
+.ends enkib_bias
