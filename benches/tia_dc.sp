@@ -2,6 +2,7 @@ TIA DC decision point and sign over the DAC window
 .include $ROOT/design/enkib_core.spice
 .include $ROOT/design/enkib_tia.spice
 .include $ROOT/design/enkib_bias.spice
+.include $ROOT/design/enkib_latch.spice
 
 * SUPPLIES
 Vtia vddt 0 {vdd}
@@ -19,6 +20,14 @@ Vmb db dbcore 0
 * COMPARATOR AND BIAS
 Xtia vddt 0 da db vbp vbpc vbnc outp outn enkib_tia
 Xbias vddb 0 vg vbp vbpc vbnc enkib_bias
+
+* LATCH, HELD IN RESET
+Vclock clk 0 {vdd}
+Vlatch vddl 0 {vdd}
+Xlatch vddl 0 outp outn clk cmp enkib_latch
+XCWP outp 0 cparasitic c=5f
+XCWN outn 0 cparasitic c=5f
+Ccmp cmp 0 10f
 
 .options method=gear reltol=1e-4
 .control
@@ -66,8 +75,8 @@ let cm_hi_v = cmhi
 let cm_min_v = cmmin
 let cm_max_v = cmmax
 print vg_cross_mv ia_ua gmr cm_v da_v db_v vbp_v vbpc_v vbnc_v idd_tia_ua idd_bias_ua diff_lo_mv diff_hi_mv cm_lo_v cm_hi_v cm_min_v cm_max_v
-
 wrdata tia_dc.txt diff cm v(da) v(db) ia ib v(vbp) v(vbpc) v(vbnc)
+
 * HEADROOM AT THE DECISION POINT
 alter Vg dc = vcross
 op

@@ -2,6 +2,7 @@ TIA recovery from a full opposite decision, read at the strobe
 .include $ROOT/design/enkib_core.spice
 .include $ROOT/design/enkib_tia.spice
 .include $ROOT/design/enkib_bias.spice
+.include $ROOT/design/enkib_latch.spice
 
 * SUPPLIES
 Vtia vddt 0 {vdd}
@@ -21,16 +22,22 @@ Vmb db dbcore 0
 Xtia vddt 0 da db vbp vbpc vbnc outp outn enkib_tia
 Xbias vddb 0 vg vbp vbpc vbnc enkib_bias
 
-* LATCH STAND-IN
-* input devices of about 20 fF each, held inverted from vdd
-XLP vddt outp vddt vddt sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XLN vddt outn vddt vddt sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* LATCH, CLOCKED AS IN THE LOOP
+* The clock is high from each code change and falls 500 ns later, at 0.5, 1.5 and 2.5 us; its
+* value for the sweeps is high, so the latch is held in reset there.
+Vclock clks 0 pulse({vdd} 0 500n 2n 2n 498n 1u)
+Rclock clks clk 1k
+Vlatch vddl 0 {vdd}
+Xlatch vddl 0 outp outn clk cmp enkib_latch
 XCWP outp 0 cparasitic c=5f
 XCWN outn 0 cparasitic c=5f
+Ccmp cmp 0 10f
+XLOADN cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLOADP cmpb cmp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .options method=gear reltol=1e-4
 .control
-save v(outp) v(outn) v(vg) v(vbp) v(vbpc) v(vbnc) v(xtia.cm)
+save v(outp) v(outn) v(vg) v(vbp) v(vbpc) v(vbnc) v(xtia.cm) v(cmp)
 
 * DECISION POINT OF THIS CORNER
 * The settled outputs one and half an LSB either side come from the fine sweep, which follows one
@@ -68,6 +75,7 @@ let targets = vector(8)
 let settled = vector(8)
 let strobed = vector(8)
 let vgleft = vector(8)
+let decision = vector(8)
 let shift = vector(4)
 let shift[0] = lsbv
 let shift[1] = -lsbv
@@ -101,13 +109,16 @@ while k < 8
   alter @Vg[pwl] = [ 0 $&a 2u $&a 2.002u $&b 3u $&b ]
   tran 1n 3u
   let d = v(outp) - v(outn)
-  meas tran ds find d at=2.502u
-  meas tran vgs find v(vg) at=2.502u
+  meas tran ds find d at=2.5u
+  meas tran vgs find v(vg) at=2.5u
+  meas tran decided find v(cmp) at=2.9u
   set value = "$&ds"
   set gate = "$&vgs"
+  set bit = "$&decided"
   setplot $keep
   let strobed[k] = $value
   let vgleft[k] = ($gate - b)/lsbv
+  let decision[k] = $bit
   let k = k + 1
 end
 
@@ -121,7 +132,10 @@ let half_lsb_mv = min(strobed[2], -strobed[3])*1000
 let half_lsb_window_mv = min(strobed[6], -strobed[7])*1000
 let vg_left_lsb = max(abs(vgleft[0]), abs(vgleft[1]))
 let vg_left_window_lsb = max(abs(vgleft[4]), abs(vgleft[5]))
-print vg_cross_mv lsb_mv residue_lsb half_lsb_mv residue_window_lsb half_lsb_window_mv vg_left_lsb vg_left_window_lsb
-print starts targets strobed settled vgleft
+let expected = targets gt vx
+let wrong = abs((decision gt 0.6) - expected)
+let wrong_decisions = mean(wrong)*length(wrong)
+print vg_cross_mv lsb_mv residue_lsb half_lsb_mv residue_window_lsb half_lsb_window_mv vg_left_lsb vg_left_window_lsb wrong_decisions
+print starts targets strobed settled vgleft decision
 .endc
 .end

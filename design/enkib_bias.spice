@@ -2,14 +2,16 @@
 .subckt enkib_bias vdd vss vg vbp vbpc vbnc
 
 * SOURCE GATE
-* a 0.8 scale copy of MA into a short diode; the diode needs no match to the sources and its small gate
-* leaves the sources as the only large load on vbp
-XMRP vbp vg vss vss sg13_lv_nmos w=60u l=4u ng=6 as=14.2p ad=11.4p ps=82.28u pd=62.28u
+* A 1.2 scale copy of MA into a short diode. The diode need not match the sources, and its small
+* gate leaves them as the only large load on vbp. At 5/2 it puts 2 I_A in each source.
+XMRP vbp vg vss vss sg13_lv_nmos w=60u l=4u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMPD vbp vbp vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * CASCODE GATE
 * A tenth-scale branch of the comparator (source, MA, cascode and load) whose drain node is held
-* by an amplifier, so the core drains stay put while vbp and VG settle.
+* by a one-transistor amplifier, so the core drains stay put while vbp and VG settle. The amplifier
+* runs on a degenerated copy of MB, whose current moves with VG about half as fast as that of MA,
+* so the drain voltage of the core stays nearly flat across VG.
 XMPS rep vbp vdd vdd sg13_lv_pmos w=4u l=9u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMAR rep vg vss vss sg13_lv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMCR sink vbpc rep rep sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -20,7 +22,7 @@ XMAS vbpc vg ampdeg vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u p
 XRAS ampdeg vss vss rppd w=0.5u l=357.5u b=0
 
 * CLAMP GATE
-* load replica at a twentieth of I_A with the clamp device diode-connected on top
+* load replica at a twentieth of I_A with a clamp device diode-connected on top
 XMPN vbnc vbp vdd vdd sg13_lv_pmos w=1u l=9u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNC vbnc vbnc clamprep vss sg13_lv_nmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNG1 clamprep clamprep clampmid vss sg13_lv_nmos w=0.7u l=10u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u

@@ -1,0 +1,20 @@
+# Recovery of the comparator at the strobe
+
+`benches/tia_recovery.sp` drives VG through 10 kOhm into the core, comparator and bias, with the latch of `design/enkib_latch.spice` on the outputs, clocked so that it decides 500 ns after each code change. It finds the crossing of its own corner with a DC sweep, then starts VG either 16 LSB on the other side of the crossing (well past the linear range of the clamp) or at the far end of the window, steps it to 1 LSB or half an LSB past the crossing, and reads `outp - outn` at the falling clock edge. The residue is the difference from the settled value, in LSB of output.
+
+| figure | ss, 1.08 V, 0 C | ff, 1.08 V, 105 C | limit |
+|---|---|---|---|
+| crossing (mV) | 232.7 | 110.6 | |
+| output for 1 LSB, settled (mV) | 20.4 | 15.7 | |
+| residue_lsb, from 16 LSB | 3.10 | 1.21 | 0.02 |
+| half_lsb_mv, from 16 LSB | -50.2 | -7.8 | 10 |
+| residue_window_lsb, from the window end | 14.4 | 0.97 | |
+| half_lsb_window_mv | -273 | 0.10 | |
+| VG left at the strobe, from 16 LSB (LSB) | 1.01 | 0.05 | |
+| wrong latch decisions of 8 | 6 | 3 | 0 |
+
+Runs: `python3 -m enkib.sim benches/tia_recovery.sp --corner slow` and `--corner fast --vdd 1.08`. At typical the same bench gives a residue of 3.4 LSB and 6 wrong decisions of 8.
+
+With a 20 fF stand-in in place of the latch (a scratch copy of the bench, same corners), the residue from 16 LSB is 1.0 LSB at slow and 0.62 LSB at fast, and half an LSB gives 6.6 and 3.2 mV of the right sign. From the far end of the window the slow corner still reads the wrong sign at half an LSB.
+
+The latch input, about 285 fF on each side, is the first cause (see tia-latch-load). Behind it the drift of the bias after a step lifts the output common mode and disturbs VG (see tia-load-topology). The comparator does not meet the recovery budget.
