@@ -48,6 +48,8 @@ def context(description):
     point = sim.corner(args.corner, process=args.process, res=args.res, cap=args.cap, hbt=args.hbt, temp=args.temp, vdd=args.vdd)
     parameters = dict(pair.split("=", 1) for pair in args.set)
     header = sim.header(point, args.seed) + "".join(f".param {name}={value}\n" for name, value in parameters.items())
+    if args.seed:
+        parameters["seed"] = str(args.seed)
     folder = Path(args.dir or ROOT / "build/bench" / f"{Path(sys.argv[0]).stem}_{args.corner}")
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"

@@ -18,22 +18,24 @@ def figures(context):
     final_start = STOP - FINAL
 
     ripple = {name: measure.ripple_pct(time, current, final_start, STOP) for name, current in currents.items()}
-    ripple_name, ripple_worst = measure.worst(ripple)
+    _, ripple_worst = measure.worst(ripple)
     vg_mean = measure.time_mean(time, measure.vector(plot, "v(xip.vg)"), final_start, STOP)
-
-    # gm*R at the loop's mean VG, on the DC characteristic of the same corner
-    vg, _, current_a, current_b, source_b = crossover.characteristic(context, "characteristic", low=vg_mean - 3 * SPAN, high=vg_mean + 3 * SPAN)
-    gmr = measure.gm_r(vg, current_a, current_b, source_b, vg_mean, SPAN)
-    reference = crossover.reference_gmr(context)
 
     found = {
         "ready_us": measure.ready_time(time, lock, currents, final_start) * 1e6,
         "lock_us": measure.last_rise(time, lock) * 1e6 if lock[-1] >= 0.5 else STOP * 1e6,
         "ripple_pct": ripple_worst,
-        "gmr_error_pct": (gmr / reference - 1) * 100,
-        "gmr": gmr,
         "vg_loop_mv": vg_mean * 1e3,
     }
+
+    # gm*R at the loop's mean VG, on the DC characteristic of the same corner. ngspice draws mismatch instance by
+    # instance in netlist order, so a second deck would hold another sample: with a seed this figure is left out.
+    if context.parameters.get("seed"):
+        print("note: closed-loop gm*R is not taken for a mismatch sample, whose DC characteristic would draw other values", file=sys.stderr)
+    else:
+        vg, _, current_a, current_b, source_b = crossover.characteristic(context, "characteristic", low=vg_mean - 3 * SPAN, high=vg_mean + 3 * SPAN)
+        gmr = measure.gm_r(vg, current_a, current_b, source_b, vg_mean, SPAN)
+        found |= {"gmr_error_pct": (gmr / crossover.reference_gmr(context) - 1) * 100, "gmr": gmr}
     found |= {f"ripple_{name}_pct": value for name, value in ripple.items()}
     found |= {f"{name}_ua": measure.time_mean(time, current, final_start, STOP) * 1e6 for name, current in currents.items()}
     return found
