@@ -22,7 +22,8 @@ yet is listed in ``signoff/pending``.
      - blocking
      - A clamp of kit devices between ``outp`` and ``outn`` gives the TIA a defined transresistance of 1 to 3 MOhm and
        a time constant under 100 ns. A switched reset was left out because it needs a third timing event.
-     - ``powerup`` rows at four window shifts; ``benches/tia_recovery.sp`` at slow 0 C and fast 105 C 1.08 V
+     - ``powerup`` rows at four window shifts; ``benches/tia_recovery.sp`` at slow 0 C and fast 105 C 1.08 V, which
+       still misses its budget and is listed as pending
    * - 2
      - One whole-circuit run a corner tests one arbitrary position of the crossing between two codes, so a multi-code
        cycle passes or fails by luck.
@@ -95,7 +96,7 @@ yet is listed in ``signoff/pending``.
      - major
      - The window is sized from ``vg_cross_mv`` at those crossings too, with margin for mismatch. ``crossover`` fails
        when the decision point lies outside the window, and ``powerup`` is run at both crossings.
-     - ``crossover``; ``make crossings``
+     - ``crossover``; ``make crossings``, whose figures are recorded in the design notes
    * - 14
      - Reset released while the chip's window reference is still low ends the search at code 511 and raises ``lock``,
        which then stays high while tracking walks a long way back to the crossing.
@@ -108,4 +109,4 @@ yet is listed in ``signoff/pending``.
        decision costs hundreds of microseconds of tracking.
      - major
      - Reset holds code 511, so the bias nodes are charged before the first trial.
-     - ``powerup`` at slow; runs with both initial latch states and comparator mismatch (not run)
+     - ``powerup`` at slow; two mismatch samples at slow; runs with each initial latch state forced (not run)
