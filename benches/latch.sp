@@ -36,7 +36,7 @@ xloadn cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xloadp cmpb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .options method=gear reltol=1e-4
-.save v(clks) v(clk) v(cmp) v(inp) v(inn) v(nodep) v(srcp) v(srcn) i(vkickp) i(vkickn) i(vsupply)
+.save v(clks) v(clk) v(cmp) v(inp) v(srcp) i(vkickp) i(vkickn) i(vsupply)
 
 .control
 tran 0.2n 21.2u 0 1n
@@ -74,6 +74,7 @@ let wrong = 0
 let previous = 0
 let delay_max = 0
 let delay_max_2mv = 0
+let delay_max_10mv = 0
 let kick_max = 0
 let kick_peak = 0
 let charge_max = 0
@@ -102,6 +103,10 @@ while k lt 21
       if small[k] gt 0
         if delay gt delay_max_2mv
           let delay_max_2mv = delay
+        end
+      else
+        if delay gt delay_max_10mv
+          let delay_max_10mv = delay
         end
       end
     end
@@ -147,6 +152,7 @@ meas tran ihold avg i(vsupply) from=20.8u to=20.95u
 let wrong_decisions = wrong
 let delay_ns = delay_max*1e9
 let delay_2mv_ns = delay_max_2mv*1e9
+let delay_10mv_ns = delay_max_10mv*1e9
 let kickback_mv = kick_max*1e3
 let kickback_peak_mv = kick_peak*1e3
 let kickback_reset_mv = kick_reset*1e3
@@ -155,7 +161,7 @@ let kickback_diff_fc = charge_diff_max*1e15
 let kickback_reset_fc = charge_reset*1e15
 let idd_avg_ua = -iavg*1e6
 let idd_hold_na = -ihold*1e9
-print wrong_decisions delay_ns delay_2mv_ns kickback_fc kickback_diff_fc kickback_mv kickback_peak_mv
+print wrong_decisions delay_ns delay_10mv_ns delay_2mv_ns kickback_fc kickback_diff_fc kickback_mv kickback_peak_mv
 print kickback_reset_fc kickback_reset_mv idd_avg_ua idd_hold_na
 .endc
 .end

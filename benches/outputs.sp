@@ -12,6 +12,9 @@ vma da dacore 0
 vmb db dbcore 0
 xtia vddc 0 da db vbp vbpc vbnc outp outn enkib_tia
 xbias vddc 0 vgc vbp vbpc vbnc enkib_bias
+* start near the crossing, as for the outputs below
+.nodeset v(da)={vdd-0.4} v(db)={vdd-0.4} v(outp)=0.38 v(outn)=0.38 v(sb)=0.05
+.nodeset v(vbp)={vdd-0.57} v(vbpc)={vdd-0.8} v(vbnc)=0.81
 
 * OUTPUTS
 * Newton from an all-zero start diverges in the self-biased cascodes and then

@@ -18,3 +18,24 @@ Runs: `python3 -m enkib.sim benches/tia_recovery.sp --corner slow` and `--corner
 With a 20 fF stand-in in place of the latch (a scratch copy of the bench, same corners), the residue from 16 LSB is 1.0 LSB at slow and 0.62 LSB at fast, and half an LSB gives 6.6 and 3.2 mV of the right sign. From the far end of the window the slow corner still reads the wrong sign at half an LSB.
 
 The latch input, about 285 fF on each side, is the first cause (see tia-latch-load). Behind it the drift of the bias after a step lifts the output common mode and disturbs VG (see tia-load-topology). The comparator does not meet the recovery budget.
+
+## With the smaller latch input
+
+The latch inputs were then cut from 20/1 um to 10/1 um, with 72 to 148 fF on each input (see latch-offset). The same
+bench, `python3 -m enkib.sim benches/tia_recovery.sp --corner slow` and `--corner fast --vdd 1.08`, then gives:
+
+| figure | ss, 1.08 V, 0 C | ff, 1.08 V, 105 C | limit |
+|---|---|---|---|
+| output for 1 LSB, settled (mV) | 20.4 | 15.7 | |
+| residue_lsb, from 16 LSB | 1.10 | 0.74 | 0.02 |
+| half_lsb_mv, from 16 LSB | -7.7 | 1.9 | 10 |
+| residue_window_lsb, from the window end | 11.6 | 0.97 | |
+| VG left at the strobe, from 16 LSB (LSB) | 0.77 | 0.04 | |
+| wrong latch decisions of 8 | 6 | 4 | 0 |
+
+Three changes have now been tried against this budget: the NMOS load taken at the clamp midpoint instead of a
+mirror (see tia-load-topology), a 20 fF stand-in for the latch, and the smaller latch input. None meets 0.02 LSB from
+a saturated start. The closed loop is not held back by it while tracking, where successive codes are one LSB apart
+and the TIA stays in its linear range: every `powerup` run of the locked corners and shifts dithers between two
+codes. The drift of the bias after a large step, which lifts the output common mode and disturbs VG through the
+core's gate-drain capacitance, is the next cause to remove.
