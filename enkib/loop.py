@@ -79,7 +79,7 @@ XCWSRC0 isrc0 0 cparasitic c=100f
 XCWSRC1 isrc1 0 cparasitic c=100f
 
 .control
-save v(xip.vg) v(lock) v(cmp) i(vdd) i(vsense_snk0) i(vsense_snk1) i(vsense_src0) i(vsense_src1) {saves}
+save v(vdd) v(xip.vg) v(lock) v(cmp) i(vdd) i(vsense_snk0) i(vsense_snk1) i(vsense_src0) i(vsense_src1) {saves}
 tran 5n {stop} 0 20n
 write tran.raw
 .endc
@@ -99,6 +99,14 @@ def run(context, name, shift, stop, saves=""):
     plot = measure.read_raw(folder / "tran.raw")[0]
     measure.require_end(measure.vector(plot, "time"), stop)
     return plot
+
+
+def lock_level(plot):
+    """lock as a share of the supply, so a flag that never rises reads 0 rather than an undefined ratio."""
+    supply = measure.vector(plot, "v(vdd)")[-1]
+    if supply <= 0:
+        raise measure.MeasureError("the supply is not up at the end of the run")
+    return measure.vector(plot, "v(lock)") / supply
 
 
 def output_currents(plot):

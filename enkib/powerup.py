@@ -13,7 +13,7 @@ def figures(context):
     shift = context.parameters.get("window_shift", "0")
     plot = loop.run(context, "loop", shift, STOP)
     time = measure.vector(plot, "time")
-    lock = measure.vector(plot, "v(lock)") / measure.vector(plot, "v(lock)").max()
+    lock = loop.lock_level(plot)
     currents = loop.output_currents(plot)
     final_start = STOP - FINAL
 
