@@ -35,7 +35,8 @@ Ccmp cmp 0 10f
 XLOADN cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XLOADP cmpb cmp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-.options method=gear reltol=1e-4
+* Without the smaller gmin the run stops with "timestep too small" on vg at ff, 105 C, 1.08 V with res wcs.
+.options method=gear reltol=1e-4 gmin=1e-14
 .control
 save v(outp) v(outn) v(vg) v(vbp) v(vbpc) v(vbnc) v(xtia.cm) v(cmp)
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner and by
-recomputing its budgets. A second reading of the plan added three cases (13 to 15). Each row gives the failing case,
-its severity, the fix taken or the reason for none, and the test or run that covers it. A row whose test is not built
-yet is listed in ``signoff/pending``.
+These are the faults found in the plan before any circuit was drawn, by working concrete cases through it at the
+worst corner and by recomputing its budgets, and three more cases (13 to 15) from a second reading of the plan. Each
+row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
+A row whose test is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ The DAC window lies above the zero-current state, so every code gives a live cor
 ## Results
 
 Figures of the schematic with junction areas and estimated wire loads, from `signoff run signoff/enkib.toml` on
-2026-12-23 (the run that `make test` makes; its table is `build/signoff/enkib/spec/table.md`). Corners are typical (tt,
+2026-12-24 on a clean clone (the run that `make test` makes; its table is `build/signoff/enkib/spec/table.md`). Corners are typical (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, res and cap wcs) and fast (ff, 1.32 V, 105 C, res and cap bcs). No figure comes
 from an extracted layout or from the model yet.
 
@@ -34,17 +34,24 @@ from an extracted layout or from the model yet.
 | gm·R against typical 27 C, decision point | ±5% | −4.52% | slow, 1.08 V, 105 C | schematic, `crossover` |
 | gm·R, stretch bound | ±3% | −4.52% (missed, 6 of 27 points outside) | slow, 1.08 V, 105 C | schematic, `crossover` |
 | mismatch samples within 8%, slow 1.08 V, 0 and 105 C | ≥ 0.975 of 40 | 1.0 | both temperatures | schematic, `crossover` |
-| closed-loop gm·R, typical | ±5% | −0.19% | window shift 0.75 | schematic, `powerup` |
+| closed-loop gm·R, typical | ±5% | −0.18% | window shift 0.25 | schematic, `powerup` |
 | closed-loop gm·R, every corner | ±5% | −3.12% | fast, window shift 0.75 | schematic, `powerup` |
-| ready time from the supply ramp | ≤ 60 us | 33.8 us | slow, window shift 0 | schematic, `powerup` |
+| ready time from the supply ramp | ≤ 60 us | 36.0 us | typical, window shift 0 | schematic, `powerup` |
 | output ripple while tracking | ≤ 1.5% | 0.34% | slow, window shift 0.25 | schematic, `powerup` |
 | VG time constant after one LSB | ≤ 100 ns | 30.1 ns | fast | schematic, `dac` |
 | output change at 0.4 V from the rail, 1.08 V | ≤ 1% | 0.29% | slow | schematic, `outputs` |
-| supply current, typical | ≤ 90 uA | 32.6 uA | typical | schematic and standard cells, `supply` |
+| supply current, typical | ≤ 90 uA | 32.5 uA | typical | schematic and standard cells, `supply` |
 | model against transistors over temperature | ≤ 1% | not built | | |
 | controller bench, reset test, flow and slack | | not built | | |
 
-Rows that are not met or not built stand in `signoff/pending`, which CI prints.
+Rows that are not met or not built stand in `signoff/pending`, which CI prints. The TIA's own transient bench still
+misses its recovery budget from a saturated start (doc/notes/tia-recovery.md), which costs a few tracking steps after
+the search but does not move the locked rows.
+
+![Power-up at typical](doc/powerup_typical.png)
+
+The plot shows VG, lock and the four outputs of the `powerup` run at typical, window shift 0, from the same sign-off
+run (drawn by `scripts/plot_powerup.py`, which `make sim` also calls).
 
 ## Getting started
 
@@ -89,7 +96,7 @@ resistor), outside CI.
 ## DAC window
 
 The window was chosen from `vg_cross_mv` of the crossover bench. The decision point lies at 232.7 mV at slow and
-106.8 mV at fast (`signoff run`, 2026-12-23), and at 242.0 mV (ss, 0 C, res bcs, 1.08 V) and 96.5 mV (ff, 105 C,
-res wcs, 1.08 V) at the crossings (`benches/tia_dc.sp` through `python3 -m enkib.sim`). Mismatch moves it by 0.66 mV
-sigma at slow. A window of 80 to 260 mV (LSB 0.352 mV) leaves at least 47 LSB at each end, against the 10 LSB asked
-for. `crossover` fails when the decision point lies outside the window.
+106.8 mV at fast (`signoff run`, 2026-12-24), and at 242.0 mV (ss, 0 C, res bcs, 1.08 V) and 96.5 mV (ff, 105 C,
+res wcs, 1.08 V) at the crossings (`make crossings`, 2026-12-24). Mismatch moves it by 0.65 mV
+sigma at slow 0 C over 40 samples. A window of 80 to 260 mV (LSB 0.352 mV) leaves at least 47 LSB at each end, where
+the budget sets 10. `crossover` fails when the decision point lies outside the window.

@@ -2,12 +2,12 @@
 
 Reset holds code 511, the top of the window, so the bias of the comparator is charged before the first trial. Two
 mismatch samples of the whole circuit at slow (ss, 1.08 V, 0 C, res and cap wcs) were run with
-`python3 -m enkib.powerup --corner slow --seed N --set window_shift=0` on 2026-12-23:
+`python3 -m enkib.powerup --corner slow --seed N --set window_shift=0` on 2026-12-24, with the 10/1 um latch inputs:
 
 | Seed | `lock_us` | `ready_us` | `ripple_pct` | `vg_loop_mv` |
 |---|---|---|---|---|
-| 3 | 29.0 | 32.8 | 0.36 | 231.2 |
-| 7 | 29.0 | 34.2 | 0.23 | 234.2 |
+| 3 | 29.0 | 33.8 | 0.21 | 231.3 |
+| 7 | 29.0 | 34.4 | 0.21 | 234.2 |
 
 Both searches end next to the crossing, and lock rises at the same clock edge as without mismatch. The latch is
 overwritten at the three falling edges between the end of reset and the first trial, so its state at power-up does
