@@ -64,23 +64,31 @@ def run(deck_text, folder, point=None, seed=None, header_text=None, timeout=1800
     return log
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck")
+def add_point_arguments(parser):
+    """The options that name a corner and its changes, shared by every command line that runs a deck."""
     parser.add_argument("--corner", default="typical", choices=sorted(CORNERS))
     for key in ("process", "res", "cap", "hbt"):
         parser.add_argument(f"--{key}")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--seed", type=int)
-    parser.add_argument("--dir", default=None)
+    parser.add_argument("--dir")
+
+
+def point_of(args):
+    return corner(args.corner, process=args.process, res=args.res, cap=args.cap, hbt=args.hbt, temp=args.temp, vdd=args.vdd)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    add_point_arguments(parser)
     args = parser.parse_args()
-    point = corner(args.corner, process=args.process, res=args.res, cap=args.cap, hbt=args.hbt, temp=args.temp, vdd=args.vdd)
     deck = Path(args.deck)
     folder = Path(args.dir or ROOT / "build/sim" / f"{deck.stem}_{args.corner}")
     text = deck.read_text().replace("$ROOT", str(ROOT))
     try:
-        log = run(text, folder, point, args.seed)
+        log = run(text, folder, point_of(args), args.seed)
     except RuntimeError as error:
         print(error, file=sys.stderr)
         return 1
