@@ -4,7 +4,7 @@ LIBERTY  := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELLS := $(KIT)/spice/sg13g2_stdcell.spice
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cosim ctrl gds rules picture sim test signoff crossings review dnl clean
+.PHONY: all cosim ctrl gds rules picture sim decks test signoff crossings review dnl clean
 
 all: cosim ctrl gds
 
@@ -49,10 +49,15 @@ sim: cosim
 	$(PYTHON) -m enkib.powerup --corner typical --set window_shift=0 --dir build/sim/powerup
 	$(PYTHON) scripts/plot_powerup.py build/sim/powerup/loop/tran.raw build/sim/powerup_typical.png
 
+# EVERY DECK ONCE AT TYPICAL
+decks:
+	$(PYTHON) scripts/decks.py -j $(JOBS)
+
 # TESTS AND SIGN-OFF
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rules
+	$(MAKE) decks
 	$(MAKE) signoff
 
 signoff: all
