@@ -131,5 +131,17 @@ echo "headroom_snk0_mv = $headroom_snk0_mv"
 echo "headroom_src0_mv = $headroom_src0_mv"
 echo "reference_ua = $reference_ua"
 echo "filter_drop_uv = $filter_drop_uv"
+
+* CURRENT AGAINST DRAIN VOLTAGE
+* Each drain is swept over the whole supply with the others at mid-rail, one raw file an output.
+* This comes after the figures are printed, so nothing above depends on it.
+dc vsnk0 0 $supply 10m
+write drain_isnk0.raw v(isnk0) i(vsnk0)
+dc vsnk1 0 $supply 10m
+write drain_isnk1.raw v(isnk1) i(vsnk1)
+dc vsrc0 0 $supply 10m
+write drain_isrc0.raw v(isrc0) i(vsrc0)
+dc vsrc1 0 $supply 10m
+write drain_isrc1.raw v(isrc1) i(vsrc1)
 .endc
 .end
