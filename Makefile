@@ -4,7 +4,7 @@ LIBERTY  := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELLS := $(KIT)/spice/sg13g2_stdcell.spice
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cosim ctrl gds rules picture sim test signoff crossings review dnl clean
+.PHONY: all cosim ctrl gds rules picture sim test signoff crossings review dnl spread datasheet clean
 
 all: cosim ctrl gds
 
@@ -72,6 +72,14 @@ review: all
 # DAC DNL AGAINST WINDOW SOURCE RESISTANCE, OUTSIDE CI
 dnl:
 	$(PYTHON) scripts/dnl_source.py
+
+# OUTPUT SPREAD OVER MISMATCH AT SLOW, OUTSIDE CI
+spread:
+	$(PYTHON) scripts/spread.py --jobs 2
+
+# DATASHEET AND README RESULTS FROM THE LAST MAKE TEST, OUTSIDE CI
+datasheet: gds
+	$(PYTHON) scripts/datasheet.py build/signoff $(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE))
 
 clean:
 	rm -rf build

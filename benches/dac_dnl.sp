@@ -50,6 +50,8 @@ Vdb db 0 0.5
 
 .control
 run
+* VG against code for the DNL curve, computed by scripts/curves.py with the same endpoint line
+write vg_code.raw v(vg)
 let out = v(vg)
 let lsb = (out[511] - out[0])/511
 let dnl = (out[1,511] - out[0,510])/lsb - 1

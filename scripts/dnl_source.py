@@ -10,6 +10,9 @@ sys.path.insert(0, str(ROOT))
 
 from enkib import sim  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+import curves  # noqa: E402
+
 OUT = ROOT / "build/dnl"
 DECK = ROOT / "benches/dac_dnl.sp"
 RESISTANCES = [1, 10, 30, 100]
@@ -41,6 +44,10 @@ def main():
     lines += [f"| {corner} | {resistance} | {dnl:.3f} | {inl:.3f} |" for corner, resistance, dnl, inl in results]
     (OUT / "summary.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+
+    # CURVES FOR THE DATASHEET
+    curves.dnl_code(OUT, ROOT / "doc/dnl_code.png")
+    curves.dnl_source(OUT, ROOT / "doc/dnl_source.png")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,10 @@
+# Demo
+
+## Results
+
+Hand-written text stays.
+
+<!-- BEGIN GENERATED results -->
+<!-- END GENERATED results -->
+
+Hand-written text after.
