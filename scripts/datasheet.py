@@ -336,7 +336,7 @@ def rows_table(configurations, short=False):
                                   summary["source"], summary["status"]])
                 else:
                     lines.append([name, limit_text(row), range_text(summary["typical"], unit),
-                                  range_text([summary["low"], summary["high"]], unit), summary["spread"] or "no samples",
+                                  range_text([summary["low"], summary["high"]], unit), summary["spread"] or ("a share of the samples, see Mismatch" if "samples" in row else "no samples"),
                                   f"{worst_text} at {where_text(summary['where'])}", with_unit(summary["margin"], unit),
                                   summary["source"], summary["status"]])
     if short:
@@ -596,15 +596,15 @@ def area_section(configurations, gds):
     for cell in UNDRAWN:
         devices = device_area(cell)
         estimate += devices * ratio
-        lines.append([f"`{cell}`", "", f"{devices * ratio:.0f}", f"estimated, {devices:.0f} um² of devices × {ratio:.2f}"])
+        lines.append([f"`{cell}`", "not drawn", f"{devices * ratio:.0f}", f"estimated, {devices:.0f} um² of devices × {ratio:.2f}"])
     _, _, log = flow_log(configurations)
     analog = drawn_total + estimate
     if log is None:
-        lines.append(["`enkib_ctrl`", "", "not in this run", "bench `flow` was not in this run"])
+        lines.append(["`enkib_ctrl`", "not in this run", "not in this run", "bench `flow` was not in this run"])
         total = (f"The analog blocks come to about {analog:.0f} um² before they are placed together. The controller's "
                  "area is not in this run, so no total is given.")
     else:
-        lines.append(["`enkib_ctrl`", "", f"{log['core_area_um2']:.0f}",
+        lines.append(["`enkib_ctrl`", "placed by the flow", f"{log['core_area_um2']:.0f}",
                       f"flow core area, {log['cells']:.0f} cells of {log['cell_area_um2']:.0f} um², die {log['die_area_um2']:.0f} um²"])
         total = (f"The analog blocks come to about {analog:.0f} um² and the whole IP to about "
                  f"{analog + log['core_area_um2']:.0f} um², before the blocks are placed together.")
@@ -636,13 +636,20 @@ def curve_list(spec, stamp):
     ]
 
 
-MISSING_CURVES = {
-    "gmr_temperature": "The curve of gm·R against temperature is left out: bench `crossover` was not in this run.",
-    "mismatch_histogram": "The mismatch histogram is left out: this run holds no mismatch sample of `crossover`.",
-    "powerup": "The power-up curve is left out: the typical run of `powerup` at window shift 0 was not in this run.",
-    "drain_current": "The curve of output current against drain voltage is left out: the `outputs` runs of this "
-                     "sign-off run wrote no drain sweep.",
-    "noise": "The output noise curve is left out: bench `model`, which writes `output_noise.csv`, was not in this run.",
+CURVE_BENCHES = {
+    "gmr_temperature": ("crossover", "curve of gm·R against temperature"),
+    "mismatch_histogram": ("crossover", "mismatch histogram"),
+    "powerup": ("powerup", "power-up curve"),
+    "drain_current": ("outputs", "curve of output current against drain voltage"),
+    "noise": ("model", "output noise curve"),
+}
+
+MISSING_DATA = {
+    "gmr_temperature": "the crossover runs hold no sweep over temperature.",
+    "mismatch_histogram": "this run holds no mismatch sample of `crossover`.",
+    "powerup": "the typical run of `powerup` at window shift 0 is not in this run.",
+    "drain_current": "the `outputs` runs of this sign-off run wrote no drain sweep.",
+    "noise": "the `model` runs of this sign-off run wrote no `output_noise.csv`.",
 }
 
 
@@ -653,7 +660,11 @@ def curves_section(spec, images, stamp):
         try:
             function(spec, target)
         except curves.MissingData:
-            parts.append(MISSING_CURVES[key])
+            bench, what = CURVE_BENCHES[key]
+            if (Path(spec) / bench).is_dir():
+                parts.append(f"The {what} is left out: {MISSING_DATA[key]}")
+            else:
+                parts.append(f"The {what} is left out: bench `{bench}` was not in this run.")
             continue
         except MeasureError as error:
             raise DatasheetError(f"curve {key}: {error}") from None

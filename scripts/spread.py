@@ -7,6 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -81,11 +83,16 @@ def main():
     print(f"{len(rows)} points of {len(SEEDS)} samples in {folder / 'spread.csv'}")
 
     # SUMMARY AND CURVE
-    lines = ["| VG (V) | I_A (uA) | " + " | ".join(f"{name} mean (uA) | {name} sigma (%)" for name in OUTPUTS) + " |"]
-    lines.append("|---|---|" + "---|---|" * len(OUTPUTS))
+    lines = ["| VG (V) | I_A (uA) | " + " | ".join(f"{name} mean (uA) | {name} sigma (%)" for name in OUTPUTS)
+             + " | correlation of the sinks | of the sources |"]
+    lines.append("|---|---|" + "---|---|" * len(OUTPUTS) + "---|---|")
     for entry in curves.spread_table(folder / "spread.csv"):
         cells = [f"{entry[name][0]:.3f} | {100 * entry[name][1] / entry[name][0]:.2f}" for name in OUTPUTS]
-        lines.append(f"| {entry['vg_v']:g} | {entry['ia_ua']:.3f} | " + " | ".join(cells) + " |")
+        # outputs of one kind share their reference, so a high correlation puts the spread there
+        same = [row for row in rows if row[1] == entry["vg_v"]]
+        sinks = numpy.corrcoef([row[3] for row in same], [row[4] for row in same])[0, 1]
+        sources = numpy.corrcoef([row[5] for row in same], [row[6] for row in same])[0, 1]
+        lines.append(f"| {entry['vg_v']:g} | {entry['ia_ua']:.3f} | " + " | ".join(cells) + f" | {sinks:.2f} | {sources:.2f} |")
     (folder / "summary.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     curves.spread(folder / "spread.csv", ROOT / "doc/output_spread.png")

@@ -78,8 +78,8 @@ typical, but every locked row is met with it.
 ## Drawn cells
 
 The core pair with its resistor and the TIA's PMOS sources and NMOS loads are drawn in common centroid with dummies
-by `layout/draw.py` (details in doc/notes/layout.md). `signoff run signoff/enkib_core.toml` in the same clean-clone
-run gave zero DRC errors, an LVS match in all three cells, SIGNOFF PASS, and the row below on the extracted cells,
+by `layout/draw.py` (details in doc/notes/layout.md). `signoff run signoff/enkib_core.toml` in the clean-clone
+run of 2026-12-24 gave zero DRC errors, an LVS match in all three cells, SIGNOFF PASS, and the row below on the extracted cells,
 with the blocks not yet drawn as schematics. `make rules` found no violation of LU.b or of the wide-metal spacing
 rules in the three GDS files.
 
@@ -112,8 +112,10 @@ make test    # the tests, the own rule check on the GDS, signoff run on both con
 `.ci/run` installs what the tests need and calls `make test`. Outside CI, `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges (slow and cold with the low resistor, fast and hot at 1.08 V with
 the high resistor) and `crossover` over every supply and temperature with the passives against the transistors,
-`make review` runs the whole-circuit cases of the design review, and `make dnl` sweeps the window's source
-resistance.
+`make review` runs the whole-circuit cases of the design review, `make dnl` sweeps the window's source
+resistance, and `make spread` runs the outputs over 100 mismatch samples at slow. `make datasheet` writes the
+generated parts of `doc/datasheet.md` and the results table above from `build/signoff` of the last `make test`
+(`make datasheet COMMIT=...` stamps the commit that made the run).
 
 ## Ports
 
@@ -145,10 +147,10 @@ DNL of the DAC against the source resistance of both window references, with mis
 | `rtl/enkib_ctrl.sv` | controller; `rtl/enkib_ctrl_cosim.v` wraps it for ngspice's d_cosim |
 | `benches/` | plain ngspice decks: `dac.sp`, `dac_dnl.sp`, `outputs.sp`, `latch.sp`, `tia_recovery.sp`, `tia_dc.sp`, and `window.spice` with the DAC window |
 | `enkib/` | command benches (`crossover`, `powerup`, `supply`, `stability`, `core`, and `review` for the review's whole-circuit cases) and the measurement code `measure.py` |
-| `scripts/` | controller synthesis (`synth_ctrl.ys`), its SPICE netlist writer, the power-up and layout plots, the crossings and review runs and the DNL sweep |
+| `scripts/` | controller synthesis (`synth_ctrl.ys`), its SPICE netlist writer, the power-up and layout plots, the crossings and review runs, the DNL sweep, the output spread, the datasheet writer (`datasheet.py`) and its curves (`curves.py`) |
 | `tests/` | tests of the measurement code and the rule check, test cases under `tests/cases/`, planted faults under `tests/faults/` |
 | `signoff/` | `enkib.toml`, `enkib_core.toml` for the drawn cells, the locked limits files and `pending` |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet, design review table and design notes |
 
 ## DAC window
 
