@@ -79,7 +79,7 @@ spread:
 
 # DATASHEET AND README RESULTS FROM THE LAST MAKE TEST, OUTSIDE CI
 datasheet: gds
-	$(PYTHON) scripts/datasheet.py build/signoff $(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE))
+	$(PYTHON) scripts/datasheet.py build/signoff $(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE)) $(foreach run,$(BESIDE),--beside $(run))
 
 clean:
 	rm -rf build

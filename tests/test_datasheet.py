@@ -119,6 +119,21 @@ def test_benches_of_the_model_and_the_flow_when_present(case):
     assert "bench `model` was not" not in text and "bench `flow` was not" not in text
 
 
+def test_a_second_run_stands_beside_the_first(case):
+    second = case / "schematic"
+    shutil.copytree(case / "run/demo", second)
+    for cells in second.rglob("cells.spice"):
+        cells.write_text(cells.read_text().replace(", extracted by Magic", ""))
+    values = second / "spec/values.csv"
+    values.write_text(values.read_text().replace("-4.0,", "-4.5,"))
+    datasheet.build(case / "run", case / "limits", case / "gds", case / "datasheet.md", case / "README.md", case,
+                    date="2026-01-02", commit="abc1234", second={"demo": second})
+    lines = [line for line in (case / "datasheet.md").read_text().splitlines() if "(`spread`)" in line]
+    assert len(lines) == 2
+    assert "−4.00% at fast" in lines[0] and "extracted drawn cells, other blocks schematic |" in lines[0]
+    assert "−4.50% at fast" in lines[1] and "| schematic, second run |" in lines[1]
+
+
 # MISSING OR UNREADABLE INPUT
 
 @pytest.mark.parametrize("path", [
