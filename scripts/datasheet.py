@@ -46,20 +46,16 @@ def with_unit(value, unit, digits=3):
 
 
 def limit_text(row):
-    unit = row.get("unit", "")
-
-    def with_unit(value, unit):
-        return f"{value:g}" + UNITS.get(unit, f" {unit}")
-
+    unit = UNITS.get(row.get("unit", ""), f" {row.get('unit')}")
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
         if low == -high:
-            return "±" + with_unit(high, unit)
-        return f"{with_unit(low, unit)} to {with_unit(high, unit)}"
+            return f"±{high:g}{unit}"
+        return f"{low:g}{unit} to {high:g}{unit}"
     if high is not None:
-        return "≤ " + with_unit(high, unit)
+        return f"≤ {high:g}{unit}"
     if low is not None:
-        return "≥ " + with_unit(low, unit)
+        return f"≥ {low:g}{unit}"
     raise DatasheetError(f"row {row['name']} has neither min nor max")
 
 
@@ -289,7 +285,7 @@ def row_summary(configuration, row):
         summaries.append(dict(
             row=row, status=status, where=where, value=value, margin=left, typical=typical,
             low=min(value for _, value in pairs), high=max(value for _, value in pairs), count=len(pairs),
-            spread="; ".join(spread) if spread else "", source=configuration.source(bench, folders), label=label,
+            spread="; ".join(spread), source=configuration.source(bench, folders),
             outside=sum(1 for _, value in pairs if margin(row, value) < 0)))
     return summaries
 
@@ -328,8 +324,7 @@ def rows_table(configurations, short=False, beside=None):
                 # a second run often holds a few benches only, so its rows without a figure are left out
                 others = [summary for summary in row_summary(beside[configuration.name], row) if "value" in summary]
                 for summary in others:
-                    summary["source"] = summary.get("source", "") + ", second run"
-                    summary["reason"] = summary.get("reason", "") + " (second run)"
+                    summary["source"] += ", second run"
                 summaries += others
             for summary in summaries:
                 name = row.get("about", row["name"]).replace("gm*R", "gm·R") + ("" if short else f" (`{row['name']}`)")
@@ -696,14 +691,15 @@ def replace_block(text, name, body, path):
     return pattern.sub(lambda _: f"{begin}\n{body.strip()}\n{end}", text)
 
 
-def write_blocks(path, blocks):
+def filled(path, blocks):
+    """The text of path with its generated blocks replaced; nothing is written here."""
     try:
         text = Path(path).read_text()
     except OSError:
         raise DatasheetError(f"{path} is missing") from None
     for name, body in blocks.items():
         text = replace_block(text, name, body, path)
-    Path(path).write_text(text)
+    return text
 
 
 # MAIN
@@ -752,7 +748,7 @@ def build(signoff, limits, gds, datasheet, readme, images, date=None, commit=Non
     blocks["timing"] = f"{stamp}\n\n{timing_table(configurations)}"
     blocks["area"] = f"{stamp}\n\n{area_section(configurations, gds)}"
     blocks["curves"] = f"{stamp}\n\n{curve_text}"
-    write_blocks(datasheet, blocks)
+    documents = {datasheet: filled(datasheet, blocks)}
 
     if readme:
         relative = os.path.relpath(Path(images), Path(readme).parent)
@@ -764,7 +760,11 @@ def build(signoff, limits, gds, datasheet, readme, images, date=None, commit=Non
         datasheet_link = os.path.relpath(Path(datasheet), Path(readme).parent)
         body = (f"{stamp}\n\n{summary}\n\nEach figure as typical, corner range and 3 sigma, with its margin and the "
                 f"curves, is in the [datasheet]({datasheet_link}).{picture}")
-        write_blocks(readme, {"results": body})
+        documents[readme] = filled(readme, {"results": body})
+
+    # both documents or neither
+    for path, text in documents.items():
+        Path(path).write_text(text)
 
 
 def main():
