@@ -606,13 +606,13 @@ def area_section(configurations, gds):
     analog = drawn_total + estimate
     if log is None:
         lines.append(["`enkib_ctrl`", "not in this run", "not in this run", "bench `flow` was not in this run"])
-        total = (f"The analog blocks come to about {analog:.0f} um² before they are placed together. The controller's "
+        total = (f"The analog blocks come to about {round(analog, -2):.0f} um² before they are placed together. The controller's "
                  "area is not in this run, so no total is given.")
     else:
         lines.append(["`enkib_ctrl`", "placed by the flow", f"{log['core_area_um2']:.0f}",
                       f"flow core area, {log['cells']:.0f} cells of {log['cell_area_um2']:.0f} um², die {log['die_area_um2']:.0f} um²"])
-        total = (f"The analog blocks come to about {analog:.0f} um² and the whole IP to about "
-                 f"{analog + log['core_area_um2']:.0f} um², before the blocks are placed together.")
+        total = (f"The analog blocks come to about {round(analog, -2):.0f} um² and the whole IP to about "
+                 f"{round(analog + log['core_area_um2'], -2):.0f} um², before the blocks are placed together.")
     text = table(["Block", "Size (um)", "Area (um²)", "Source"], lines)
     text += (f"\n\nThe factor {ratio:.2f} is the drawn cells' area over their own device area, dummies and taps included. "
              f"It is applied to the schematic blocks as a rough estimate, which a large resistor or capacitor array may not "

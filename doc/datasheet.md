@@ -254,7 +254,7 @@ estimate from the device area in their schematics. The controller's area comes f
 | `enkib_outputs` | not drawn | 14307 | estimated, 6699 um² of devices × 2.14 |
 | `enkib_ctrl` | not in this run | not in this run | bench `flow` was not in this run |
 
-The factor 2.14 is the drawn cells' area over their own device area, dummies and taps included. It is applied to the schematic blocks as a rough estimate, which a large resistor or capacitor array may not follow. The analog blocks come to about 70728 um² before they are placed together. The controller's area is not in this run, so no total is given.
+The factor 2.14 is the drawn cells' area over their own device area, dummies and taps included. It is applied to the schematic blocks as a rough estimate, which a large resistor or capacitor array may not follow. The analog blocks come to about 70700 um² before they are placed together. The controller's area is not in this run, so no total is given.
 <!-- END GENERATED area -->
 
 ## Curves
@@ -333,10 +333,12 @@ Sigma of each output current over 100 mismatch samples against I_A at slow, from
 
 ## Limitations
 
-- The window references must hold 10 ohm or less each, or the DAC's DNL exceeds its ±0.5 LSB budget.
+- Each window reference must have a source resistance of 10 ohm or less. At 30 ohm the DNL exceeds its ±0.5 LSB
+  budget at both corners.
 - The comparator is not memoryless. The clamp's transresistance on the latch input leaves one pole of 211 ns at
   slow (`benches/tia_recovery.sp`, 2026-12-24, doc/notes/tia-recovery.md), which costs a wrong bit-5 trial and a
   three-code tracking cycle at typical. Every locked row is met with it, and the TIA's own recovery bench stays on
   the pending list.
-- The stretch bound of ±3% on gm·R is missed at 105 C. The drift with temperature is the core's own.
+- The stretch bound of ±3% on gm·R is missed at 105 C. The drift with temperature is the core's own, and the
+  pending list keeps the row with its figure.
 - Output current noise is an estimate from `.noise`.
