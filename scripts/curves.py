@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import plot_powerup  # noqa: E402
 from enkib import measure  # noqa: E402
 
 OUTPUTS = ["isnk0", "isnk1", "isrc0", "isrc1"]
@@ -129,8 +130,6 @@ def mismatch_histogram(spec, image):
 # POWER-UP
 
 def powerup(spec, image, corner="typical", shift="0"):
-    import plot_powerup
-
     raw = Path(spec) / "powerup" / f"{corner}_window_shift_{shift}" / "loop" / "tran.raw"
     if not raw.exists():
         raise MissingData(f"{raw} is not in the run")
