@@ -4,7 +4,7 @@ LIBERTY  := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELLS := $(KIT)/spice/sg13g2_stdcell.spice
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cosim ctrl gds rules picture sim test signoff crossings review dnl clean
+.PHONY: all cosim ctrl logic flow gds rules picture sim test signoff crossings review dnl clean
 
 all: cosim ctrl gds
 
@@ -26,6 +26,14 @@ build/ctrl/enkib_ctrl_cells.v: rtl/enkib_ctrl.sv scripts/synth_ctrl.ys
 
 build/ctrl/enkib_ctrl_cells.spice: build/ctrl/enkib_ctrl_cells.v scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py $< $(STDCELLS) $@
+
+# CONTROLLER BENCHES IN ICARUS
+logic:
+	$(PYTHON) -m enkib.logic build/logic
+
+# CONTROLLER THROUGH THE STOCK OPENROAD FLOW
+flow:
+	$(PYTHON) scripts/flow.py build/flow
 
 # DRAWN CELLS
 PYTHON_EXE ?= $(PYTHON)
