@@ -107,7 +107,7 @@ module enkib_ctrl_tb;
   localparam integer CYCLE_CHECKS = 3;
 
   // RESET
-  // Asserted 100 ns after a falling edge and released 250 ns before a rising edge, away from both edges.
+  // Asserted 100 ns and released 150 ns after a falling edge, away from both clock edges.
   localparam integer RESET_CHECKS = 3;
 
   task automatic reset_and_release(input integer held_cycles);
@@ -117,7 +117,7 @@ module enkib_ctrl_tb;
     check(lock === 1'b0, "lock is not low right after reset");
     check(enable === 1'b0, "enable is not low right after reset");
     repeat (held_cycles) cycle();
-    #149 rst_n = 1'b1;
+    #150 rst_n = 1'b1;
     cycle_index = 0;
   endtask
 
@@ -200,7 +200,7 @@ module enkib_ctrl_tb;
       check(lock === 1'b0, "lock is not low while reset is held");
       check(enable === 1'b0, "enable is not low while reset is held");
     end
-    #149 rst_n = 1'b1;
+    #150 rst_n = 1'b1;
     cycle_index = 0;
 
     repeat (SEARCH_CYCLES) cycle();

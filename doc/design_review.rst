@@ -58,12 +58,12 @@ A row whose test is not built yet is listed in ``signoff/pending``.
        decided wrong.
      - minor
      - The trials of bits 8, 7 and 6 take two cycles each.
-     - ``ready``; the controller bench (not built)
+     - ``ready``; ``logic_bench``, with crossings 1 LSB from each level of the two-cycle trials
    * - 8
      - With the crossing within one LSB of a window end, a lock flag that follows the end code toggles at 500 kHz.
      - minor
      - ``lock`` falls only after four outward decisions in a row at code 0 or 511.
-     - the controller bench (not built); ``make review``, where with the crossing below the window (typical, shift
+     - ``logic_bench`` at both ends; ``make review``, where with the crossing below the window (typical, shift
        +300 LSB) and above it (slow, shift -100 LSB) lock stays low for the whole run
    * - 9
      - Sink consumers fed from ``vdd`` add their current to the supply figure.
@@ -104,7 +104,7 @@ A row whose test is not built yet is listed in ``signoff/pending``.
      - major
      - After the search, and after leaving an end code, ``lock`` rises only once the tracking decisions have
        reversed direction.
-     - the controller bench (not built)
+     - ``logic_bench``, with the crossing beyond code 511 for 60 cycles and then at 250
    * - 15
      - If reset holds code 0, the comparator's bias is off when the first trial is decided, and a wrong first
        decision costs hundreds of microseconds of tracking.

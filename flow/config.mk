@@ -26,5 +26,4 @@ export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 
 # FILL
-# Decap cells placed before detailed routing were seen to leave routing violations.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,6 +1,3 @@
-# Times the routed controller at one corner, with that corner's Liberty alone, on the flow's own parasitics.
-# Prints "name = value" lines in ns, um and counts for scripts/flow.py.
-
 proc say { name value } {
   puts "$name = $value"
 }
