@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,6 +91,37 @@ def route_violations(logs, reports):
     return drc_logged, antenna_nets
 
 
+def klayout_drc(reports):
+    """Items of the flow's KLayout deck, split into the chip's density rules and all others."""
+    path = reports / "6_drc.lyrdb"
+    if not path.exists():
+        raise FlowError(f"{path} is missing")
+    root = ElementTree.parse(path).getroot()
+    descriptions = {}
+    pending = [root.find("categories")]
+    while pending:
+        group = pending.pop()
+        if group is None:
+            continue
+        for category in group.findall("category"):
+            descriptions[category.findtext("name")] = category.findtext("description") or ""
+            pending.append(category.find("categories"))
+    items = root.find("items")
+    if not descriptions or items is None:
+        raise FlowError(f"{path.name} has no rule list or no item list")
+    density = other = 0
+    for item in items.findall("item"):
+        name = (item.findtext("category") or "").strip("'")
+        if name not in descriptions:
+            raise FlowError(f"{path.name} lists an item of unknown rule {name!r}")
+        # Global density and the coverage of any 800 um window can only be met on the whole chip after its fill.
+        if re.search(r"density|coverage ratio", descriptions[name], flags=re.I):
+            density += 1
+        else:
+            other += 1
+    return other, density
+
+
 def flow_metrics(logs):
     path = logs / "6_report.json"
     if not path.exists():
@@ -133,10 +165,15 @@ def run(work):
     if make(work, log=log) != 0:
         raise FlowError(f"the flow failed, see {log}")
 
+    drc_log = work / "drc.log"
+    if make(work, "drc", log=drc_log) != 0:
+        raise FlowError(f"the flow's KLayout DRC failed, see {drc_log}")
+
     results = work / "results" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     route_drc, antenna_nets = route_violations(logs, reports)
+    layout_drc, density_items = klayout_drc(reports)
     metrics = flow_metrics(logs)
 
     corners = {corner: time_corner(work, results, corner, flow_variable(work, f"{corner.upper()}_LIB_FILES"))
@@ -144,9 +181,11 @@ def run(work):
     timing_violations = sum(figures[name] for figures in corners.values() for name in TIMING_VIOLATIONS)
 
     figures = {
-        "violations": route_drc + antenna_nets + sum(metrics.values()) + timing_violations,
+        "violations": route_drc + antenna_nets + layout_drc + sum(metrics.values()) + timing_violations,
         "route_drc_violations": route_drc,
         "antenna_violations": antenna_nets,
+        "klayout_drc_violations": layout_drc,
+        "chip_density_items": density_items,
         "flow_drv_violations": sum(metrics.values()),
         "timing_violations": timing_violations,
     }
