@@ -87,10 +87,10 @@ tree, and the run folder holds all it writes.
 | `CORNERS` | slow fast, with the platform's `SLOW_LIB_FILES` (1.08 V, 125 C) and `FAST_LIB_FILES` (1.32 V, -40 C) | the flow repairs both corners |
 | `HOLD_SLACK_MARGIN` | 0.1 ns | |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 30%, 0.6 | |
-| `MAKE_TRACKS` | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cell grid and slow the router |
+| `MAKE_TRACKS` | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | detailed routing took 59 s, against 98 s with the platform's own tracks and layer adjustment (a scratch run of the same configuration, 2026-12-24) |
 | `FASTROUTE_TCL` | layer adjustment 0.3 | as above |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | the Liberty fanout limit of 8 also binds the clock tree |
-| `FILL_CELLS` | sg13g2_fill_1, sg13g2_fill_2 | no decap cells before detailed routing |
+| `FILL_CELLS` | sg13g2_fill_1, sg13g2_fill_2 | |
 
 The SDC (`flow/constraint.sdc`) assumes the following.
 
