@@ -106,10 +106,12 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 
 ```
 make sim     # the whole circuit powering up at typical, with its figures and build/sim/powerup_typical.png
-make test    # the tests, the own rule check on the GDS, signoff run on both configurations and the pending list
+make test    # the tests, the own rule check on the GDS, every deck once, signoff run on both configurations and the pending list
 ```
 
-`.ci/run` installs what the tests need and calls `make test`. Outside CI, `make crossings` runs each block's shortest
+`.ci/run` installs what the tests need and calls `make test`. Within it, `make decks` runs every deck under `benches/`
+once at typical and fails on any ngspice error or missing figure. `make logic` runs the controller's own testbenches in
+Icarus and `make flow` takes it through the stock OpenROAD flow; `signoff run` calls both as benches. Outside CI, `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges (slow and cold with the low resistor, fast and hot at 1.08 V with
 the high resistor) and `crossover` over every supply and temperature with the passives against the transistors,
 `make review` runs the whole-circuit cases of the design review, `make dnl` sweeps the window's source
@@ -145,9 +147,10 @@ DNL of the DAC against the source resistance of both window references, with mis
 | `design/enkib.spice` | top level `enkib_analog` |
 | `layout/` | `draw.py` draws the drawn cells into `build/gds/`, `rules.py` checks LU.b and wide-metal spacing on them |
 | `rtl/enkib_ctrl.sv` | controller; `rtl/enkib_ctrl_cosim.v` wraps it for ngspice's d_cosim |
-| `benches/` | plain ngspice decks: `dac.sp`, `dac_dnl.sp`, `outputs.sp`, `latch.sp`, `tia_recovery.sp`, `tia_dc.sp`, and `window.spice` with the DAC window |
-| `enkib/` | command benches (`crossover`, `powerup`, `supply`, `stability`, `core`, and `review` for the review's whole-circuit cases) and the measurement code `measure.py` |
-| `scripts/` | controller synthesis (`synth_ctrl.ys`), its SPICE netlist writer, the power-up and layout plots, the crossings and review runs, the DNL sweep, the output spread, the datasheet writer (`datasheet.py`) and its curves (`curves.py`) |
+| `benches/` | plain ngspice decks: `dac.sp`, `dac_dnl.sp`, `outputs.sp`, `latch.sp`, `tia_recovery.sp`, `tia_dc.sp`, and `window.spice` with the DAC window; the controller's Icarus testbenches `enkib_ctrl_tb.sv` and `enkib_ctrl_reset_tb.sv` with the reference model `enkib_ctrl_model.sv` |
+| `flow/` | configuration, constraints and timing script of the controller's stock OpenROAD flow (`scripts/flow.py`) |
+| `enkib/` | command benches (`crossover`, `powerup`, `supply`, `stability`, `core`, `logic`, and `review` for the review's whole-circuit cases) and the measurement code `measure.py` |
+| `scripts/` | controller synthesis (`synth_ctrl.ys`), its SPICE netlist writer, the power-up and layout plots, the crossings and review runs, the DNL sweep, the output spread, the deck runner (`decks.py`), the controller's flow (`flow.py`), the datasheet writer (`datasheet.py`) and its curves (`curves.py`) |
 | `tests/` | tests of the measurement code and the rule check, test cases under `tests/cases/`, planted faults under `tests/faults/` |
 | `signoff/` | `enkib.toml`, `enkib_core.toml` for the drawn cells, the locked limits files and `pending` |
 | `doc/` | datasheet, design review table and design notes |
