@@ -1,0 +1,342 @@
+"""The model at one corner: device sweeps, comparator, DAC step and output noise, against the transistor crossing."""
+
+import re
+import sys
+
+import numpy as np
+
+from enkib import bench, crossover, measure, model
+from enkib.measure import MeasureError
+
+TEMPERATURES = (0, 27, 105)
+OFFSET_SEEDS = range(1, 9)
+STROBE_DELAY = 500e-9       # s from a code change to the decision
+NOISE_BAND = (10.0, 10e6)   # Hz
+SWEEP_MARGIN = 0.05         # V beyond the window for the device sweeps
+LEAST_SQUARES_SPAN = 0.01   # V either side of the crossing
+
+# DECKS
+
+DEVICES = """\
+VG vg 0 0.17
+VDA da 0 {drain_a:.9g}
+VDB db 0 {drain_b:.9g}
+XCORE vg da db sb 0 enkib_core
+.options reltol=1e-5
+.control
+dc VG {low:.6g} {high:.6g} 0.5m
+write devices.raw v(vg) i(vda) i(vdb) v(sb)
+.endc
+"""
+
+# The latch is held in reset by a static clock, so it loads the TIA as in the loop.
+COMPARATOR = """\
+VDD vdd 0 {{vdd}}
+VSWEEP sweep 0 0.17
+VCLK clk 0 {{vdd}}
+XFILTER sweep vg 0 enkib_filter
+XCORE vg core_a core_b sb 0 enkib_core
+VSENSE_A da core_a 0
+VSENSE_B db core_b 0
+IPROBE 0 da dc 0 ac 1
+XTIA vdd 0 da db vbp vbpc vbnc outp outn enkib_tia
+XBIAS vdd 0 vg vbp vbpc vbnc enkib_bias
+XLATCH vdd 0 outp outn clk cmp enkib_latch
+.control
+dc VSWEEP {low:.6g} {high:.6g} 0.1m
+write sweep.raw v(vg) v(outp) v(outn) v(da) v(db) i(vsense_a) i(vsense_b)
+{noise}
+.endc
+"""
+
+COMPARATOR_NOISE = """\
+meas dc decision find v(sweep) when v(outp)=v(outn)
+alter VSWEEP dc = $&decision
+noise v(outp,outn) IPROBE dec 10 {start:.6g} {stop:.6g} 1
+setplot noise1
+write comparator_noise.raw frequency onoise_spectrum inoise_spectrum
+setplot noise2
+echo NOISE TOTALS
+print all
+"""
+
+# Each output drives a bench source at mid-rail through a sense source, and a unit transresistance reads its
+# current as a voltage, so the noise of the outputs is not swamped by a load resistor's own.
+OUTPUTS = """\
+.include "{root}/benches/window.spice"
+VDD vdd 0 {{vdd}}
+VHI vwin_hi 0 {{vwin_hi}} ac 1
+VLO vwin_lo 0 {{vwin_lo}}
+{bits}
+XDAC vdd 0 vwin_hi vwin_lo d0 d1 d2 d3 d4 d5 d6 d7 d8 dac enkib_dac
+XFILTER dac vg 0 enkib_filter
+XOUT vdd 0 vg vdd isnk0 isnk1 isrc0 isrc1 enkib_outputs
+VMID mid 0 {{vdd/2}}
+VSNK0 isnk0 mid 0
+VSNK1 isnk1 mid 0
+VSRC0 mid isrc0 0
+VSRC1 mid isrc1 0
+HSNK0 hsnk0 0 VSNK0 1
+HSNK1 hsnk1 0 VSNK1 1
+HSRC0 hsrc0 0 VSRC0 1
+HSRC1 hsrc1 0 VSRC1 1
+.nodeset v(xout.vpm)={{vdd-0.38}} v(xout.vpc)={{vdd-0.46}} v(xout.pa0)={{vdd-0.1}} v(xout.pa1)={{vdd-0.1}}
+.nodeset v(xout.nq0)={{vdd-0.1}} v(xout.nq1)={{vdd-0.1}}
+.nodeset v(xout.vgn)=0.29 v(xout.vcn)=0.35 v(xout.na0)=0.14 v(xout.ns0)=0.15 v(xout.ns1)=0.15
+.options reltol=1e-4
+.control
+op
+print i(vsnk0) i(vsnk1) i(vsrc0) i(vsrc1)
+{runs}
+.endc
+"""
+
+OUTPUT_NOISE = """\
+noise v(h{output}) VHI dec 10 {start:.6g} {stop:.6g} 1
+setplot noise{spectrum}
+write noise_{output}.raw frequency onoise_spectrum
+setplot noise{total}
+echo NOISE TOTALS {output}
+print all
+"""
+
+OUTPUT_NAMES = ("snk0", "snk1", "src0", "src1")
+
+# One LSB step of the DAC into the filter and the real VG load, as in the DAC bench, ending before its carry test.
+DAC_STEP_END = "4.5u"
+
+
+def at_temperature(header, temp):
+    return bench.replace_once(header, r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp}", ".temp")
+
+
+def with_mismatch(header, seed):
+    """The same corner with MOS mismatch drawn from a fixed seed."""
+    header, count = re.subn(r"^(\.lib\s+\S*cornerMOSlv\.lib\s+)(mos_\w+?)(_mismatch)?[ \t]*$", r"\g<1>\g<2>_mismatch",
+                            header, flags=re.M)
+    if count != 1:
+        raise MeasureError(f"the header has {count} cornerMOSlv.lib lines where exactly one was to be replaced")
+    header, count = re.subn(r"^\.option\s+seed\s*=\s*\S+[ \t]*$", f".option seed={seed}", header, flags=re.M)
+    return header if count else header + f".option seed={seed}\n"
+
+
+def run_with_header(context, header, name, body):
+    return bench.Context(header, context.netlist, context.folder, context.corner, context.parameters).run(name, body)
+
+
+# COMPARATOR
+
+def comparator(context, header, name, noise=True):
+    """Decision point, drains there and, with noise, the input-referred noise current of core, TIA and latch load."""
+    low, high = bench.window()
+    text = COMPARATOR.format(low=low, high=high, noise=COMPARATOR_NOISE.format(start=NOISE_BAND[0], stop=NOISE_BAND[1]) if noise else "")
+    folder = run_with_header(context, header, name, text)
+    plot = measure.read_raw(folder / "sweep.raw")[0]
+    vg = measure.vector(plot, "v(vg)")
+    measure.require_end(vg, high - 0.02, tolerance=0.5)
+    difference = measure.vector(plot, "v(outp)") - measure.vector(plot, "v(outn)")
+    at = measure.crossing(vg, difference)
+    found = {
+        "vg": at,
+        "drain_a": measure.value_at(vg, measure.vector(plot, "v(da)"), at),
+        "drain_b": measure.value_at(vg, measure.vector(plot, "v(db)"), at),
+        "offset": measure.value_at(vg, measure.vector(plot, "i(vsense_a)") - measure.vector(plot, "i(vsense_b)"), at),
+    }
+    if noise:
+        spectrum = measure.read_raw(folder / "comparator_noise.raw")[0]
+        output = measure.vector(spectrum, "onoise_spectrum")
+        referred = measure.vector(spectrum, "inoise_spectrum")
+        totals = noise_totals((folder / "deck.log").read_text(), "")
+        found["transresistance"] = float(output[0] / referred[0])
+        found["noise_current"] = totals["onoise_total"] / found["transresistance"]
+        found["rppd_share"] = rppd_share(totals)
+    return found
+
+
+def noise_totals(log, label):
+    """The integrated noise of one run and of each device, from the print that follows its marker."""
+    marker = f"NOISE TOTALS {label}".rstrip()
+    lines = log.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == marker)
+    except StopIteration:
+        raise MeasureError(f"the log has no noise totals after '{marker}'") from None
+    totals = {}
+    for line in lines[start + 1:]:
+        found = re.match(r"^(\S.*?)\s+=\s+(\S+)\s*$", line)
+        if not found:
+            if totals:
+                break
+            continue
+        try:
+            totals[found.group(1).strip().lower()] = float(found.group(2))
+        except ValueError:
+            raise MeasureError(f"unreadable noise total: {line.strip()}") from None
+    if "onoise_total" not in totals:
+        raise MeasureError(f"no onoise_total after '{marker}'")
+    return totals
+
+
+def rppd_share(totals):
+    """Share of the output noise power from the rppd resistors; none, or none that is noisy, is an error.
+
+    ngspice prints a wrong total for each OSDI device, shifted from the list of input-referred totals, so the
+    resistors' parts (body and end noise) are summed instead.
+    """
+    parts = {name: value for name, value in totals.items() if re.fullmatch(r"onoise_total_n\.\S+\.nr1_.+", name)}
+    if not parts:
+        raise MeasureError("the noise run lists no rppd resistor")
+    power = sum(value ** 2 for value in parts.values())
+    if power <= 0:
+        raise MeasureError(f"the rppd resistors of the noise run contribute no noise ({len(parts)} parts listed)")
+    share = power / totals["onoise_total"] ** 2
+    if share > 1:
+        raise MeasureError(f"the rppd resistors' noise is {share:.3g} times the total, so the totals are misread")
+    return share
+
+
+# DEVICES AND FIT
+
+def devices(context, header, name, drain_a, drain_b):
+    low, high = bench.window()
+    folder = run_with_header(context, header, name, DEVICES.format(drain_a=drain_a, drain_b=drain_b, low=low - SWEEP_MARGIN,
+                                                                   high=high + SWEEP_MARGIN))
+    plot = measure.read_raw(folder / "devices.raw")[0]
+    vg = measure.vector(plot, "v(vg)")
+    measure.require_end(vg, high + SWEEP_MARGIN, tolerance=1e-4)
+    return {"vg": vg, "current_a": -measure.vector(plot, "i(vda)"), "current_b": -measure.vector(plot, "i(vdb)"),
+            "source_b": measure.vector(plot, "v(sb)")}
+
+
+# DAC STEP
+
+def dac_step(context):
+    """tau_ns and lsb_mv of the DAC bench's one-LSB step, from its own deck cut short before the carry."""
+    text = (bench.ROOT / "benches/dac.sp").read_text().replace("$ROOT", str(bench.ROOT))
+    body = text.partition("\n")[2]
+    body = re.sub(r"^\.include\s+\S*/design/\S+\s*\n", "", body, flags=re.M)
+    body = bench.replace_once(body, r"^tran\s+1n\s+15\.5u\s+0\s+2n\s*$", f"tran 1n {DAC_STEP_END} 0 2n", "DAC transient")
+    body = re.sub(r"^\* WORST CARRY.*?(?=^print )", "", body, flags=re.M | re.S)
+    body = bench.replace_once(body, r"^print settle_carry_ns.*$", "", "carry print")
+    body = bench.replace_once(body, r"^meas tran v_high avg v\(vg\) from=4\.4u to=4\.5u$",
+                              "meas tran v_high avg v(vg) from=4.4u to=4.499u", "final value")
+    folder = context.run("dac", body)
+    return printed((folder / "deck.log").read_text(), ("step_code", "tau_ns", "lsb_mv", "settle_lsb"))
+
+
+def printed(log, names):
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name}\s+=\s+(\S+)\s*$", log, flags=re.M)
+        if len(values) != 1:
+            raise MeasureError(f"the log prints {name} {len(values)} times where once was expected")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise MeasureError(f"unreadable {name}: {values[0]}") from None
+    return found
+
+
+# OUTPUT NOISE
+
+def output_noise(context, code):
+    bits = "\n".join(f"VD{bit} d{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(9))
+    runs = "".join(OUTPUT_NOISE.format(output=output, start=NOISE_BAND[0], stop=NOISE_BAND[1], spectrum=2 * index + 1, total=2 * index + 2)
+                   for index, output in enumerate(OUTPUT_NAMES))
+    folder = context.run("output_noise", OUTPUTS.format(root=bench.ROOT, bits=bits, runs=runs))
+    log = (folder / "deck.log").read_text()
+    spectra, totals = {}, {}
+    for output in OUTPUT_NAMES:
+        plot = measure.read_raw(folder / f"noise_{output}.raw")[0]
+        spectra[output] = (measure.vector(plot, "frequency"), measure.vector(plot, "onoise_spectrum"))
+        totals[output] = noise_totals(log, output)
+    frequency = spectra[OUTPUT_NAMES[0]][0]
+    if any(len(spectra[output][0]) != len(frequency) or np.any(spectra[output][0] != frequency) for output in OUTPUT_NAMES):
+        raise MeasureError("the output noise runs differ in frequency")
+    csv = folder.parent / "output_noise.csv"
+    lines = ["# estimate from .noise: ngspice has no periodic noise analysis and its devices are silent in transient, "
+             "so the loop's decisions and dither are not in it",
+             "frequency_hz,isnk0,isnk1,isrc0,isrc1"]
+    for index, value in enumerate(frequency):
+        lines.append(",".join([f"{value:.6g}"] + [f"{spectra[output][1][index]:.6g}" for output in OUTPUT_NAMES]))
+    csv.write_text("\n".join(lines) + "\n")
+    return totals
+
+
+# FIGURES
+
+def figures(context):
+    header = context.header
+    window_low, window_high = bench.window()
+    figures, fits = {}, {}
+    worst = worst_least_squares = 0.0
+
+    # DAC step and comparator at the corner's own temperature
+    step = dac_step(context)
+    lsb = step["lsb_mv"] * 1e-3
+    tau = step["tau_ns"] * 1e-9
+    decision = comparator(context, header, "comparator")
+    offsets = [comparator(context, with_mismatch(header, seed), f"offset_{seed}", noise=False)["offset"]
+               for seed in OFFSET_SEEDS]
+    offset_sigma = float(np.std(offsets, ddof=1))
+
+    for temp in TEMPERATURES:
+        hot = at_temperature(header, temp)
+        drains = comparator(context, hot, f"drains_{temp}", noise=False)
+        sweep = devices(context, hot, f"devices_{temp}", drains["drain_a"], drains["drain_b"])
+        fitted = model.fit_at_crossing(sweep, temp)
+        loaded, held = crossover.characteristic(context, f"transistors_{temp}", hot)
+        transistors = measure.held_gmr(loaded, held, crossover.decision_point(loaded), crossover.SPAN)
+        disagreement = (fitted["gmr"] / transistors["gmr"] - 1) * 100
+        worst = max(worst, abs(disagreement))
+        spread_fit = model.fit_least_squares(sweep, temp, fitted["vg"] - LEAST_SQUARES_SPAN, fitted["vg"] + LEAST_SQUARES_SPAN)
+        least_squares = model.gmr_at_crossing(spread_fit, fitted["resistance"])
+        worst_least_squares = max(worst_least_squares, abs(least_squares["gmr"] / transistors["gmr"] - 1) * 100)
+        device = fitted["device"]
+        figures |= {
+            f"gmr_model_{temp}c": fitted["gmr"],
+            f"gmr_transistors_{temp}c": transistors["gmr"],
+            f"gmr_disagreement_{temp}c_pct": disagreement,
+            f"vg_model_{temp}c_mv": fitted["vg"] * 1e3,
+            f"n_{temp}c": device.slope,
+            f"ispec_{temp}c_ua": device.specific_current * 1e6,
+            f"vt0_{temp}c_mv": device.threshold * 1e3,
+            f"r_{temp}c_kohm": fitted["resistance"] * 1e-3,
+            f"drain_{temp}c_v": drains["drain_a"],
+        }
+        fits[temp] = fitted
+    figures["gmr_disagreement_pct"] = worst
+    figures["gmr_least_squares_disagreement_pct"] = worst_least_squares
+    own = fits[min(fits, key=lambda temp: abs(temp - corner_temperature(header)))]
+
+    # Spread of the closed loop about the model's crossing, at the corner's own temperature
+    spread = model.loop_spread(own["device"], own["resistance"], own["vg"], lsb=lsb, tau=tau, strobe=STROBE_DELAY,
+                               offset_sigma=offset_sigma, noise_sigma=decision["noise_current"])
+    figures |= {f"spread_{name}_pct": value for name, value in spread.items()}
+    figures["lsb_mv"] = step["lsb_mv"]
+    figures["filter_tau_ns"] = step["tau_ns"]
+    figures["comparator_offset_sigma_na"] = offset_sigma * 1e9
+    figures["comparator_noise_na_rms"] = decision["noise_current"] * 1e9
+    figures["comparator_rppd_noise_share"] = decision["rppd_share"]
+
+    # Output current noise, an estimate from .noise
+    code = int(round((own["vg"] - window_low) / (window_high - window_low) * bench.LSB_COUNT))
+    totals = output_noise(context, min(max(code, 0), bench.LSB_COUNT - 1))
+    for output in OUTPUT_NAMES:
+        figures[f"output_noise_{output}_na_rms"] = totals[output]["onoise_total"] * 1e9
+    figures["output_noise_na_rms"] = max(totals[output]["onoise_total"] for output in OUTPUT_NAMES) * 1e9
+    figures["rppd_noise_share"] = min(rppd_share(totals[output]) for output in OUTPUT_NAMES)
+    print(f"noise figures are estimates from .noise over {NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz; ngspice has no "
+          "periodic noise analysis and its devices are silent in transient")
+    return figures
+
+
+def corner_temperature(header):
+    found = re.findall(r"^\.temp[ \t]+(\S+)[ \t]*$", header, flags=re.M)
+    if len(found) != 1:
+        raise MeasureError(f"the header has {len(found)} .temp lines")
+    return float(found[0])
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(figures, __doc__))
