@@ -65,7 +65,7 @@ def _source_gap(device, resistance, ratio, vg):
     return current * resistance - device.source_for(vg, current / ratio)
 
 
-def crossing(device, resistance, ratio=WIDTH_RATIO, low=-0.5, high=1.5):
+def crossing(device, resistance, ratio=WIDTH_RATIO, low=-0.5, high=3.0):
     """VG where MA and MB carry the same current, by bisection; MB's source sits at I_B R."""
     gap_low, gap_high = _source_gap(device, resistance, ratio, low), _source_gap(device, resistance, ratio, high)
     if not gap_low < 0 < gap_high:

@@ -9,7 +9,7 @@ from enkib import bench, crossover, measure, model
 from enkib.measure import MeasureError
 
 TEMPERATURES = (0, 27, 105)
-OFFSET_SEEDS = range(1, 9)
+OFFSET_SEEDS = range(1, 17)
 STROBE_DELAY = 500e-9       # s from a code change to the decision
 NOISE_BAND = (10.0, 10e6)   # Hz
 SWEEP_MARGIN = 0.05         # V beyond the window for the device sweeps
@@ -116,7 +116,10 @@ def with_mismatch(header, seed):
                             header, flags=re.M)
     if count != 1:
         raise MeasureError(f"the header has {count} cornerMOSlv.lib lines where exactly one was to be replaced")
-    header, count = re.subn(r"^\.option\s+seed\s*=\s*\S+[ \t]*$", f".option seed={seed}", header, flags=re.M)
+    # ngspice keeps the first seed it reads, so an existing one is replaced where it stands.
+    header, count = re.subn(r"^(\.options?\b[^\n]*?\bseed\s*=\s*)\S+", rf"\g<1>{seed}", header, flags=re.M | re.I)
+    if count > 1:
+        raise MeasureError(f"the header sets the seed {count} times")
     return header if count else header + f".option seed={seed}\n"
 
 
@@ -129,11 +132,12 @@ def run_with_header(context, header, name, body):
 def comparator(context, header, name, noise=True):
     """Decision point, drains there and, with noise, the input-referred noise current of core, TIA and latch load."""
     low, high = bench.window()
-    text = COMPARATOR.format(low=low, high=high, noise=COMPARATOR_NOISE.format(start=NOISE_BAND[0], stop=NOISE_BAND[1]) if noise else "")
+    noise_runs = COMPARATOR_NOISE.format(start=NOISE_BAND[0], stop=NOISE_BAND[1]) if noise else ""
+    text = COMPARATOR.format(low=low, high=high, noise=noise_runs)
     folder = run_with_header(context, header, name, text)
     plot = measure.read_raw(folder / "sweep.raw")[0]
     vg = measure.vector(plot, "v(vg)")
-    measure.require_end(vg, high - 0.02, tolerance=0.5)
+    measure.require_end(vg, high, tolerance=1e-4)
     difference = measure.vector(plot, "v(outp)") - measure.vector(plot, "v(outn)")
     at = measure.crossing(vg, difference)
     found = {
@@ -199,8 +203,8 @@ def rppd_share(totals):
 
 def devices(context, header, name, drain_a, drain_b):
     low, high = bench.window()
-    folder = run_with_header(context, header, name, DEVICES.format(drain_a=drain_a, drain_b=drain_b, low=low - SWEEP_MARGIN,
-                                                                   high=high + SWEEP_MARGIN))
+    deck = DEVICES.format(drain_a=drain_a, drain_b=drain_b, low=low - SWEEP_MARGIN, high=high + SWEEP_MARGIN)
+    folder = run_with_header(context, header, name, deck)
     plot = measure.read_raw(folder / "devices.raw")[0]
     vg = measure.vector(plot, "v(vg)")
     measure.require_end(vg, high + SWEEP_MARGIN, tolerance=1e-4)
@@ -215,7 +219,8 @@ def dac_step(context):
     text = (bench.ROOT / "benches/dac.sp").read_text().replace("$ROOT", str(bench.ROOT))
     body = text.partition("\n")[2]
     body = re.sub(r"^\.include\s+\S*/design/\S+\s*\n", "", body, flags=re.M)
-    body = bench.replace_once(body, r"^tran\s+1n\s+15\.5u\s+0\s+2n\s*$", f"tran 1n {DAC_STEP_END} 0 2n", "DAC transient")
+    body = bench.replace_once(body, r"^tran\s+1n\s+15\.5u\s+0\s+2n\s*$", f"tran 1n {DAC_STEP_END} 0 2n",
+                              "DAC transient")
     body = re.sub(r"^\* WORST CARRY.*?(?=^print )", "", body, flags=re.M | re.S)
     body = bench.replace_once(body, r"^print settle_carry_ns.*$", "", "carry print")
     body = bench.replace_once(body, r"^meas tran v_high avg v\(vg\) from=4\.4u to=4\.5u$",
@@ -241,8 +246,9 @@ def printed(log, names):
 
 def output_noise(context, code):
     bits = "\n".join(f"VD{bit} d{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}" for bit in range(9))
-    runs = "".join(OUTPUT_NOISE.format(output=output, start=NOISE_BAND[0], stop=NOISE_BAND[1], spectrum=2 * index + 1, total=2 * index + 2)
-                   for index, output in enumerate(OUTPUT_NAMES))
+    # ngspice names the plots of the k-th noise run noise(2k-1) for the spectrum and noise(2k) for the totals
+    runs = "".join(OUTPUT_NOISE.format(output=output, start=NOISE_BAND[0], stop=NOISE_BAND[1], spectrum=2 * index + 1,
+                                       total=2 * index + 2) for index, output in enumerate(OUTPUT_NAMES))
     folder = context.run("output_noise", OUTPUTS.format(root=bench.ROOT, bits=bits, runs=runs))
     log = (folder / "deck.log").read_text()
     spectra, totals = {}, {}
@@ -251,7 +257,7 @@ def output_noise(context, code):
         spectra[output] = (measure.vector(plot, "frequency"), measure.vector(plot, "onoise_spectrum"))
         totals[output] = noise_totals(log, output)
     frequency = spectra[OUTPUT_NAMES[0]][0]
-    if any(len(spectra[output][0]) != len(frequency) or np.any(spectra[output][0] != frequency) for output in OUTPUT_NAMES):
+    if any(not np.array_equal(spectra[output][0], frequency) for output in OUTPUT_NAMES):
         raise MeasureError("the output noise runs differ in frequency")
     csv = folder.parent / "output_noise.csv"
     lines = ["# estimate from .noise: ngspice has no periodic noise analysis and its devices are silent in transient, "
@@ -279,6 +285,8 @@ def figures(context):
     offsets = [comparator(context, with_mismatch(header, seed), f"offset_{seed}", noise=False)["offset"]
                for seed in OFFSET_SEEDS]
     offset_sigma = float(np.std(offsets, ddof=1))
+    if offset_sigma == 0:
+        raise MeasureError("every mismatch sample gives the same offset, so no mismatch was drawn")
 
     for temp in TEMPERATURES:
         hot = at_temperature(header, temp)
@@ -289,8 +297,9 @@ def figures(context):
         transistors = measure.held_gmr(loaded, held, crossover.decision_point(loaded), crossover.SPAN)
         disagreement = (fitted["gmr"] / transistors["gmr"] - 1) * 100
         worst = max(worst, abs(disagreement))
-        spread_fit = model.fit_least_squares(sweep, temp, fitted["vg"] - LEAST_SQUARES_SPAN, fitted["vg"] + LEAST_SQUARES_SPAN)
-        least_squares = model.gmr_at_crossing(spread_fit, fitted["resistance"])
+        least_squares_device = model.fit_least_squares(sweep, temp, fitted["vg"] - LEAST_SQUARES_SPAN,
+                                                       fitted["vg"] + LEAST_SQUARES_SPAN)
+        least_squares = model.gmr_at_crossing(least_squares_device, fitted["resistance"])
         worst_least_squares = max(worst_least_squares, abs(least_squares["gmr"] / transistors["gmr"] - 1) * 100)
         device = fitted["device"]
         figures |= {

@@ -1,0 +1,189 @@
+import math
+
+import numpy as np
+import pytest
+
+from enkib import model, model_bench
+from enkib.measure import MeasureError
+
+TEMP = 27
+SLOPE, SPECIFIC, THRESHOLD = 1.18, 10e-6, 0.18
+
+
+def synthetic_sweep(device, resistance, low=0.03, high=0.31, count=561):
+    """MA alone and four unit devices with R in their source, from the equations themselves."""
+    vg = np.linspace(low, high, count)
+    current_b = np.array([model.degenerated_current(device, value, resistance) for value in vg])
+    return {"vg": vg, "current_a": device.current(vg), "current_b": current_b, "source_b": current_b * resistance}
+
+
+# LIMITS OF THE CROSSING
+
+@pytest.mark.parametrize("slope", [1.0, 1.3])
+def test_square_law_limit(slope):
+    # With a small R the crossing lies deep in strong inversion, where gm*R tends to 2(1 - 1/sqrt(K))/n.
+    device = model.Device(slope, 1e-6, 0.3, TEMP)
+    point = model.gmr_at_crossing(device, 1.3e3)
+    assert point["current"] / device.specific_current > 100
+    assert point["gmr"] == pytest.approx(model.gmr_square_law(slope), rel=0.01)
+    assert model.gmr_square_law(1.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("slope", [1.0, 1.3])
+def test_weak_inversion_limit(slope):
+    device = model.Device(slope, 10e-6, 0.3, TEMP)
+    point = model.gmr_at_crossing(device, 1e9)
+    assert point["current"] / device.specific_current < 1e-4
+    assert point["gmr"] == pytest.approx(math.log(4) / slope, rel=0.01)
+
+
+def test_moderate_inversion_lies_between_the_limits():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    gmr = model.gmr_at_crossing(device, 9e3)["gmr"]
+    assert model.gmr_square_law(SLOPE) < gmr < model.gmr_weak_inversion(SLOPE)
+
+
+# FITS
+
+def test_extraction_returns_the_parameters_of_synthetic_data():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    fitted = model.fit_at_crossing(synthetic_sweep(device, 9e3), TEMP)
+    assert fitted["device"].slope == pytest.approx(SLOPE, rel=1e-4)
+    assert fitted["device"].specific_current == pytest.approx(SPECIFIC, rel=1e-4)
+    assert fitted["device"].threshold == pytest.approx(THRESHOLD, abs=1e-5)
+    assert fitted["resistance"] == pytest.approx(9e3, rel=1e-6)
+    assert fitted["gmr"] == pytest.approx(model.gmr_at_crossing(device, 9e3)["gmr"], rel=1e-4)
+
+
+def test_least_squares_returns_the_parameters_of_synthetic_data():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    sweep = synthetic_sweep(device, 9e3)
+    vg = model.crossing(device, 9e3)
+    fitted = model.fit_least_squares(sweep, TEMP, vg - 0.03, vg + 0.03)
+    assert fitted.slope == pytest.approx(SLOPE, rel=1e-4)
+    assert fitted.specific_current == pytest.approx(SPECIFIC, rel=1e-3)
+    assert fitted.threshold == pytest.approx(THRESHOLD, abs=1e-4)
+
+
+def test_slope_factor_five_percent_off_breaks_the_agreement():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    reference = model.gmr_at_crossing(device, 9e3)["gmr"]
+    for factor in (0.95, 1.05):
+        moved = model.Device(SLOPE * factor, SPECIFIC, THRESHOLD, TEMP)
+        assert abs(model.gmr_at_crossing(moved, 9e3)["gmr"] / reference - 1) > 0.01
+
+
+# SPREAD
+
+def test_spread_terms_scale_with_their_causes():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    vg = model.crossing(device, 9e3)
+    def spread(lsb=0.35e-3, tau=70e-9, offset=10e-9, noise=2e-9):
+        return model.loop_spread(device, 9e3, vg, lsb=lsb, tau=tau, strobe=500e-9, offset_sigma=offset, noise_sigma=noise)
+
+    base = spread()
+    double = spread(lsb=0.7e-3, offset=20e-9, noise=4e-9)
+    for name in ("quantisation", "settling", "offset", "noise"):
+        assert double[name] == pytest.approx(2 * base[name], rel=1e-6)
+    assert base["gmr"] == pytest.approx(sum(base[name] for name in ("quantisation", "settling", "offset", "noise")))
+    slow = spread(tau=700e-9)
+    assert slow["settling"] / base["settling"] == pytest.approx(math.exp(500 / 70 - 500 / 700), rel=1e-6)
+
+
+# MISSING OR GARBLED INPUT
+
+def test_a_sweep_without_mb_fails():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    sweep = synthetic_sweep(device, 9e3)
+    del sweep["source_b"]
+    with pytest.raises(MeasureError):
+        model.fit_at_crossing(sweep, TEMP)
+
+
+def test_a_sweep_with_a_broken_value_fails():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    sweep = synthetic_sweep(device, 9e3)
+    sweep["current_a"][100] = np.nan
+    with pytest.raises(MeasureError):
+        model.fit_at_crossing(sweep, TEMP)
+
+
+def test_a_sweep_cut_short_of_the_crossing_fails():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    sweep = synthetic_sweep(device, 9e3, low=0.03, high=0.12)
+    with pytest.raises(MeasureError):
+        model.fit_at_crossing(sweep, TEMP)
+
+
+NOISE_LOG = """\
+NOISE TOTALS snk0
+inoise_total = 1.0e-01
+onoise_total = 2.0e-08
+onoise_total_n.xout.xrf1.nr1 = 4.0e-04
+onoise_total_n.xout.xrf1.nr1_body thermal noise = 6.0e-09
+onoise_total_n.xout.xmq0a.nsg13_lv_pmos_idid = 1.0e-08
+"""
+
+
+def test_noise_totals_and_the_rppd_share():
+    totals = model_bench.noise_totals(NOISE_LOG, "snk0")
+    assert totals["onoise_total"] == 2.0e-08
+    # the device total of an OSDI resistor is misprinted by ngspice, so only its parts count
+    assert model_bench.rppd_share(totals) == pytest.approx((6.0e-9 / 2.0e-8) ** 2)
+
+
+def test_silent_rppd_fails():
+    totals = model_bench.noise_totals(NOISE_LOG.replace("6.0e-09", "0.0e+00"), "snk0")
+    with pytest.raises(MeasureError):
+        model_bench.rppd_share(totals)
+
+
+def test_noise_run_without_rppd_fails():
+    log = "\n".join(line for line in NOISE_LOG.splitlines() if ".nr1" not in line)
+    with pytest.raises(MeasureError):
+        model_bench.rppd_share(model_bench.noise_totals(log, "snk0"))
+
+
+@pytest.mark.parametrize("log", ["", NOISE_LOG.replace("onoise_total = 2.0e-08", "onoise_total = two"),
+                                 NOISE_LOG.replace("onoise_total = 2.0e-08\n", "")])
+def test_missing_or_garbled_noise_totals_fail(log):
+    with pytest.raises(MeasureError):
+        model_bench.noise_totals(log, "snk0")
+
+
+def test_missing_or_garbled_printed_figures_fail():
+    assert model_bench.printed("tau_ns = 6.6e+01\n", ["tau_ns"]) == {"tau_ns": 66.0}
+    for log in ("", "tau_ns = 6.6e+01\ntau_ns = 7.0e+01\n", "tau_ns = nan?\n"):
+        with pytest.raises(MeasureError):
+            model_bench.printed(log, ["tau_ns"])
+
+
+def test_a_truncated_device_raw_file_fails(tmp_path):
+    from pathlib import Path
+    from enkib import measure
+    source = Path(__file__).resolve().parent / "cases" / "truncated.raw"
+    with pytest.raises(MeasureError):
+        measure.read_raw(source)
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "devices.raw")
+
+
+HEADER = """\
+.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerMOShv.lib mos_ss
+.option seed=1 method=gear reltol=1e-4
+.temp 0
+"""
+
+
+def test_mismatch_header_replaces_the_seed_where_it_stands():
+    header = model_bench.with_mismatch(HEADER, 7)
+    assert "cornerMOSlv.lib mos_ss_mismatch\n" in header
+    assert "cornerMOShv.lib mos_ss\n" in header
+    assert ".option seed=7 method=gear reltol=1e-4\n" in header
+    assert header.count("seed=") == 1
+
+
+def test_mismatch_header_without_mos_section_fails():
+    with pytest.raises(MeasureError):
+        model_bench.with_mismatch(HEADER.replace("cornerMOSlv", "cornerMOSxx"), 7)

@@ -1,0 +1,33 @@
+# Planted fault: filter resistor ten times too long
+
+The second planted circuit fault is `tests/faults/filter_resistor_length.patch`. It types the length of the VG
+filter resistor XRF in `design/enkib_filter.spice` as 160 um where 16 um is meant, so the resistor has 40 squares
+(about 10 kOhm) instead of 4. The filter is not drawn, so the schematic with the slip is what every bench simulates.
+Its `[[fault]]` entry in `signoff/enkib.toml` expects `spec:filter_tau` to fail.
+
+The patch was applied to a copy of the worktree, and the copy was run with
+`signoff sim signoff/enkib.toml dac --corner C -j 1` at every corner and with
+`signoff sim signoff/enkib.toml model --corner typical -j 1` (2026-12-24). The clean figures are from the same
+commands in the worktree on the same day.
+
+| Figure | Corner | Clean | With the fault |
+|---|---|---|---|
+| `filter_tau` row (`dac.tau_ns`, limit 100 ns) | typical | 70.459 ns | 101.154 ns, missed |
+| `filter_tau` row | slow | CLEAN_SLOW | 101.834 ns, missed |
+| `filter_tau` row | fast | CLEAN_FAST | 97.608 ns, met |
+| model filter corner (`model.filter_tau_ns`) | typical | 70.459 ns | 101.154 ns |
+| model settling term (`model.spread_settling_pct`) | typical | 0.00058% | 0.00500% |
+| model spread bound (`model.spread_gmr_pct`) | typical | 3.663% | 3.675% |
+
+The row is missed at typical and slow, so the fault is caught, but only by 1 to 2%. A design change that shortens
+the measured time constant can hide it again, so the margin should be checked whenever the DAC, the filter or the VG
+load changes.
+
+## Weaker slips that were tried
+
+The filter capacitor XCF typed ten times too large (w = 258 um for 25.8 um) was run the same way and is not caught.
+`dac.tau_ns` rose to 87.652 ns at typical, 96.281 ns at slow and 79.988 ns at fast, all inside the limit. The
+measured time constant grows much less than the RC product. The bench takes it as the last time before the strobe
+that VG lies outside 1/e of the step, and the latch's reset edge kicks VG at the same time (`kick_lsb` 1.35 at slow,
+clean). With the larger capacitor the kick fell to 0.45 LSB at slow. Our guess, not yet shown by a run with the kick
+removed, is that the smaller kick takes back part of the slower settling.
