@@ -13,11 +13,11 @@ commands in the worktree on the same day.
 | Figure | Corner | Clean | With the fault |
 |---|---|---|---|
 | `filter_tau` row (`dac.tau_ns`, limit 100 ns) | typical | 70.459 ns | 101.154 ns, missed |
-| `filter_tau` row | slow | CLEAN_SLOW | 101.834 ns, missed |
-| `filter_tau` row | fast | CLEAN_FAST | 97.608 ns, met |
+| `filter_tau` row | slow | 31.612 ns | 101.834 ns, missed |
+| `filter_tau` row | fast | 68.911 ns | 97.608 ns, met |
 | model filter corner (`model.filter_tau_ns`) | typical | 70.459 ns | 101.154 ns |
 | model settling term (`model.spread_settling_pct`) | typical | 0.00058% | 0.00500% |
-| model spread bound (`model.spread_gmr_pct`) | typical | 3.663% | 3.675% |
+| model spread bound (`model.spread_gmr_pct`) | typical | 3.255% | 3.267% |
 
 The row is missed at typical and slow, so the fault is caught, but only by 1 to 2%. A design change that shortens
 the measured time constant can hide it again, so the margin should be checked whenever the DAC, the filter or the VG
