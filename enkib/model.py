@@ -1,4 +1,4 @@
-"""EKV error and noise model of the ENKIB core: fitted devices, the crossing I_A = I_B and gm*R of MA there."""
+"""EKV model of the ENKIB core: the crossing I_A = I_B, gm*R of MA there and the spread of the loop about it."""
 
 import math
 

@@ -187,3 +187,9 @@ def test_mismatch_header_replaces_the_seed_where_it_stands():
 def test_mismatch_header_without_mos_section_fails():
     with pytest.raises(MeasureError):
         model_bench.with_mismatch(HEADER.replace("cornerMOSlv", "cornerMOSxx"), 7)
+
+
+def test_reverse_term_cancels_at_zero_drain_voltage():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    assert device.current(0.2, source=0.05, drain=0.05) == pytest.approx(0.0, abs=1e-18)
+    assert device.current(0.2, drain=1.0) == pytest.approx(device.current(0.2), rel=1e-9)
