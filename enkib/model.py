@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from enkib.measure import MeasureError
+from enkib.measure import MeasureError, crossing as sign_change
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -18,15 +18,33 @@ def thermal_voltage(temp_c):
 
 # CHARGE-SHEET CURRENT
 
+def charge(v):
+    """Normalised inversion charge q at a normalised pinch-off excess v, from v = 2q + ln q."""
+    v = np.asarray(v, float)
+    q = np.where(v > -20, np.logaddexp(0, v / 2), np.exp(v))
+    for _ in range(40):
+        step = (2 * q + np.log(q) - v) * q / (2 * q + 1)
+        q = np.maximum(q - step, q / 10)
+        if np.all(np.abs(step) <= 1e-14 * q):
+            break
+    return q
+
+
 def interpolation(v):
-    """F(v) = ln^2(1 + exp(v/2)), the EKV normalised current."""
-    return np.logaddexp(0, np.asarray(v, float) / 2) ** 2
+    """F(v) = q^2 + q, the EKV normalised current of the charge sheet."""
+    q = charge(v)
+    return q * q + q
+
+
+def interpolation_slope(v):
+    """dF/dv, which equals q."""
+    return charge(v)
 
 
 def interpolation_inverse(f):
     """v for which F(v) = f."""
-    root = np.sqrt(np.asarray(f, float))
-    return 2 * (root + np.log(-np.expm1(-root)))
+    q = (np.sqrt(1 + 4 * np.asarray(f, float)) - 1) / 2
+    return 2 * q + np.log(q)
 
 
 class Device:
@@ -50,7 +68,7 @@ class Device:
     def gm(self, vg, source=0.0):
         """dI/dV_G with source and drain held; the drain is saturated."""
         v = (self.pinch_off(vg) - source) / self.thermal
-        return self.specific_current * np.logaddexp(0, v / 2) / (1 + np.exp(-v / 2)) / (self.slope * self.thermal)
+        return self.specific_current * interpolation_slope(v) / (self.slope * self.thermal)
 
     def source_for(self, vg, current):
         """V_S at which the device carries current at gate voltage vg (drain saturated)."""
@@ -94,49 +112,68 @@ def gmr_weak_inversion(slope, ratio=WIDTH_RATIO):
     return math.log(ratio) / slope
 
 
-# LEAST-SQUARES FIT OF N, I_SPEC AND V_T0
+# LEAST SQUARES
 
-def fit_least_squares(sweep, temp_c, low, high, ratio=WIDTH_RATIO, iterations=200):
-    """Levenberg-Marquardt on ln I over low <= VG <= high, of MA at V_S = 0 and of I_B/K at V_S = V(sb)."""
+def least_squares(residual, start, lower, upper, iterations=200):
+    """Levenberg-Marquardt within bounds; returns the parameters and the rms residual."""
+    parameters = np.clip(np.asarray(start, float), lower, upper)
+    error = residual(parameters)
+    if not np.all(np.isfinite(error)):
+        raise MeasureError("the fit starts where its equations are not finite")
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(error), len(parameters)))
+        for column in range(len(parameters)):
+            moved = parameters.copy()
+            step = 1e-7 * max(1.0, abs(parameters[column]))
+            moved[column] += step
+            jacobian[:, column] = (residual(moved) - error) / step
+        normal, gradient = jacobian.T @ jacobian, jacobian.T @ error
+        while damping < 1e12:
+            change = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
+            trial = np.clip(parameters + change, lower, upper)
+            trial_error = residual(trial)
+            if np.all(np.isfinite(trial_error)) and trial_error @ trial_error < error @ error:
+                settled = error @ error - trial_error @ trial_error < 1e-14 * (error @ error)
+                parameters, error, damping = trial, trial_error, damping / 3
+                break
+            damping *= 4
+        else:
+            break
+        if settled:
+            break
+    return parameters, float(np.sqrt(error @ error / len(error)))
+
+
+def fit_least_squares(sweep, temp_c, low, high, ratio=WIDTH_RATIO):
+    """n, I_spec and V_T0 by least squares on ln I over low <= VG <= high, of MA at V_S = 0 and of I_B/K at V(sb)."""
     vg, current_a, current_b, source_b = _sweep(sweep)
-    inside = (vg >= low) & (vg <= high)
-    if inside.sum() < 5:
-        raise MeasureError(f"fewer than five points of the device sweep between {low:.4g} and {high:.4g} V")
+    inside = _inside(vg, low, high)
     gate = np.concatenate([vg[inside], vg[inside]])
     source = np.concatenate([np.zeros(inside.sum()), source_b[inside]])
-    current = np.concatenate([current_a[inside], current_b[inside] / ratio])
-    if np.any(current <= 0):
-        raise MeasureError("a device carries no current inside the fit range")
-    target = np.log(current)
+    current = _positive(np.concatenate([current_a[inside], current_b[inside] / ratio]))
     thermal = thermal_voltage(temp_c)
 
     def residual(parameters):
         threshold, slope, log_specific = parameters
-        return log_specific + np.log(interpolation(((gate - threshold) / slope - source) / thermal)) - target
+        return log_specific + np.log(interpolation(((gate - threshold) / slope - source) / thermal)) - np.log(current)
 
-    parameters = np.array([0.5 * (low + high), 1.2, math.log(np.median(current))])
-    damping, error = 1e-3, residual(parameters)
-    for _ in range(iterations):
-        jacobian = np.empty((len(gate), 3))
-        for column in range(3):
-            moved = parameters.copy()
-            moved[column] += 1e-7
-            jacobian[:, column] = (residual(moved) - error) / 1e-7
-        normal, gradient = jacobian.T @ jacobian, jacobian.T @ error
-        while damping < 1e12:
-            change = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
-            trial = parameters + change
-            trial_error = residual(trial) if trial[1] > 0.5 else np.full_like(error, np.inf)
-            if np.sum(trial_error ** 2) < np.sum(error ** 2):
-                parameters, error, damping = trial, trial_error, damping / 3
-                break
-            damping *= 4
-        if damping >= 1e12 or np.max(np.abs(change)) < 1e-12:
-            break
-    threshold, slope, log_specific = parameters
-    if not 0.8 < slope < 3:
-        raise MeasureError(f"the fit gives a slope factor of {slope:.3g}, outside 0.8 to 3")
+    start = [0.5 * (low + high), 1.2, math.log(np.median(current))]
+    (threshold, slope, log_specific), _ = least_squares(residual, start, [-1.0, 0.8, -40.0], [2.0, 3.0, 0.0])
     return Device(slope, math.exp(log_specific), threshold, temp_c)
+
+
+def _inside(vg, low, high):
+    inside = (vg >= low) & (vg <= high)
+    if inside.sum() < 5:
+        raise MeasureError(f"fewer than five points of the device sweep between {low:.4g} and {high:.4g} V")
+    return inside
+
+
+def _positive(current):
+    if np.any(current <= 0):
+        raise MeasureError("a device carries no current inside the fit range")
+    return current
 
 
 def _sweep(sweep):
@@ -155,14 +192,90 @@ def _sweep(sweep):
 
 def degenerated_current(device, vg, resistance, ratio=WIDTH_RATIO):
     """I_B of K unit devices with R in their common source, V_S = I_B R, by bisection on V_S."""
-    low, high = 0.0, max(float(device.pinch_off(vg)), 0.0) + 1.0
-    for _ in range(200):
+    vg = np.asarray(vg, float)
+    low = np.zeros_like(vg)
+    high = np.maximum(device.pinch_off(vg), 0.0) + 1.0
+    for _ in range(100):
         middle = 0.5 * (low + high)
-        if ratio * device.current(vg, middle) * resistance > middle:
-            low = middle
-        else:
-            high = middle
+        above = ratio * device.current(vg, middle) * resistance > middle
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
     return 0.5 * (low + high) / resistance
+
+
+# PREDICTIVE FIT: N FROM THE SOURCE SLOPE, I_SPEC AND V_T0 FROM MA
+
+def slope_from_sources(grid, low, high):
+    """n = -(dI/dV_S)/(dI/dV_G) of MB with its source held, median over low <= VG <= high and every V_S of the grid.
+
+    grid holds vg, source (both one-dimensional) and current_b, one row a source voltage.
+    """
+    vg, source, current = _grid(grid)
+    inside = (vg >= low) & (vg <= high)
+    if inside.sum() < 3:
+        raise MeasureError(f"fewer than three points of the source sweep between {low:.4g} and {high:.4g} V")
+    log = np.log(current)
+    gate_slope = np.gradient(log, vg, axis=1, edge_order=2)[:, inside]
+    source_slope = np.gradient(log, source, axis=0, edge_order=2)[:, inside]
+    if np.any(gate_slope <= 0) or np.any(source_slope >= 0):
+        raise MeasureError("MB's current does not rise with VG and fall with V_S in the source sweep")
+    slope = float(np.median(-source_slope / gate_slope))
+    if not 0.8 < slope < 3:
+        raise MeasureError(f"the source sweep gives a slope factor of {slope:.3g}, outside 0.8 to 3")
+    return slope
+
+
+def _grid(grid):
+    try:
+        vg, source, current = (np.asarray(grid[name], float) for name in ("vg", "source", "current_b"))
+    except KeyError as missing:
+        raise MeasureError(f"the source sweep has no {missing.args[0]}") from None
+    if vg.ndim != 1 or source.ndim != 1 or current.shape != (len(source), len(vg)) or len(source) < 3 or len(vg) < 10:
+        raise MeasureError("the source sweep's vectors do not form a grid of VG and V_S")
+    if not (np.all(np.isfinite(vg)) and np.all(np.isfinite(source)) and np.all(np.isfinite(current))):
+        raise MeasureError("the source sweep holds a value that is not finite")
+    if np.any(np.diff(vg) <= 0) or np.any(np.diff(source) <= 0):
+        raise MeasureError("the source sweep is not monotonic in VG and V_S")
+    return vg, source, _positive(current)
+
+
+def fit_gate_sweep(vg, current, slope, temp_c, low, high):
+    """I_spec and V_T0 by least squares on ln I of MA over low <= VG <= high, with n given."""
+    inside = _inside(vg, low, high)
+    gate, target = vg[inside], np.log(_positive(current[inside]))
+    thermal = thermal_voltage(temp_c)
+
+    def residual(parameters):
+        threshold, log_specific = parameters
+        return log_specific + np.log(interpolation((gate - threshold) / (slope * thermal))) - target
+
+    start = [0.5 * (low + high), float(np.median(target))]
+    (threshold, log_specific), _ = least_squares(residual, start, [-1.0, -40.0], [2.0, 0.0])
+    return Device(slope, math.exp(log_specific), threshold, temp_c)
+
+
+def fit_predictive(sweep, grid, temp_c, span=0.01, ratio=WIDTH_RATIO, iterations=30, slope=None):
+    """The unit device from n of the source sweep and I_spec, V_T0 fitted to MA within span of the model's crossing.
+
+    The fit is repeated about the crossing it gives until that moves by less than 10 uV. R is V(sb)/I_B of MB there.
+    A given slope replaces the measured one.
+    """
+    vg, current_a, current_b, source_b = _sweep(sweep)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        resistance_curve = np.where(current_b > 0, source_b / current_b, np.nan)
+    at = sign_change(vg, current_a - current_b)
+    for _ in range(iterations):
+        if not vg[0] + span <= at <= vg[-1] - span:
+            raise MeasureError(f"the model's crossing {at:.6g} V lies outside the device sweep")
+        measured = slope_from_sources(grid, at - span, at + span) if slope is None else slope
+        device = fit_gate_sweep(vg, current_a, measured, temp_c, at - span, at + span)
+        resistance = value_at_finite(vg, resistance_curve, at)
+        moved = crossing(device, resistance, ratio)
+        if abs(moved - at) < 1e-5:
+            break
+        at = moved
+    else:
+        raise MeasureError("the fit and the crossing do not settle")
+    return gmr_at_crossing(device, resistance, ratio) | {"device": device, "resistance": resistance}
 
 
 # EXTRACTION AT THE CROSSING
@@ -190,7 +303,7 @@ def collocate(vg, current_a, gm_a, current_b, source_b, temp_c, ratio=WIDTH_RATI
             high = middle
     pinch = 0.5 * (low + high)
     specific = current_a / float(interpolation(pinch))
-    derivative = float(np.logaddexp(0, pinch / 2) / (1 + np.exp(-pinch / 2)))
+    derivative = float(interpolation_slope(pinch))
     slope = specific * derivative / (thermal * gm_a)
     return Device(slope, specific, vg - slope * thermal * pinch, temp_c)
 

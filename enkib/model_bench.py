@@ -13,7 +13,9 @@ OFFSET_SEEDS = range(1, 17)
 STROBE_DELAY = 500e-9       # s from a code change to the decision
 NOISE_BAND = (10.0, 10e6)   # Hz
 SWEEP_MARGIN = 0.05         # V beyond the window for the device sweeps
-LEAST_SQUARES_SPAN = 0.01   # V either side of the crossing
+FIT_SPAN = 0.01             # V either side of the model's crossing
+SOURCE_STEP = 0.005         # V, MB's held source from 0 to SOURCE_HIGH
+SOURCE_HIGH = 0.1
 
 # DECKS
 
@@ -26,6 +28,20 @@ XCORE vg da db sb 0 enkib_core
 .control
 dc VG {low:.6g} {high:.6g} 0.5m
 write devices.raw v(vg) i(vda) i(vdb) v(sb)
+.endc
+"""
+
+# MB with its source held, for the ratio of source to gate transconductance
+SOURCES = """\
+VG vg 0 0.17
+VDA da 0 {drain_a:.9g}
+VDB db 0 {drain_b:.9g}
+VSB sb 0 0
+XCORE vg da db sb 0 enkib_core
+.options reltol=1e-5
+.control
+dc VG {low:.6g} {high:.6g} 0.5m VSB 0 {source_high:.6g} {source_step:.6g}
+write sources.raw v(vg) v(sb) i(vdb)
 .endc
 """
 
@@ -212,6 +228,25 @@ def devices(context, header, name, drain_a, drain_b):
             "source_b": measure.vector(plot, "v(sb)")}
 
 
+def sources(context, header, name, drain_a, drain_b):
+    """I_B of MB on a grid of VG and its held source voltage, one row a source voltage."""
+    low, high = bench.window()
+    deck = SOURCES.format(drain_a=drain_a, drain_b=drain_b, low=low - SWEEP_MARGIN, high=high + SWEEP_MARGIN,
+                          source_high=SOURCE_HIGH, source_step=SOURCE_STEP)
+    folder = run_with_header(context, header, name, deck)
+    plot = measure.read_raw(folder / "sources.raw")[0]
+    vg, source = measure.vector(plot, "v(vg)"), measure.vector(plot, "v(sb)")
+    rows = int(round(SOURCE_HIGH / SOURCE_STEP)) + 1
+    if len(vg) % rows:
+        raise MeasureError(f"the source sweep has {len(vg)} points, not a multiple of {rows} source voltages")
+    vg, source = vg.reshape(rows, -1), source.reshape(rows, -1)
+    if np.ptp(vg, axis=0).max() > 1e-9 or np.ptp(source, axis=1).max() > 1e-9:
+        raise MeasureError("the source sweep's rows do not share their VG and V_S")
+    measure.require_end(vg[0], high + SWEEP_MARGIN, tolerance=1e-4)
+    measure.require_end(source[:, 0], SOURCE_HIGH, tolerance=1e-6)
+    return {"vg": vg[0], "source": source[:, 0], "current_b": -measure.vector(plot, "i(vdb)").reshape(rows, -1)}
+
+
 # DAC STEP
 
 def dac_step(context):
@@ -275,7 +310,7 @@ def figures(context):
     header = context.header
     window_low, window_high = bench.window()
     figures, fits = {}, {}
-    worst = worst_least_squares = 0.0
+    worst = worst_local = 0.0
 
     # DAC step and comparator at the corner's own temperature
     step = dac_step(context)
@@ -292,15 +327,15 @@ def figures(context):
         hot = at_temperature(header, temp)
         drains = comparator(context, hot, f"drains_{temp}", noise=False)
         sweep = devices(context, hot, f"devices_{temp}", drains["drain_a"], drains["drain_b"])
-        fitted = model.fit_at_crossing(sweep, temp)
+        grid = sources(context, hot, f"sources_{temp}", drains["drain_a"], drains["drain_b"])
+        fitted = model.fit_predictive(sweep, grid, temp, FIT_SPAN)
         loaded, held = crossover.characteristic(context, f"transistors_{temp}", hot)
         transistors = measure.held_gmr(loaded, held, crossover.decision_point(loaded), crossover.SPAN)
         disagreement = (fitted["gmr"] / transistors["gmr"] - 1) * 100
         worst = max(worst, abs(disagreement))
-        least_squares_device = model.fit_least_squares(sweep, temp, fitted["vg"] - LEAST_SQUARES_SPAN,
-                                                       fitted["vg"] + LEAST_SQUARES_SPAN)
-        least_squares = model.gmr_at_crossing(least_squares_device, fitted["resistance"])
-        worst_least_squares = max(worst_least_squares, abs(least_squares["gmr"] / transistors["gmr"] - 1) * 100)
+        local = model.fit_at_crossing(sweep, temp)
+        local_disagreement = (local["gmr"] / transistors["gmr"] - 1) * 100
+        worst_local = max(worst_local, abs(local_disagreement))
         device = fitted["device"]
         figures |= {
             f"gmr_model_{temp}c": fitted["gmr"],
@@ -312,10 +347,12 @@ def figures(context):
             f"vt0_{temp}c_mv": device.threshold * 1e3,
             f"r_{temp}c_kohm": fitted["resistance"] * 1e-3,
             f"drain_{temp}c_v": drains["drain_a"],
+            f"gmr_local_extraction_{temp}c": local["gmr"],
+            f"gmr_local_extraction_disagreement_{temp}c_pct": local_disagreement,
         }
         fits[temp] = fitted
     figures["gmr_disagreement_pct"] = worst
-    figures["gmr_least_squares_disagreement_pct"] = worst_least_squares
+    figures["gmr_local_extraction_disagreement_pct"] = worst_local
     own = fits[min(fits, key=lambda temp: abs(temp - corner_temperature(header)))]
 
     # Spread of the closed loop about the model's crossing, at the corner's own temperature

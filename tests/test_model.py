@@ -13,8 +13,14 @@ SLOPE, SPECIFIC, THRESHOLD = 1.18, 10e-6, 0.18
 def synthetic_sweep(device, resistance, low=0.03, high=0.31, count=561):
     """MA alone and four unit devices with R in their source, from the equations themselves."""
     vg = np.linspace(low, high, count)
-    current_b = np.array([model.degenerated_current(device, value, resistance) for value in vg])
+    current_b = model.degenerated_current(device, vg, resistance)
     return {"vg": vg, "current_a": device.current(vg), "current_b": current_b, "source_b": current_b * resistance}
+
+
+def synthetic_grid(device, low=0.03, high=0.31, count=561):
+    """MB with its source held at 0 to 100 mV."""
+    vg, source = np.linspace(low, high, count), np.linspace(0, 0.1, 21)
+    return {"vg": vg, "source": source, "current_b": 4 * device.current(vg[None, :], source[:, None])}
 
 
 # LIMITS OF THE CROSSING
@@ -65,6 +71,26 @@ def test_least_squares_returns_the_parameters_of_synthetic_data():
     assert fitted.threshold == pytest.approx(THRESHOLD, abs=1e-4)
 
 
+def test_predictive_fit_returns_the_parameters_of_synthetic_data():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    grid = synthetic_grid(device)
+    # the source slope comes from differences over 5 mV steps, good to a few parts in 10^4
+    assert model.slope_from_sources(grid, 0.15, 0.2) == pytest.approx(SLOPE, rel=5e-4)
+    fitted = model.fit_predictive(synthetic_sweep(device, 9e3), grid, TEMP)
+    assert fitted["device"].slope == pytest.approx(SLOPE, rel=5e-4)
+    assert fitted["device"].specific_current == pytest.approx(SPECIFIC, rel=3e-3)
+    assert fitted["device"].threshold == pytest.approx(THRESHOLD, abs=1e-4)
+    assert fitted["gmr"] == pytest.approx(model.gmr_at_crossing(device, 9e3)["gmr"], rel=1e-3)
+
+
+@pytest.mark.parametrize("factor", [0.95, 1.05])
+def test_predictive_fit_with_the_slope_five_percent_off_breaks_the_agreement(factor):
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    sweep, grid = synthetic_sweep(device, 9e3), synthetic_grid(device)
+    fitted = model.fit_predictive(sweep, grid, TEMP, slope=SLOPE * factor)
+    assert abs(fitted["gmr"] / model.gmr_at_crossing(device, 9e3)["gmr"] - 1) > 0.01
+
+
 def test_slope_factor_five_percent_off_breaks_the_agreement():
     device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
     reference = model.gmr_at_crossing(device, 9e3)["gmr"]
@@ -113,6 +139,22 @@ def test_a_sweep_cut_short_of_the_crossing_fails():
     sweep = synthetic_sweep(device, 9e3, low=0.03, high=0.12)
     with pytest.raises(MeasureError):
         model.fit_at_crossing(sweep, TEMP)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "missing", "flat"])
+def test_a_garbled_source_sweep_fails(garble):
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    grid = synthetic_grid(device)
+    if garble == "nan":
+        grid["current_b"][3, 200] = np.nan
+    elif garble == "short":
+        grid["current_b"] = grid["current_b"][:, :-1]
+    elif garble == "missing":
+        del grid["source"]
+    else:
+        grid["current_b"] = np.ones_like(grid["current_b"]) * 1e-6
+    with pytest.raises(MeasureError):
+        model.fit_predictive(synthetic_sweep(device, 9e3), grid, TEMP)
 
 
 NOISE_LOG = """\
