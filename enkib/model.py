@@ -48,13 +48,18 @@ def interpolation_inverse(f):
 
 
 class Device:
-    """One unit device: I = I_spec [F((V_P - V_S)/U_T) - F((V_P - V_D)/U_T)] with V_P = (V_G - V_T0)/n."""
+    """One unit device: I = I_spec [F((V_P - V_S)/(m U_T)) - F((V_P - V_D)/(m U_T))] with V_P = (V_G - V_T0)/n.
 
-    def __init__(self, slope, specific_current, threshold, temp_c):
+    m is 1 in the charge-sheet model; the kit's devices show a source slope 1/(m U_T) in weak inversion with m
+    a few percent above 1, so the fit carries it.
+    """
+
+    def __init__(self, slope, specific_current, threshold, temp_c, ideality=1.0):
         self.slope = slope
         self.specific_current = specific_current
         self.threshold = threshold
-        self.thermal = thermal_voltage(temp_c)
+        self.ideality = ideality
+        self.thermal = ideality * thermal_voltage(temp_c)
 
     def pinch_off(self, vg):
         return (np.asarray(vg, float) - self.threshold) / self.slope
@@ -202,7 +207,7 @@ def degenerated_current(device, vg, resistance, ratio=WIDTH_RATIO):
     return 0.5 * (low + high) / resistance
 
 
-# PREDICTIVE FIT: N FROM THE SOURCE SLOPE, I_SPEC AND V_T0 FROM MA
+# PREDICTIVE FIT: N AND M FROM THE SOURCE SWEEP, I_SPEC AND V_T0 FROM MA
 
 def slope_from_sources(grid, low, high):
     """n = -(dI/dV_S)/(dI/dV_G) of MB with its source held, median over low <= VG <= high and every V_S of the grid.
@@ -224,6 +229,21 @@ def slope_from_sources(grid, low, high):
     return slope
 
 
+def ideality_from_sources(grid, temp_c):
+    """m = -1/(U_T dlnI/dV_S) of MB in weak inversion, the lowest over VG of its median over V_S.
+
+    Leakage raises it at the bottom of the sweep and the inversion charge above, so its minimum marks weak inversion.
+    """
+    vg, source, current = _grid(grid)
+    source_slope = np.gradient(np.log(current), source, axis=0, edge_order=2)
+    if np.any(source_slope >= 0):
+        raise MeasureError("MB's current does not fall with V_S in the source sweep")
+    ideality = np.min(-1 / (thermal_voltage(temp_c) * np.median(source_slope, axis=0)))
+    if not 0.9 < ideality < 1.3:
+        raise MeasureError(f"the source sweep gives a weak-inversion source factor of {ideality:.3g}, outside 0.9 to 1.3")
+    return float(ideality)
+
+
 def _grid(grid):
     try:
         vg, source, current = (np.asarray(grid[name], float) for name in ("vg", "source", "current_b"))
@@ -238,11 +258,11 @@ def _grid(grid):
     return vg, source, _positive(current)
 
 
-def fit_gate_sweep(vg, current, slope, temp_c, low, high):
-    """I_spec and V_T0 by least squares on ln I of MA over low <= VG <= high, with n given."""
+def fit_gate_sweep(vg, current, slope, ideality, temp_c, low, high):
+    """I_spec and V_T0 by least squares on ln I of MA over low <= VG <= high, with n and m given."""
     inside = _inside(vg, low, high)
     gate, target = vg[inside], np.log(_positive(current[inside]))
-    thermal = thermal_voltage(temp_c)
+    thermal = ideality * thermal_voltage(temp_c)
 
     def residual(parameters):
         threshold, log_specific = parameters
@@ -250,16 +270,17 @@ def fit_gate_sweep(vg, current, slope, temp_c, low, high):
 
     start = [0.5 * (low + high), float(np.median(target))]
     (threshold, log_specific), _ = least_squares(residual, start, [-1.0, -40.0], [2.0, 0.0])
-    return Device(slope, math.exp(log_specific), threshold, temp_c)
+    return Device(slope, math.exp(log_specific), threshold, temp_c, ideality)
 
 
 def fit_predictive(sweep, grid, temp_c, span=0.01, ratio=WIDTH_RATIO, iterations=30, slope=None):
-    """The unit device from n of the source sweep and I_spec, V_T0 fitted to MA within span of the model's crossing.
+    """The unit device from n and m of the source sweep and I_spec, V_T0 fitted to MA within span of the crossing.
 
-    The fit is repeated about the crossing it gives until that moves by less than 10 uV. R is V(sb)/I_B of MB there.
+    The fit is repeated about the model's crossing until that moves by less than 10 uV. R is V(sb)/I_B of MB there.
     A given slope replaces the measured one.
     """
     vg, current_a, current_b, source_b = _sweep(sweep)
+    ideality = ideality_from_sources(grid, temp_c)
     with np.errstate(divide="ignore", invalid="ignore"):
         resistance_curve = np.where(current_b > 0, source_b / current_b, np.nan)
     at = sign_change(vg, current_a - current_b)
@@ -267,7 +288,7 @@ def fit_predictive(sweep, grid, temp_c, span=0.01, ratio=WIDTH_RATIO, iterations
         if not vg[0] + span <= at <= vg[-1] - span:
             raise MeasureError(f"the model's crossing {at:.6g} V lies outside the device sweep")
         measured = slope_from_sources(grid, at - span, at + span) if slope is None else slope
-        device = fit_gate_sweep(vg, current_a, measured, temp_c, at - span, at + span)
+        device = fit_gate_sweep(vg, current_a, measured, ideality, temp_c, at - span, at + span)
         resistance = value_at_finite(vg, resistance_curve, at)
         moved = crossing(device, resistance, ratio)
         if abs(moved - at) < 1e-5:

@@ -16,6 +16,7 @@ SWEEP_MARGIN = 0.05         # V beyond the window for the device sweeps
 FIT_SPAN = 0.01             # V either side of the model's crossing
 SOURCE_STEP = 0.005         # V, MB's held source from 0 to SOURCE_HIGH
 SOURCE_HIGH = 0.1
+SOURCE_GATE_LOW = -0.15     # V, deep enough for weak inversion at every corner
 
 # DECKS
 
@@ -31,7 +32,7 @@ write devices.raw v(vg) i(vda) i(vdb) v(sb)
 .endc
 """
 
-# MB with its source held, for the ratio of source to gate transconductance
+# MB with its source held, for the ratio of source to gate transconductance and the source slope in weak inversion
 SOURCES = """\
 VG vg 0 0.17
 VDA da 0 {drain_a:.9g}
@@ -231,7 +232,7 @@ def devices(context, header, name, drain_a, drain_b):
 def sources(context, header, name, drain_a, drain_b):
     """I_B of MB on a grid of VG and its held source voltage, one row a source voltage."""
     low, high = bench.window()
-    deck = SOURCES.format(drain_a=drain_a, drain_b=drain_b, low=low - SWEEP_MARGIN, high=high + SWEEP_MARGIN,
+    deck = SOURCES.format(drain_a=drain_a, drain_b=drain_b, low=SOURCE_GATE_LOW, high=high + SWEEP_MARGIN,
                           source_high=SOURCE_HIGH, source_step=SOURCE_STEP)
     folder = run_with_header(context, header, name, deck)
     plot = measure.read_raw(folder / "sources.raw")[0]
@@ -343,6 +344,7 @@ def figures(context):
             f"gmr_disagreement_{temp}c_pct": disagreement,
             f"vg_model_{temp}c_mv": fitted["vg"] * 1e3,
             f"n_{temp}c": device.slope,
+            f"m_{temp}c": device.ideality,
             f"ispec_{temp}c_ua": device.specific_current * 1e6,
             f"vt0_{temp}c_mv": device.threshold * 1e3,
             f"r_{temp}c_kohm": fitted["resistance"] * 1e-3,

@@ -7,7 +7,7 @@ from enkib import model, model_bench
 from enkib.measure import MeasureError
 
 TEMP = 27
-SLOPE, SPECIFIC, THRESHOLD = 1.18, 10e-6, 0.18
+SLOPE, SPECIFIC, THRESHOLD, IDEALITY = 1.18, 10e-6, 0.18, 1.05
 
 
 def synthetic_sweep(device, resistance, low=0.03, high=0.31, count=561):
@@ -17,7 +17,7 @@ def synthetic_sweep(device, resistance, low=0.03, high=0.31, count=561):
     return {"vg": vg, "current_a": device.current(vg), "current_b": current_b, "source_b": current_b * resistance}
 
 
-def synthetic_grid(device, low=0.03, high=0.31, count=561):
+def synthetic_grid(device, low=-0.15, high=0.31, count=921):
     """MB with its source held at 0 to 100 mV."""
     vg, source = np.linspace(low, high, count), np.linspace(0, 0.1, 21)
     return {"vg": vg, "source": source, "current_b": 4 * device.current(vg[None, :], source[:, None])}
@@ -72,12 +72,14 @@ def test_least_squares_returns_the_parameters_of_synthetic_data():
 
 
 def test_predictive_fit_returns_the_parameters_of_synthetic_data():
-    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP, IDEALITY)
     grid = synthetic_grid(device)
     # the source slope comes from differences over 5 mV steps, good to a few parts in 10^4
     assert model.slope_from_sources(grid, 0.15, 0.2) == pytest.approx(SLOPE, rel=5e-4)
+    assert model.ideality_from_sources(grid, TEMP) == pytest.approx(IDEALITY, rel=5e-4)
     fitted = model.fit_predictive(synthetic_sweep(device, 9e3), grid, TEMP)
     assert fitted["device"].slope == pytest.approx(SLOPE, rel=5e-4)
+    assert fitted["device"].ideality == pytest.approx(IDEALITY, rel=5e-4)
     assert fitted["device"].specific_current == pytest.approx(SPECIFIC, rel=3e-3)
     assert fitted["device"].threshold == pytest.approx(THRESHOLD, abs=1e-4)
     assert fitted["gmr"] == pytest.approx(model.gmr_at_crossing(device, 9e3)["gmr"], rel=1e-3)
@@ -85,7 +87,7 @@ def test_predictive_fit_returns_the_parameters_of_synthetic_data():
 
 @pytest.mark.parametrize("factor", [0.95, 1.05])
 def test_predictive_fit_with_the_slope_five_percent_off_breaks_the_agreement(factor):
-    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP, IDEALITY)
     sweep, grid = synthetic_sweep(device, 9e3), synthetic_grid(device)
     fitted = model.fit_predictive(sweep, grid, TEMP, slope=SLOPE * factor)
     assert abs(fitted["gmr"] / model.gmr_at_crossing(device, 9e3)["gmr"] - 1) > 0.01
