@@ -50,8 +50,8 @@ def interpolation_inverse(f):
 class Device:
     """One unit device: I = I_spec [F((V_P - V_S)/(m U_T)) - F((V_P - V_D)/(m U_T))] with V_P = (V_G - V_T0)/n.
 
-    m is 1 in the charge-sheet model; the kit's devices show a source slope 1/(m U_T) in weak inversion with m
-    a few percent above 1, so the fit carries it.
+    The charge sheet gives m = 1. The kit's devices show a source slope of 1/(m U_T) in weak inversion with m a few
+    percent above 1, so the fit carries m.
     """
 
     def __init__(self, slope, specific_current, threshold, temp_c, ideality=1.0):
@@ -150,24 +150,6 @@ def least_squares(residual, start, lower, upper, iterations=200):
     return parameters, float(np.sqrt(error @ error / len(error)))
 
 
-def fit_least_squares(sweep, temp_c, low, high, ratio=WIDTH_RATIO):
-    """n, I_spec and V_T0 by least squares on ln I over low <= VG <= high, of MA at V_S = 0 and of I_B/K at V(sb)."""
-    vg, current_a, current_b, source_b = _sweep(sweep)
-    inside = _inside(vg, low, high)
-    gate = np.concatenate([vg[inside], vg[inside]])
-    source = np.concatenate([np.zeros(inside.sum()), source_b[inside]])
-    current = _positive(np.concatenate([current_a[inside], current_b[inside] / ratio]))
-    thermal = thermal_voltage(temp_c)
-
-    def residual(parameters):
-        threshold, slope, log_specific = parameters
-        return log_specific + np.log(interpolation(((gate - threshold) / slope - source) / thermal)) - np.log(current)
-
-    start = [0.5 * (low + high), 1.2, math.log(np.median(current))]
-    (threshold, slope, log_specific), _ = least_squares(residual, start, [-1.0, 0.8, -40.0], [2.0, 3.0, 0.0])
-    return Device(slope, math.exp(log_specific), threshold, temp_c)
-
-
 def _inside(vg, low, high):
     inside = (vg >= low) & (vg <= high)
     if inside.sum() < 5:
@@ -235,10 +217,11 @@ def ideality_from_sources(grid, temp_c):
     Leakage raises it at the bottom of the sweep and the inversion charge above, so its minimum marks weak inversion.
     """
     vg, source, current = _grid(grid)
-    source_slope = np.gradient(np.log(current), source, axis=0, edge_order=2)
-    if np.any(source_slope >= 0):
+    source_slope = np.median(np.gradient(np.log(current), source, axis=0, edge_order=2), axis=0)
+    falling = source_slope < 0
+    if falling.sum() < 3:
         raise MeasureError("MB's current does not fall with V_S in the source sweep")
-    ideality = np.min(-1 / (thermal_voltage(temp_c) * np.median(source_slope, axis=0)))
+    ideality = np.min(-1 / (thermal_voltage(temp_c) * source_slope[falling]))
     if not 0.9 < ideality < 1.3:
         raise MeasureError(f"the source sweep gives a weak-inversion source factor of {ideality:.3g}, outside 0.9 to 1.3")
     return float(ideality)

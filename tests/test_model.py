@@ -61,16 +61,6 @@ def test_extraction_returns_the_parameters_of_synthetic_data():
     assert fitted["gmr"] == pytest.approx(model.gmr_at_crossing(device, 9e3)["gmr"], rel=1e-4)
 
 
-def test_least_squares_returns_the_parameters_of_synthetic_data():
-    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
-    sweep = synthetic_sweep(device, 9e3)
-    vg = model.crossing(device, 9e3)
-    fitted = model.fit_least_squares(sweep, TEMP, vg - 0.03, vg + 0.03)
-    assert fitted.slope == pytest.approx(SLOPE, rel=1e-4)
-    assert fitted.specific_current == pytest.approx(SPECIFIC, rel=1e-3)
-    assert fitted.threshold == pytest.approx(THRESHOLD, abs=1e-4)
-
-
 def test_predictive_fit_returns_the_parameters_of_synthetic_data():
     device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP, IDEALITY)
     grid = synthetic_grid(device)
