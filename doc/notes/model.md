@@ -9,15 +9,17 @@ crossing that the model is judged against.
 
 Each unit device carries
 
-    I = I_spec · [F((V_P − V_S)/U_T) − F((V_P − V_D)/U_T)],   F(v) = ln²(1 + exp(v/2)),   V_P = (V_G − V_T0)/n
+    I = I_spec · [F((V_P − V_S)/(m·U_T)) − F((V_P − V_D)/(m·U_T))],   V_P = (V_G − V_T0)/n
 
-with the bulk at vss. Both drains sit above 0.6 V at every corner, so the reverse term is left out of the crossing.
+with the bulk at vss. F is the charge-sheet interpolation F = q² + q, where the normalised inversion charge q
+follows from v = 2q + ln q. An ideal charge sheet has m = 1. The kit's devices show m of 1.03 to 1.06 (see below),
+so the model carries it. Both drains sit above 0.6 V at every corner, so the reverse term is left out of the
+crossing.
+
 MA is one unit at V_S = 0. MB is K = 4 units whose common source sits at V_S = I_B·R, so the body effect enters
 through n. The crossing is the VG at which I_A·R equals the V_S that lets four units carry I_A, found by bisection.
-gm of MA there is I_spec·F′(v)/(n·U_T), and the figure is gm·R.
-
-In the limits the crossing gives 2(1 − 1/√K)/n in strong inversion and ln(K)/n in weak inversion
-(`tests/test_model.py`).
+gm of MA there is I_spec·q/(n·m·U_T), and the figure is gm·R. In the limits the crossing gives 2(1 − 1/√K)/n in
+strong inversion and ln(K)/n in weak inversion, whatever m is (`tests/test_model.py`).
 
 ## What is fitted from what
 
@@ -25,61 +27,96 @@ At each of 0, 27 and 105 C the bench runs:
 
 - a comparator deck (filter, core, TIA, bias, latch held in reset) over the window, whose decision point gives the
   drain voltages of MA and MB where the loop holds them;
-- a device sweep of `enkib_core` with both drains held at those voltages, from 30 mV to 310 mV of VG;
+- a device sweep of `enkib_core` with both drains held at those voltages, VG from 30 to 310 mV, MB with R;
+- a source sweep of the same core with both drains held and MB's source held by a bench source at 0 to 100 mV in
+  5 mV steps, VG from −150 to 310 mV;
 - the transistor crossing of `crossover` (`crossover.characteristic`, gm at a held drain), which is only compared.
 
-n, I_spec and V_T0 are extracted at the model's own crossing from three figures of the device sweep: I_A and
-dI_A/dVG of MA, and I_B of MB at its V(sb). R is V(sb)/I_B of MB at the same VG. The crossing is then solved again
-and the extraction repeated until the crossing moves by less than 0.1 uV. Nothing from the transistor crossing
-enters the model.
+The judged figure `gmr_disagreement_pct` comes from a predictive fit:
 
-Note that an extraction at the crossing meets the device sweeps there exactly. The agreement row therefore shows that
-the comparator decides at I_A = I_B with the drains where the device sweeps hold them, and that R and gm are read
-the same way in both. It does not show how far the EKV form itself carries away from the crossing. For that the bench
-also prints `gmr_least_squares_disagreement_pct`, from a least-squares fit of the same three parameters to MA and MB
-over ±10 mV about the crossing.
+| Parameter | Taken from |
+|---|---|
+| n | ratio of source to gate transconductance of MB in the source sweep, −(∂I/∂V_S)/(∂I/∂V_G), median over all source voltages and ±10 mV of VG about the model's crossing |
+| m | −1/(U_T·∂ln I/∂V_S) of MB in the source sweep, the lowest over VG of its median over the source voltages |
+| I_spec, V_T0 | least squares on ln I_A of the device sweep over ±10 mV of VG about the model's crossing, with n and m fixed |
+| R | V(sb)/I_B of the device sweep at the model's crossing |
+
+The crossing is solved from the fitted equations, the fit window is moved there, and the fit is repeated until the
+crossing moves by less than 10 uV. gm at the crossing is not an input. MA's current enters only through the fit over
+a 20 mV window, and MB's through n, m and R. The weak-inversion factor m is taken at its minimum because leakage raises
+it at the bottom of the sweep and the inversion charge raises it above weak inversion.
+
+The bench also prints `gmr_local_extraction_disagreement_pct`, a diagnostic. It extracts n, I_spec and V_T0 (m = 1)
+at the model's own crossing from I_A, dI_A/dVG and I_B there, which was the judged fit of the first round. It meets the
+device sweeps by construction, so it says nothing about the equations. It shows that the comparator decides at
+I_A = I_B with the drains where the device sweeps hold them, and that R and gm are read the same way in the model and
+in the transistor crossing. It gives 0.0018% at typical, 0.0020% at slow and 0.0019% at fast in the runs below.
 
 ## Attempts
 
-Each attempt was judged against the transistor crossing at the same corner and temperature.
+Each attempt is judged against the transistor crossing of the same corner and temperature. The range covers the
+temperatures (and corners where more than one was run). F = ln²(1 + e^(v/2)) is the older EKV interpolation, used in
+attempts 1 to 7.
 
-| Fit | n at typical 27 C | gm·R against transistors | Run |
+| # | Fit | gm·R against transistors | Run |
 |---|---|---|---|
-| least squares, MA alone, ±30 mV about the crossing | 1.01 | +10.5 to +12.2% | A |
-| least squares, MA and MB, ±10 mV | 1.15 | +2.0 to +3.1% | A, and `gmr_least_squares_disagreement_pct` of the runs below |
-| as above with a mobility term 1/(1 + θ·V_P), ±10, ±30 and ±60 mV | 1.11 to 1.14 | +0.9 to +3.5%, no convergence at 105 C for ±10 and ±30 mV | A |
-| extraction at the crossing (the bench) | 1.174 | −0.002 to −0.001% | runs below |
+| 1 | least squares of n, I_spec, V_T0 on MA alone, ±30 mV, ln² form | +10.5 to +12.2% | A |
+| 2 | as 1 on MA and MB, ±10 mV | +2.0 to +3.1% | A |
+| 3 | as 2 with a mobility term 1/(1 + θ·V_P), ±10, ±30 and ±60 mV | +0.9 to +3.5%, no convergence at 105 C for ±10 and ±30 mV | A |
+| 4 | extraction at the crossing (now the diagnostic) | −0.002 to −0.001% | first-round runs |
+| 5 | n from the source sweep, I_spec and V_T0 on MA, ±30 mV, ln² form | +2.0 to +2.8% | B |
+| 5a | as 5 with 1/(1 + θ·2U_T·√F), θ bounded to 0 to 500 /V, ±10 to ±30 mV | +1.45 to +1.95%, θ = 11.7 to 16.0 /V, converged at every point | B |
+| 6 | pinch-off with its body-effect form (γ, Ψ0, n = 1 + γ/(2√(Ψ0 + V_P))), I_spec, V_T0, γ, Ψ0 on MA and MB over the held-source grid, ±30 mV, ln² form | +2.8 to +4.7% | B |
+| 7 | ln² form with θ on MA and on MB along its own load line, ±10 mV, n from the source sweep or free | +2.0 to +2.8% (n measured), +1.5 to +2.4% (n free) | B |
+| 8 | charge form F = q² + q, n from the source sweep, I_spec and V_T0 on MA, ±10 mV, m = 1 | −1.13% typical, −1.09% slow, −1.11% fast (worst at 0 C) | C |
+| 8a | as 8 with MB along its own load line in the fit | −0.8 to −1.7% | B |
+| 9 | as 8 with m from the source sweep (the bench) | +0.22 to +0.58% | D |
 
-Run A is an interactive fit with the functions of `enkib/model.py` on a device sweep made like the bench's (schematic
-core, typical, both drains at 0.777 V, 0, 27 and 105 C, 2026-12-24).
+Run A is the interactive fit of the first round (schematic core, typical, both drains at 0.777 V). Run B is an
+interactive fit with the functions of `enkib/model.py` on sweeps of the schematic core made like the bench's source
+sweep (MB's source held at 0 to 120 mV, VG from 30 to 310 mV and from −150 mV for m, both drains at 0.777, 0.614 and 0.944 V at typical, slow
+and fast) at 0, 27 and 105 C, judged against the transistor figures of the first round's runs, 2026-12-24. Run C is
+`signoff sim signoff/enkib.toml model --corner C -j 1` at each corner (with `--out` where two ran side by side) with
+attempt 8 in the bench, and run D the same with attempt 9 (both 2026-12-24, extracted core and TIA pairs).
 
-MA alone gives n near 1.0, and the source dependence of MB then comes out far too weak, so the crossing lies 5 to
-9 mV high. Our guess is that the curvature of ln I against VG in moderate inversion holds mobility reduction as well
-as the slope factor. With MB in the fit, n comes out at 1.15, closer to the weak-inversion slope of 1.21 (ln I_A
-below 30 mV), and the crossing lands within 0.1 mV. gm is then 2 to 3% high, which we read as the gate and source slopes of
-the device not being in the ratio n that the equation imposes. The drains and R were the same in every attempt (held at
-the comparator's decision-point voltages, R read at the crossing), so the difference lies in the fit alone.
+What the runs showed:
+
+- The ratio of source to gate transconductance is nearly constant. In run B at typical 27 C it is 1.138 to 1.140
+  over the source range and ±30 mV of VG. The curvature fit of attempt 1 gave 1.01 and the extraction 1.174, so
+  neither was the device's n.
+- The body-effect form did not help over the narrow range of V_P that the fit covers. Ψ0 ran to its 2 V bound, which
+  makes n constant, and the figures equal those of a constant-n fit of the same data.
+- A mobility term of the form θ·max(V_P, 0) made the figure swing between −2.6 and +2.8% as the window moved, because
+  its kink at V_P = 0 lies a few millivolts from the crossing. The smooth form 1/(1 + θ·2U_T·√F) converged at every
+  corner and temperature, 105 C included, but left the ln² form 1.5 to 2% high. In the charge form the same term
+  runs to its lower bound of zero, so the judged fit has none.
+- With the charge form and m = 1 (attempt 8), the shape of I_A about the crossing is right (gm within 0.04% of the
+  device sweep's at the model's own VG, run B), but the crossing lies 0.5 to 0.7 mV low at 0 and 27 C, worth −1.1% of gm·R.
+  MB sits about n·I_B·R = 52 mV lower in effective gate voltage, outside the fit window, where the form extrapolates.
+- The source slope of MB in weak inversion (2 to 25 nA at typical 27 C, run B) is 0.95/U_T, where the charge sheet
+  gives 1/U_T, and the gate slope is 1/(1.21·U_T). With n = 1.14 from the ratio, both match an m of 1.05. We have not
+  found which term of the kit's device model gives it. Carrying m brings the crossing within 0.35 mV at 0 and 27 C and
+  within 0.9 mV at 105 C (run B).
 
 ## Agreement
 
-From `signoff sim signoff/enkib.toml model --corner C -j 1` at each corner, 2026-12-24, with the drawn core and TIA
-pairs extracted. The spread and noise tables below come from the same runs. The row `model_agreement` takes the worst
-of the three temperatures.
+From `signoff sim signoff/enkib.toml model --corner C -j 1 --out build/signoff/model_C` at each corner (run D,
+2026-12-24), with the drawn core and TIA pairs extracted. The spread and noise tables below come from the same runs.
+The row `model_agreement` takes the worst of the three temperatures.
 
-| Corner | Temp (C) | Model gm·R | Transistors gm·R | Difference (%) | n | I_spec (uA) | V_T0 (mV) | R (kOhm) | VG (mV) | Drains (V) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0 | 1.09336 | 1.09338 | −0.0018 | 1.1658 | 10.046 | 201.6 | 9.107 | 199.1 | 0.771 |
-| typical | 27 | 1.08201 | 1.08202 | −0.0012 | 1.1743 | 10.193 | 182.6 | 9.145 | 183.4 | 0.777 |
-| typical | 105 | 1.04821 | 1.04822 | −0.0009 | 1.1966 | 9.590 | 117.0 | 9.286 | 135.7 | 0.804 |
-| slow | 0 | 1.09148 | 1.09150 | −0.0020 | 1.1719 | 9.942 | 238.8 | 10.014 | 232.7 | 0.607 |
-| slow | 27 | 1.08054 | 1.08055 | −0.0014 | 1.1804 | 10.153 | 220.1 | 10.056 | 216.7 | 0.614 |
-| slow | 105 | 1.04766 | 1.04767 | −0.0011 | 1.2033 | 9.674 | 155.8 | 10.211 | 167.8 | 0.640 |
-| fast | 0 | 1.09402 | 1.09404 | −0.0019 | 1.1617 | 10.405 | 167.6 | 8.200 | 168.2 | 0.938 |
-| fast | 27 | 1.08225 | 1.08226 | −0.0012 | 1.1699 | 10.470 | 148.3 | 8.234 | 152.9 | 0.944 |
-| fast | 105 | 1.04754 | 1.04755 | −0.0009 | 1.1915 | 9.685 | 81.8 | 8.360 | 106.7 | 0.969 |
+| Corner | Temp (C) | Model gm·R | Transistors gm·R | Difference (%) | n | m | I_spec (uA) | V_T0 (mV) | R (kOhm) | VG (mV) | Drains (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 0 | 1.09704 | 1.09338 | +0.335 | 1.1336 | 1.0567 | 10.067 | 210.9 | 9.107 | 199.3 | 0.771 |
+| typical | 27 | 1.08571 | 1.08202 | +0.341 | 1.1379 | 1.0505 | 9.985 | 191.8 | 9.145 | 183.6 | 0.777 |
+| typical | 105 | 1.05202 | 1.04822 | +0.363 | 1.1520 | 1.0387 | 9.454 | 129.2 | 9.286 | 136.0 | 0.804 |
+| slow | 0 | 1.09390 | 1.09150 | +0.220 | 1.1392 | 1.0494 | 9.371 | 245.7 | 10.014 | 232.8 | 0.607 |
+| slow | 27 | 1.08292 | 1.08055 | +0.219 | 1.1438 | 1.0432 | 9.352 | 226.8 | 10.056 | 216.8 | 0.614 |
+| slow | 105 | 1.05002 | 1.04767 | +0.224 | 1.1584 | 1.0313 | 8.956 | 164.5 | 10.211 | 167.9 | 0.640 |
+| fast | 0 | 1.09957 | 1.09404 | +0.505 | 1.1286 | 1.0633 | 10.921 | 178.7 | 8.200 | 168.4 | 0.938 |
+| fast | 27 | 1.08793 | 1.08226 | +0.524 | 1.1327 | 1.0575 | 10.784 | 159.7 | 8.234 | 153.2 | 0.944 |
+| fast | 105 | 1.05359 | 1.04755 | +0.577 | 1.1464 | 1.0475 | 10.136 | 97.3 | 8.360 | 107.2 | 0.969 |
 
-`gmr_disagreement_pct` is 0.0018% at typical, 0.0020% at slow and 0.0019% at fast, against the limit of 1%. The
-least-squares fit gives 3.01%, 2.99% and 3.08%.
+`gmr_disagreement_pct` is 0.363% at typical, 0.224% at slow and 0.577% at fast, against the limit of 1%.
 
 ## Spread of the closed loop
 
@@ -100,15 +137,25 @@ The latch's own offset and the DAC's DNL are not in it. The ripple is not modell
 
 | Corner | LSB (mV) | τ (ns) | Offset sigma (nA) | Noise (nA rms) | Quantisation | Settling | Offset | Noise | Bound |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 0.3506 | 70.5 | 27.3 | 3.00 | 0.351% | 0.0006% | 2.62% | 0.29% | 3.25% |
-| slow | 0.3452 | 31.6 | 25.5 | 2.63 | 0.396% | 0.0000001% | 3.03% | 0.31% | 3.73% |
-| fast | 0.360 | 68.9 | 28.5 | 3.83 | 0.252% | 0.0004% | 1.85% | 0.25% | 2.35% |
+| typical | 0.3506 | 70.5 | 27.3 | 3.00 | 0.327% | 0.0005% | 2.51% | 0.28% | 3.11% |
+| slow | 0.3452 | 31.6 | 25.5 | 2.63 | 0.370% | 0.0000001% | 2.91% | 0.30% | 3.58% |
+| fast | 0.360 | 68.9 | 28.5 | 3.83 | 0.233% | 0.0003% | 1.77% | 0.24% | 2.24% |
 
-The offset alone gives a gm·R sigma of 1.0% at slow. That is more than the 0.80% that `crossover` found with every
-mismatch over 40 samples at slow, 1.08 V, 0 C (the clean-clone sign-off run of 2026-12-24). Sixteen samples give
-the sigma only to about ±18%. The fitted EKV form also gives (dgm/dVG)/gm of 20.0 /V against 18.5 /V from the device
-sweep, and d(I_A − I_B)/dVG 3.7% above it, at typical 27 C (run A), so the offset and noise terms read about 4%
-high. The rest of the difference is not explained yet.
+### Offset alone against the mismatch samples of `crossover`
+
+The offset alone gives a gm·R sigma of 0.97% at slow, more than the 0.80% that `crossover` found with every mismatch
+over 40 samples at slow, 1.08 V, 0 C (the clean-clone sign-off run of 2026-12-24). What the runs show:
+
+- The model's conversion is not the cause. The device sweep of run C at slow 0 C gives (dgm/dVG)/gm = 21.3 /V and
+  d(I_A − I_B)/dVG = 56.3 uS at the crossing, and with them 25.5 nA becomes 0.97% of gm·R, as in the model.
+- Part of it is the sample count. The same comparator deck at slow with seeds 1 to 40 (run E, extracted netlist of
+  run D, 2026-12-24) gives 23.3 nA, or 0.88% of gm·R. Seeds 17 to 40 alone give 22.2 nA.
+
+The rest, 0.88% against 0.80%, is within the spread of two sigmas from 40 samples each (about ±11%). Since the core's
+own mismatch adds to the offset, the full sigma should not lie below the offset's. Our guess is that the two benches
+draw different devices for the same seed (the `crossover` samples also switch the resistor and capacitor models to
+their mismatch sections, which changes the sequence of random draws), so the two figures are independent estimates.
+No run has shown this.
 
 ## Output noise
 
@@ -117,13 +164,14 @@ transient, so the loop's decisions and dither are not in it. The deck holds the 
 crossing, with the filter and the enabled outputs, and each output drives a bench source at mid-rail. The current is
 read through a unit current-controlled voltage source, so no load resistor adds its own noise. The comparator's noise,
 also an estimate from `.noise`, comes from a run of core, TIA, bias and latch load at the decision point. Its
-differential output noise over 10 Hz to 10 MHz is referred to the input by the transresistance at 10 Hz. Both runs fail when the rppd resistors contribute no noise.
+differential output noise over 10 Hz to 10 MHz is referred to the input by the transresistance at 10 Hz. Both runs
+fail when the rppd resistors contribute no noise.
 
 | Corner | `output_noise_na_rms` (10 Hz to 10 MHz) | sink | source | rppd share of output noise power | rppd share of comparator noise power |
 |---|---|---|---|---|---|
-| typical | 15.9 nA | 15.9 nA | 14.6 nA | 0.153 | 0.094 |
-| slow | 14.2 nA | 14.2 nA | 12.9 nA | 0.137 | 0.093 |
-| fast | 19.1 nA | 19.1 nA | 18.0 nA | 0.156 | 0.095 |
+| typical | 16.0 nA | 16.0 nA | 14.7 nA | 0.153 | 0.094 |
+| slow | 14.2 nA | 14.2 nA | 12.9 nA | 0.138 | 0.093 |
+| fast | 19.2 nA | 19.2 nA | 18.1 nA | 0.156 | 0.095 |
 
 The spectra are written to `output_noise.csv` in the bench's run folder (columns `frequency_hz,isnk0,isnk1,isrc0,isrc1`,
 A/√Hz). ngspice prints a wrong device total for each OSDI device (it is shifted from the list of input-referred
@@ -131,4 +179,4 @@ totals), so the bench sums the rppd resistors' body and end parts instead.
 
 ## Run time
 
-One corner takes 2.1 to 2.3 minutes on one core (the runs above).
+One corner takes 2.1 to 2.6 minutes on one core (run D, slow and fast run side by side).
