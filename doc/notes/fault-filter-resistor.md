@@ -8,7 +8,8 @@ Its `[[fault]]` entry in `signoff/enkib.toml` expects `spec:filter_tau` to fail.
 The patch was applied to a copy of the worktree, and the copy was run with
 `signoff sim signoff/enkib.toml dac --corner C -j 1` at every corner and with
 `signoff sim signoff/enkib.toml model --corner typical -j 1` (2026-12-24). The clean figures are from the same
-commands in the worktree on the same day.
+commands in the worktree on the same day. The model rows were run again with the predictive fit of the model
+(`doc/notes/model.md`, run D and a patched copy of the same commit, 2026-12-24).
 
 | Figure | Corner | Clean | With the fault |
 |---|---|---|---|
@@ -16,8 +17,8 @@ commands in the worktree on the same day.
 | `filter_tau` row | slow | 31.612 ns | 101.834 ns, missed |
 | `filter_tau` row | fast | 68.911 ns | 97.608 ns, met |
 | model filter corner (`model.filter_tau_ns`) | typical | 70.459 ns | 101.154 ns |
-| model settling term (`model.spread_settling_pct`) | typical | 0.00058% | 0.00500% |
-| model spread bound (`model.spread_gmr_pct`) | typical | 3.255% | 3.267% |
+| model settling term (`model.spread_settling_pct`) | typical | 0.00054% | 0.00466% |
+| model spread bound (`model.spread_gmr_pct`) | typical | 3.112% | 3.124% |
 
 The row is missed at typical and slow, so the fault is caught, but only by 1 to 2%. A design change that shortens
 the measured time constant can hide it again, so the margin should be checked whenever the DAC, the filter or the VG

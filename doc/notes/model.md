@@ -116,7 +116,8 @@ The row `model_agreement` takes the worst of the three temperatures.
 | fast | 27 | 1.08793 | 1.08226 | +0.524 | 1.1327 | 1.0575 | 10.784 | 159.7 | 8.234 | 153.2 | 0.944 |
 | fast | 105 | 1.05359 | 1.04755 | +0.577 | 1.1464 | 1.0475 | 10.136 | 97.3 | 8.360 | 107.2 | 0.969 |
 
-`gmr_disagreement_pct` is 0.363% at typical, 0.224% at slow and 0.577% at fast, against the limit of 1%.
+`gmr_disagreement_pct` is 0.363% at typical, 0.224% at slow and 0.577% at fast, against the limit of 1%. A rerun at typical
+after the last change to `enkib/model.py` (`--out build/signoff/model_typical_final`) gave the same figures.
 
 ## Spread of the closed loop
 
