@@ -1,0 +1,381 @@
+"""EKV model of the ENKIB core: the crossing I_A = I_B, gm*R of MA there and the spread of the loop about it."""
+
+import math
+
+import numpy as np
+
+from enkib.measure import MeasureError, crossing as sign_change
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+WIDTH_RATIO = 4
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
+
+
+# CHARGE-SHEET CURRENT
+
+def charge(v):
+    """Normalised inversion charge q at a normalised pinch-off excess v, from v = 2q + ln q."""
+    v = np.asarray(v, float)
+    q = np.where(v > -20, np.logaddexp(0, v / 2), np.exp(v))
+    for _ in range(40):
+        step = (2 * q + np.log(q) - v) * q / (2 * q + 1)
+        q = np.maximum(q - step, q / 10)
+        if np.all(np.abs(step) <= 1e-14 * q):
+            break
+    return q
+
+
+def interpolation(v):
+    """F(v) = q^2 + q, the EKV normalised current of the charge sheet."""
+    q = charge(v)
+    return q * q + q
+
+
+def interpolation_slope(v):
+    """dF/dv, which equals q."""
+    return charge(v)
+
+
+def interpolation_inverse(f):
+    """v for which F(v) = f."""
+    q = (np.sqrt(1 + 4 * np.asarray(f, float)) - 1) / 2
+    return 2 * q + np.log(q)
+
+
+class Device:
+    """One unit device: I = I_spec [F((V_P - V_S)/(m U_T)) - F((V_P - V_D)/(m U_T))] with V_P = (V_G - V_T0)/n.
+
+    The charge sheet gives m = 1. The kit's devices show a source slope of 1/(m U_T) in weak inversion with m a few
+    percent above 1, so the fit carries m.
+    """
+
+    def __init__(self, slope, specific_current, threshold, temp_c, ideality=1.0):
+        self.slope = slope
+        self.specific_current = specific_current
+        self.threshold = threshold
+        self.ideality = ideality
+        self.thermal = ideality * thermal_voltage(temp_c)
+
+    def pinch_off(self, vg):
+        return (np.asarray(vg, float) - self.threshold) / self.slope
+
+    def current(self, vg, source=0.0, drain=None):
+        pinch = self.pinch_off(vg)
+        forward = interpolation((pinch - source) / self.thermal)
+        reverse = 0.0 if drain is None else interpolation((pinch - drain) / self.thermal)
+        return self.specific_current * (forward - reverse)
+
+    def gm(self, vg, source=0.0):
+        """dI/dV_G with source and drain held; the drain is saturated."""
+        v = (self.pinch_off(vg) - source) / self.thermal
+        return self.specific_current * interpolation_slope(v) / (self.slope * self.thermal)
+
+    def source_for(self, vg, current):
+        """V_S at which the device carries current at gate voltage vg (drain saturated)."""
+        return self.pinch_off(vg) - self.thermal * interpolation_inverse(current / self.specific_current)
+
+
+# CROSSING OF MA AND MB = K MA WITH R IN ITS SOURCE
+
+def _source_gap(device, resistance, ratio, vg):
+    """I_A R less the V_S at which K unit devices carry I_A; zero at the crossing."""
+    current = device.current(vg)
+    return current * resistance - device.source_for(vg, current / ratio)
+
+
+def crossing(device, resistance, ratio=WIDTH_RATIO, low=-0.5, high=3.0):
+    """VG where MA and MB carry the same current, by bisection; MB's source sits at I_B R."""
+    gap_low, gap_high = _source_gap(device, resistance, ratio, low), _source_gap(device, resistance, ratio, high)
+    if not gap_low < 0 < gap_high:
+        raise MeasureError(f"no crossing of the model between {low} and {high} V")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if _source_gap(device, resistance, ratio, middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def gmr_at_crossing(device, resistance, ratio=WIDTH_RATIO):
+    vg = crossing(device, resistance, ratio)
+    current = float(device.current(vg))
+    gm = float(device.gm(vg))
+    return {"vg": vg, "current": current, "gm": gm, "gmr": gm * resistance, "source": current * resistance}
+
+
+def gmr_square_law(slope, ratio=WIDTH_RATIO):
+    return 2 * (1 - 1 / math.sqrt(ratio)) / slope
+
+
+def gmr_weak_inversion(slope, ratio=WIDTH_RATIO):
+    return math.log(ratio) / slope
+
+
+# LEAST SQUARES
+
+def least_squares(residual, start, lower, upper, iterations=200):
+    """Levenberg-Marquardt within bounds; returns the parameters and the rms residual."""
+    parameters = np.clip(np.asarray(start, float), lower, upper)
+    error = residual(parameters)
+    if not np.all(np.isfinite(error)):
+        raise MeasureError("the fit starts where its equations are not finite")
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(error), len(parameters)))
+        for column in range(len(parameters)):
+            moved = parameters.copy()
+            step = 1e-7 * max(1.0, abs(parameters[column]))
+            moved[column] += step
+            jacobian[:, column] = (residual(moved) - error) / step
+        normal, gradient = jacobian.T @ jacobian, jacobian.T @ error
+        while damping < 1e12:
+            change = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
+            trial = np.clip(parameters + change, lower, upper)
+            trial_error = residual(trial)
+            if np.all(np.isfinite(trial_error)) and trial_error @ trial_error < error @ error:
+                settled = error @ error - trial_error @ trial_error < 1e-14 * (error @ error)
+                parameters, error, damping = trial, trial_error, damping / 3
+                break
+            damping *= 4
+        else:
+            break
+        if settled:
+            break
+    return parameters, float(np.sqrt(error @ error / len(error)))
+
+
+def _inside(vg, low, high):
+    inside = (vg >= low) & (vg <= high)
+    if inside.sum() < 5:
+        raise MeasureError(f"fewer than five points of the device sweep between {low:.4g} and {high:.4g} V")
+    return inside
+
+
+def _positive(current):
+    if np.any(current <= 0):
+        raise MeasureError("a device carries no current inside the fit range")
+    return current
+
+
+def _sweep(sweep):
+    try:
+        vectors = [np.asarray(sweep[name], float) for name in ("vg", "current_a", "current_b", "source_b")]
+    except KeyError as missing:
+        raise MeasureError(f"the device sweep has no {missing.args[0]}") from None
+    if len({len(values) for values in vectors}) != 1 or len(vectors[0]) < 10:
+        raise MeasureError("the device sweep's vectors are short or differ in length")
+    if not all(np.all(np.isfinite(values)) for values in vectors):
+        raise MeasureError("the device sweep holds a value that is not finite")
+    if np.any(np.diff(vectors[0]) <= 0):
+        raise MeasureError("the device sweep is not monotonic in VG")
+    return vectors
+
+
+def degenerated_current(device, vg, resistance, ratio=WIDTH_RATIO):
+    """I_B of K unit devices with R in their common source, V_S = I_B R, by bisection on V_S."""
+    vg = np.asarray(vg, float)
+    low = np.zeros_like(vg)
+    high = np.maximum(device.pinch_off(vg), 0.0) + 1.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        above = ratio * device.current(vg, middle) * resistance > middle
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
+    return 0.5 * (low + high) / resistance
+
+
+# PREDICTIVE FIT: N AND M FROM THE SOURCE SWEEP, I_SPEC AND V_T0 FROM MA
+
+def slope_from_sources(grid, low, high):
+    """n = -(dI/dV_S)/(dI/dV_G) of MB with its source held, median over low <= VG <= high and every V_S of the grid.
+
+    grid holds vg, source (both one-dimensional) and current_b, one row a source voltage.
+    """
+    vg, source, current = _grid(grid)
+    inside = (vg >= low) & (vg <= high)
+    if inside.sum() < 3:
+        raise MeasureError(f"fewer than three points of the source sweep between {low:.4g} and {high:.4g} V")
+    log = np.log(current)
+    gate_slope = np.gradient(log, vg, axis=1, edge_order=2)[:, inside]
+    source_slope = np.gradient(log, source, axis=0, edge_order=2)[:, inside]
+    if np.any(gate_slope <= 0) or np.any(source_slope >= 0):
+        raise MeasureError("MB's current does not rise with VG and fall with V_S in the source sweep")
+    slope = float(np.median(-source_slope / gate_slope))
+    if not 0.8 < slope < 3:
+        raise MeasureError(f"the source sweep gives a slope factor of {slope:.3g}, outside 0.8 to 3")
+    return slope
+
+
+def ideality_from_sources(grid, temp_c):
+    """m = -1/(U_T dlnI/dV_S) of MB in weak inversion, the lowest over VG of its median over V_S.
+
+    Leakage raises it at the bottom of the sweep and the inversion charge above, so its minimum marks weak inversion.
+    """
+    vg, source, current = _grid(grid)
+    source_slope = np.median(np.gradient(np.log(current), source, axis=0, edge_order=2), axis=0)
+    falling = source_slope < 0
+    if falling.sum() < 3:
+        raise MeasureError("MB's current does not fall with V_S in the source sweep")
+    ideality = np.min(-1 / (thermal_voltage(temp_c) * source_slope[falling]))
+    if not 0.9 < ideality < 1.3:
+        raise MeasureError(f"the source sweep gives a weak-inversion source factor of {ideality:.3g}, outside 0.9 to 1.3")
+    return float(ideality)
+
+
+def _grid(grid):
+    try:
+        vg, source, current = (np.asarray(grid[name], float) for name in ("vg", "source", "current_b"))
+    except KeyError as missing:
+        raise MeasureError(f"the source sweep has no {missing.args[0]}") from None
+    if vg.ndim != 1 or source.ndim != 1 or current.shape != (len(source), len(vg)) or len(source) < 3 or len(vg) < 10:
+        raise MeasureError("the source sweep's vectors do not form a grid of VG and V_S")
+    if not (np.all(np.isfinite(vg)) and np.all(np.isfinite(source)) and np.all(np.isfinite(current))):
+        raise MeasureError("the source sweep holds a value that is not finite")
+    if np.any(np.diff(vg) <= 0) or np.any(np.diff(source) <= 0):
+        raise MeasureError("the source sweep is not monotonic in VG and V_S")
+    return vg, source, _positive(current)
+
+
+def fit_gate_sweep(vg, current, slope, ideality, temp_c, low, high):
+    """I_spec and V_T0 by least squares on ln I of MA over low <= VG <= high, with n and m given."""
+    inside = _inside(vg, low, high)
+    gate, target = vg[inside], np.log(_positive(current[inside]))
+    thermal = ideality * thermal_voltage(temp_c)
+
+    def residual(parameters):
+        threshold, log_specific = parameters
+        return log_specific + np.log(interpolation((gate - threshold) / (slope * thermal))) - target
+
+    start = [0.5 * (low + high), float(np.median(target))]
+    (threshold, log_specific), _ = least_squares(residual, start, [-1.0, -40.0], [2.0, 0.0])
+    return Device(slope, math.exp(log_specific), threshold, temp_c, ideality)
+
+
+def fit_predictive(sweep, grid, temp_c, span=0.01, ratio=WIDTH_RATIO, iterations=30, slope=None):
+    """The unit device from n and m of the source sweep and I_spec, V_T0 fitted to MA within span of the crossing.
+
+    The fit is repeated about the model's crossing until that moves by less than 10 uV. R is V(sb)/I_B of MB there.
+    A given slope replaces the measured one.
+    """
+    vg, current_a, current_b, source_b = _sweep(sweep)
+    ideality = ideality_from_sources(grid, temp_c)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        resistance_curve = np.where(current_b > 0, source_b / current_b, np.nan)
+    at = sign_change(vg, current_a - current_b)
+    for _ in range(iterations):
+        if not vg[0] + span <= at <= vg[-1] - span:
+            raise MeasureError(f"the model's crossing {at:.6g} V lies outside the device sweep")
+        measured = slope_from_sources(grid, at - span, at + span) if slope is None else slope
+        device = fit_gate_sweep(vg, current_a, measured, ideality, temp_c, at - span, at + span)
+        resistance = value_at_finite(vg, resistance_curve, at)
+        moved = crossing(device, resistance, ratio)
+        if abs(moved - at) < 1e-5:
+            break
+        at = moved
+    else:
+        raise MeasureError("the fit and the crossing do not settle")
+    return gmr_at_crossing(device, resistance, ratio) | {"device": device, "resistance": resistance}
+
+
+# EXTRACTION AT THE CROSSING
+
+def collocate(vg, current_a, gm_a, current_b, source_b, temp_c, ratio=WIDTH_RATIO):
+    """n, I_spec and V_T0 that give MA's I and gm at vg and MB's I_B at its V_S there."""
+    if min(current_a, gm_a, current_b) <= 0:
+        raise MeasureError("the devices carry no current or have no gm at the extraction point")
+    thermal = thermal_voltage(temp_c)
+    source = source_b / thermal
+    target = math.log(ratio * current_a / current_b)
+    if not 0 < target < source:
+        raise MeasureError(f"MB's source voltage {source_b * 1e3:.4g} mV cannot give a ratio of {math.exp(target):.4g}")
+
+    # ln F(v) - ln F(v - s) falls from s to 0 as v rises
+    def excess(v):
+        return float(np.log(interpolation(v)) - np.log(interpolation(v - source))) - target
+
+    low, high = -60.0, 400.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    pinch = 0.5 * (low + high)
+    specific = current_a / float(interpolation(pinch))
+    derivative = float(interpolation_slope(pinch))
+    slope = specific * derivative / (thermal * gm_a)
+    return Device(slope, specific, vg - slope * thermal * pinch, temp_c)
+
+
+def fit_at_crossing(sweep, temp_c, ratio=WIDTH_RATIO, span=2e-3, iterations=50):
+    """Extract the unit device at the model's own crossing, re-solve the crossing, and repeat until it stays put.
+
+    sweep holds vg, current_a (MA alone), current_b and source_b (MB with R), all with the drains held.
+    """
+    vg, current_a, current_b, source_b = _sweep(sweep)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        resistance_curve = np.where(current_b > 0, source_b / current_b, np.nan)
+    at = 0.5 * (vg[0] + vg[-1])
+    for _ in range(iterations):
+        if not vg[0] + span <= at <= vg[-1] - span:
+            raise MeasureError(f"the model's crossing {at:.6g} V lies outside the device sweep")
+        resistance = value_at_finite(vg, resistance_curve, at)
+        device = collocate(at, float(np.interp(at, vg, current_a)), slope_at(vg, current_a, at, span),
+                           float(np.interp(at, vg, current_b)), float(np.interp(at, vg, source_b)), temp_c, ratio)
+        moved = crossing(device, resistance, ratio)
+        if abs(moved - at) < 1e-7:
+            break
+        at = moved
+    else:
+        raise MeasureError("the extraction and the crossing do not settle")
+    point = gmr_at_crossing(device, resistance, ratio)
+    return point | {"device": device, "resistance": resistance}
+
+
+def slope_at(x, y, at, span):
+    near = np.abs(x - at) <= span
+    if near.sum() < 5:
+        raise MeasureError(f"fewer than five points of the sweep within {span:.3g} V of {at:.6g} V")
+    return float(np.polyfit(x[near] - at, y[near], 2)[1])
+
+
+def value_at_finite(x, y, at):
+    value = float(np.interp(at, x, y))
+    if not np.isfinite(value) or value <= 0:
+        raise MeasureError(f"R is undefined at {at:.6g} V")
+    return value
+
+
+# SPREAD OF THE CLOSED LOOP
+
+def loop_spread(device, resistance, vg, lsb, tau, strobe, offset_sigma, noise_sigma, ratio=WIDTH_RATIO, step=1e-4):
+    """Bound on the loop's gm*R error about the crossing at vg, in % of gm*R there, term by term.
+
+    Each term is a shift of the loop's mean VG, turned into gm*R through d(gm R)/dVG of MA:
+    quantisation, half an LSB, since the loop's cycle is centred between codes or on its middle code;
+    settling, what the filter leaves of one LSB at the strobe; offset and noise, three sigma of the comparator's
+    input-referred current over d(I_A - I_B)/dVG. The terms add linearly.
+    """
+    if lsb <= 0 or tau <= 0 or strobe <= 0 or offset_sigma < 0 or noise_sigma < 0:
+        raise MeasureError("the spread needs a positive LSB, time constant and strobe delay")
+    gmr = float(device.gm(vg)) * resistance
+    gmr_slope = (float(device.gm(vg + step)) - float(device.gm(vg - step))) / (2 * step) * resistance
+    current_b_slope = (degenerated_current(device, vg + step, resistance, ratio)
+                       - degenerated_current(device, vg - step, resistance, ratio)) / (2 * step)
+    difference_slope = float(device.gm(vg)) - current_b_slope
+    if difference_slope <= 0:
+        raise MeasureError("I_A - I_B does not rise with VG at the crossing")
+    shifts = {
+        "quantisation": lsb / 2,
+        "settling": lsb * math.exp(-strobe / tau),
+        "offset": 3 * offset_sigma / difference_slope,
+        "noise": 3 * noise_sigma / difference_slope,
+    }
+    terms = {name: abs(gmr_slope * shift) / gmr * 100 for name, shift in shifts.items()}
+    terms["gmr"] = sum(terms.values())
+    return terms
