@@ -4,7 +4,7 @@ Design review
 These are the faults found in the plan before any circuit was drawn, by working concrete cases through it at the
 worst corner and by recomputing its budgets, and three more cases (13 to 15) from a second reading of the plan. Each
 row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it.
-A row whose test is not built yet is listed in ``signoff/pending``.
+A row that is measured and not met is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,9 @@ A row whose test is not built yet is listed in ``signoff/pending``.
      - A model fed only with offset, DAC step, filter corner and noise cannot predict gm*R, which depends on the slope
        factor and the inversion level.
      - blocking
-     - The model fits n, I_spec, VT0 and R(T) from device sweeps at each corner and solves the crossing itself.
-     - ``model_agreement`` (not built)
+     - The model takes n and its thermal-voltage factor from a source sweep of MB, fits I_spec and VT0 to MA's
+       current by least squares, reads R(T) at the crossing, and solves the crossing itself at 0, 27 and 105 C.
+     - ``model_agreement`` on bench ``model``; tests in ``tests/test_model.py`` that n off by 5% breaks 1%
    * - 6
      - At fast 105 C 1.08 V the current is about 1.45 times typical, so a sourcing output that shares the TIA's gate
        bias leaves saturation.

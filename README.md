@@ -70,7 +70,9 @@ Each figure as typical, corner range and 3 sigma, with its margin and the curves
 VG, lock and the four outputs of `powerup` at typical, window shift 0, from the same run (`scripts/plot_powerup.py`).
 <!-- END GENERATED results -->
 
-Rows that are not met or not built stand in `signoff/pending`, which CI prints. The TIA's own transient bench misses
+Rows that are measured and not met, and checks left out with their reason, stand in `signoff/pending`, which CI
+prints: the stretch bound of gm·R, the TIA's recovery budget, and the chip density rules that the controller's flow
+leaves out of its violations. The TIA's own transient bench misses
 its recovery budget from a saturated start. Its measured cause is the clamp's transresistance on the latch input, one
 pole of 211 ns at slow (doc/notes/tia-recovery.md). It costs a wrong bit-5 trial and a three-code tracking cycle at
 typical, but every locked row is met with it.
