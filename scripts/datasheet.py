@@ -42,6 +42,9 @@ def number(value, digits=3):
 
 
 def with_unit(value, unit, digits=3):
+    # counts without a unit, such as failed checks or violations, as integers
+    if not unit and value is not None and float(value).is_integer():
+        return str(int(value)).replace("-", "−")
     return number(value, digits) + UNITS.get(unit, f" {unit}")
 
 
@@ -60,7 +63,9 @@ def limit_text(row):
 
 
 def where_text(where):
-    """'fast temp=105 vdd=1.08' as 'fast, 105 C, 1.08 V'."""
+    """'fast temp=105 vdd=1.08' as 'fast, 105 C, 1.08 V'; a bench without corners says so."""
+    if where.startswith(NO_CORNER):
+        return where
     head, _, tail = where.partition(",")
     words = head.split()
     parts = words[:1]
@@ -159,6 +164,21 @@ def log_figures(folder):
         raise DatasheetError(str(error)) from None
 
 
+NO_CORNER = "one run without a corner"
+
+
+def project_no_corners(name):
+    """{bench: reason} of the configuration's benches that no corner bears on."""
+    path = ROOT / "signoff" / f"{name}.toml"
+    if not path.exists():
+        return {}
+    try:
+        benches = tomllib.loads(path.read_text()).get("bench", [])
+    except tomllib.TOMLDecodeError:
+        raise DatasheetError(f"{path} is unreadable") from None
+    return {bench["name"]: bench["no_corners"] for bench in benches if "no_corners" in bench}
+
+
 class Configuration:
     """One configuration of a sign-off run: its locked rows, values, report and run folders."""
 
@@ -173,6 +193,7 @@ class Configuration:
         self.values = read_csv(self.folder / "spec/values.csv")
         self.report = read_json(self.folder / "report.json") if folder is None else {}
         self.rows = self.limits.get("spec", [])
+        self.no_corners = project_no_corners(self.name)
         self.corners = {corner["name"]: corner for corner in self.limits.get("corner", [])}
         self._logs = {}
 
@@ -272,6 +293,8 @@ def row_summary(configuration, row):
             configuration.log(bench, name)
 
         where, value = worst(row, pairs)
+        if bench in configuration.no_corners:
+            where = f"{NO_CORNER}, {configuration.no_corners[bench]}"
         left = margin(row, value)
         typical = typical_values(row, chosen)
         spread = []
