@@ -164,7 +164,7 @@ def log_figures(folder):
         raise DatasheetError(str(error)) from None
 
 
-NO_CORNER = "one run without a corner"
+NO_CORNER = "without corners"
 
 
 def project_no_corners(name):
@@ -294,7 +294,7 @@ def row_summary(configuration, row):
 
         where, value = worst(row, pairs)
         if bench in configuration.no_corners:
-            where = f"{NO_CORNER}, {configuration.no_corners[bench]}"
+            where = f"{NO_CORNER} ({configuration.no_corners[bench]})"
         left = margin(row, value)
         typical = typical_values(row, chosen)
         spread = []
