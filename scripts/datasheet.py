@@ -481,7 +481,9 @@ def outputs_table(configuration):
     if not configuration.has_bench("outputs"):
         return missing_bench("outputs", "output table")
     lines = []
-    for name, (corner, settings) in sorted(configuration.runs("outputs").items()):
+    order = list(configuration.corners)
+    runs = configuration.runs("outputs")
+    for name, (corner, settings) in sorted(runs.items(), key=lambda item: (order.index(item[1][0]) if item[1][0] in order else len(order), item[0])):
         log = configuration.log("outputs", name)
         lines.append([f"{corner}, {settings.get('vdd', configuration.corners[corner]['vdd']):g} V", number(log["ia_cross_ua"]),
                       " / ".join(number(log[f"{output}_ua"]) for output in curves.OUTPUTS),
@@ -517,11 +519,14 @@ def any_bench_table(configuration, bench, what):
     """Every figure that a bench printed, a column a corner; for benches whose figures are not fixed here."""
     if not configuration.has_bench(bench):
         return missing_bench(bench, what)
-    columns = [(name, configuration.log(bench, name)) for name in sorted(configuration.runs(bench))]
+    order = list(configuration.corners)
+    runs = configuration.runs(bench)
+    columns = [(name, configuration.log(bench, name))
+               for name in sorted(runs, key=lambda name: (order.index(runs[name][0]) if runs[name][0] in order else len(order), name))]
     names = []
     for _, log in columns:
         names += [key for key in log if key not in names]
-    lines = [[f"`{key}`"] + [number(log[key], 4) if key in log else "not printed" for _, log in columns] for key in names]
+    lines = [[f"`{key}`"] + [with_unit(log[key], "", 4) if key in log else "not printed" for _, log in columns] for key in names]
     return table(["Figure"] + [name.replace("_", " ") for name, _ in columns], lines)
 
 
