@@ -7,14 +7,12 @@ from enkib import bench, measure
 STEP = 0.1e-3   # V, a quarter LSB of the window
 SPAN = 2e-3     # V either side of the point for the slope of I_A
 
-SWEEP = """\
-.include "{root}/benches/window.spice"
-VDD vdd 0 {{vdd}}
+# Core, TIA, bias and latch fed through the filter. A static clock holds the latch in reset, so it loads the TIA as
+# in the loop.
+COMPARATOR = """\
+VDD vdd 0 {vdd}
 VSWEEP sweep 0 0.17
-
-* A static clock holds the latch in reset, so it loads the TIA as in the loop.
-VCLK clk 0 {{vdd}}
-
+VCLK clk 0 {vdd}
 XFILTER sweep vg 0 enkib_filter
 XCORE vg core_a core_b sb 0 enkib_core
 VSENSE_A da core_a 0
@@ -22,7 +20,11 @@ VSENSE_B db core_b 0
 XTIA vdd 0 da db vbp vbpc vbnc outp outn enkib_tia
 XBIAS vdd 0 vg vbp vbpc vbnc enkib_bias
 XLATCH vdd 0 outp outn clk cmp enkib_latch
+"""
 
+SWEEP = """\
+.include "{root}/benches/window.spice"
+{comparator}
 * DRAIN HOLD
 * Open (1 TOhm) for the loaded sweep. Closed by alter in the same run, so a mismatch sample keeps its draws, which a
 * second deck would not. It sits on the TIA side of VSENSE_A, which still reads MA's own current.
@@ -54,7 +56,7 @@ def characteristic(context, name, header=None, low=None, high=None, at=None):
     high = window_high if high is None else high
     runner = context if header is None else bench.Context(header, context.netlist, context.folder, "typical", context.parameters)
     locate = CROSSING if at is None else f"let held_vg = {at:.12g}"
-    body = SWEEP.format(root=bench.ROOT, low=low, high=high, step=STEP, locate=locate, reach=SPAN + 5 * STEP)
+    body = SWEEP.format(root=bench.ROOT, comparator=COMPARATOR, low=low, high=high, step=STEP, locate=locate, reach=SPAN + 5 * STEP)
     folder = runner.folder / name
     for stale in ("sweep.raw", "held.raw"):
         (folder / stale).unlink(missing_ok=True)

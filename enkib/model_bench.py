@@ -46,19 +46,9 @@ write sources.raw v(vg) v(sb) i(vdb)
 .endc
 """
 
-# The latch is held in reset by a static clock, so it loads the TIA as in the loop.
+# The comparator of the crossover bench, with a test current into MA's drain for the noise run
 COMPARATOR = """\
-VDD vdd 0 {{vdd}}
-VSWEEP sweep 0 0.17
-VCLK clk 0 {{vdd}}
-XFILTER sweep vg 0 enkib_filter
-XCORE vg core_a core_b sb 0 enkib_core
-VSENSE_A da core_a 0
-VSENSE_B db core_b 0
-IPROBE 0 da dc 0 ac 1
-XTIA vdd 0 da db vbp vbpc vbnc outp outn enkib_tia
-XBIAS vdd 0 vg vbp vbpc vbnc enkib_bias
-XLATCH vdd 0 outp outn clk cmp enkib_latch
+{comparator}IPROBE 0 da dc 0 ac 1
 .control
 dc VSWEEP {low:.6g} {high:.6g} 0.1m
 write sweep.raw v(vg) v(outp) v(outn) v(da) v(db) i(vsense_a) i(vsense_b)
@@ -150,7 +140,7 @@ def comparator(context, header, name, noise=True):
     """Decision point, drains there and, with noise, the input-referred noise current of core, TIA and latch load."""
     low, high = bench.window()
     noise_runs = COMPARATOR_NOISE.format(start=NOISE_BAND[0], stop=NOISE_BAND[1]) if noise else ""
-    text = COMPARATOR.format(low=low, high=high, noise=noise_runs)
+    text = COMPARATOR.format(comparator=crossover.COMPARATOR, low=low, high=high, noise=noise_runs)
     folder = run_with_header(context, header, name, text)
     plot = measure.read_raw(folder / "sweep.raw")[0]
     vg = measure.vector(plot, "v(vg)")
