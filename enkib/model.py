@@ -257,29 +257,35 @@ def fit_gate_sweep(vg, current, slope, ideality, temp_c, low, high):
 
 
 def fit_predictive(sweep, grid, temp_c, span=0.01, ratio=WIDTH_RATIO, iterations=30, slope=None):
-    """The unit device from n and m of the source sweep and I_spec, V_T0 fitted to MA within span of the crossing.
-
-    The fit is repeated about the model's crossing until that moves by less than 10 uV. R is V(sb)/I_B of MB there.
-    A given slope replaces the measured one.
+    """The unit device from n and m of the source sweep and I_spec, V_T0 fitted to MA within span of the crossing,
+    repeated about the model's crossing until that moves by less than 10 uV. A given slope replaces the measured one.
     """
     vg, current_a, current_b, source_b = _sweep(sweep)
     ideality = ideality_from_sources(grid, temp_c)
+
+    def fitted(at):
+        measured = slope_from_sources(grid, at - span, at + span) if slope is None else slope
+        return fit_gate_sweep(vg, current_a, measured, ideality, temp_c, at - span, at + span)
+
+    return settle(fitted, vg, current_b, source_b, sign_change(vg, current_a - current_b), span, ratio, 1e-5,
+                  iterations, "the fit")
+
+
+def settle(device_at, vg, current_b, source_b, at, span, ratio, tolerance, iterations, what):
+    """Take the unit device at the model's crossing, re-solve the crossing, and repeat until it moves by less than
+    tolerance. R is V(sb)/I_B of MB at the crossing."""
     with np.errstate(divide="ignore", invalid="ignore"):
         resistance_curve = np.where(current_b > 0, source_b / current_b, np.nan)
-    at = sign_change(vg, current_a - current_b)
     for _ in range(iterations):
         if not vg[0] + span <= at <= vg[-1] - span:
             raise MeasureError(f"the model's crossing {at:.6g} V lies outside the device sweep")
-        measured = slope_from_sources(grid, at - span, at + span) if slope is None else slope
-        device = fit_gate_sweep(vg, current_a, measured, ideality, temp_c, at - span, at + span)
+        device = device_at(at)
         resistance = value_at_finite(vg, resistance_curve, at)
         moved = crossing(device, resistance, ratio)
-        if abs(moved - at) < 1e-5:
-            break
+        if abs(moved - at) < tolerance:
+            return gmr_at_crossing(device, resistance, ratio) | {"device": device, "resistance": resistance}
         at = moved
-    else:
-        raise MeasureError("the fit and the crossing do not settle")
-    return gmr_at_crossing(device, resistance, ratio) | {"device": device, "resistance": resistance}
+    raise MeasureError(f"{what} and the crossing do not settle")
 
 
 # EXTRACTION AT THE CROSSING
@@ -318,23 +324,13 @@ def fit_at_crossing(sweep, temp_c, ratio=WIDTH_RATIO, span=2e-3, iterations=50):
     sweep holds vg, current_a (MA alone), current_b and source_b (MB with R), all with the drains held.
     """
     vg, current_a, current_b, source_b = _sweep(sweep)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        resistance_curve = np.where(current_b > 0, source_b / current_b, np.nan)
-    at = 0.5 * (vg[0] + vg[-1])
-    for _ in range(iterations):
-        if not vg[0] + span <= at <= vg[-1] - span:
-            raise MeasureError(f"the model's crossing {at:.6g} V lies outside the device sweep")
-        resistance = value_at_finite(vg, resistance_curve, at)
-        device = collocate(at, float(np.interp(at, vg, current_a)), slope_at(vg, current_a, at, span),
-                           float(np.interp(at, vg, current_b)), float(np.interp(at, vg, source_b)), temp_c, ratio)
-        moved = crossing(device, resistance, ratio)
-        if abs(moved - at) < 1e-7:
-            break
-        at = moved
-    else:
-        raise MeasureError("the extraction and the crossing do not settle")
-    point = gmr_at_crossing(device, resistance, ratio)
-    return point | {"device": device, "resistance": resistance}
+
+    def extracted(at):
+        return collocate(at, float(np.interp(at, vg, current_a)), slope_at(vg, current_a, at, span),
+                         float(np.interp(at, vg, current_b)), float(np.interp(at, vg, source_b)), temp_c, ratio)
+
+    return settle(extracted, vg, current_b, source_b, 0.5 * (vg[0] + vg[-1]), span, ratio, 1e-7, iterations,
+                  "the extraction")
 
 
 def slope_at(x, y, at, span):
