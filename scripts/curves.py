@@ -236,7 +236,7 @@ def dnl_runs(folder):
 
 
 def dnl_code(folder, image, ohms=10):
-    runs = {corner: raw for (corner, resistance), raw in sorted(runs_items(folder)) if resistance == ohms}
+    runs = {corner: raw for (corner, resistance), raw in sorted(dnl_runs(folder).items()) if resistance == ohms}
     if not runs:
         raise MissingData(f"{folder} holds no DNL run at {ohms:g} ohm")
     figure, axes = plt.subplots(len(runs), 1, figsize=(6.0, 1.4 + 1.2 * len(runs)), sharex=True, squeeze=False)
@@ -251,10 +251,6 @@ def dnl_code(folder, image, ohms=10):
     axes[-1, 0].set_xlabel("code")
     axes[-1, 0].set_xlim(0, 512)
     save(figure, image)
-
-
-def runs_items(folder):
-    return dnl_runs(folder).items()
 
 
 def dnl_source(folder, image):

@@ -218,6 +218,11 @@ class Configuration:
         except MeasureError as error:
             raise DatasheetError(str(error)) from None
 
+    def ordered_runs(self, bench):
+        """Folder names of a bench's runs, corners in the order that the specification lists them."""
+        runs, order = self.runs(bench), list(self.corners)
+        return sorted(runs, key=lambda name: (order.index(runs[name][0]) if runs[name][0] in order else len(order), name))
+
     def samples(self, bench, base):
         return sorted((name for name in self.runs(bench) if re.fullmatch(re.escape(base) + r"_sample_\d+", name)),
                       key=lambda name: int(name.rsplit("_", 1)[1]))
@@ -481,9 +486,9 @@ def outputs_table(configuration):
     if not configuration.has_bench("outputs"):
         return missing_bench("outputs", "output table")
     lines = []
-    order = list(configuration.corners)
     runs = configuration.runs("outputs")
-    for name, (corner, settings) in sorted(runs.items(), key=lambda item: (order.index(item[1][0]) if item[1][0] in order else len(order), item[0])):
+    for name in configuration.ordered_runs("outputs"):
+        corner, settings = runs[name]
         log = configuration.log("outputs", name)
         lines.append([f"{corner}, {settings.get('vdd', configuration.corners[corner]['vdd']):g} V", number(log["ia_cross_ua"]),
                       " / ".join(number(log[f"{output}_ua"]) for output in curves.OUTPUTS),
@@ -519,10 +524,7 @@ def any_bench_table(configuration, bench, what):
     """Every figure that a bench printed, a column a corner; for benches whose figures are not fixed here."""
     if not configuration.has_bench(bench):
         return missing_bench(bench, what)
-    order = list(configuration.corners)
-    runs = configuration.runs(bench)
-    columns = [(name, configuration.log(bench, name))
-               for name in sorted(runs, key=lambda name: (order.index(runs[name][0]) if runs[name][0] in order else len(order), name))]
+    columns = [(name, configuration.log(bench, name)) for name in configuration.ordered_runs(bench)]
     names = []
     for _, log in columns:
         names += [key for key in log if key not in names]

@@ -18,7 +18,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import curves  # noqa: E402
 
 DECK = ROOT / "benches/outputs.sp"
-OUTPUTS = ["isnk0", "isnk1", "isrc0", "isrc1"]
 GATES = [0.19, 0.21, 0.23, 0.25]  # volts, around the slow decision point of 232.7 mV
 SEEDS = range(1, 101)
 
@@ -78,16 +77,16 @@ def main():
 
     with open(folder / "spread.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["seed", "vg_v", "ia_ua"] + [f"{name}_ua" for name in OUTPUTS])
+        writer.writerow(["seed", "vg_v", "ia_ua"] + [f"{name}_ua" for name in curves.OUTPUTS])
         writer.writerows(rows)
     print(f"{len(rows)} points of {len(SEEDS)} samples in {folder / 'spread.csv'}")
 
     # SUMMARY AND CURVE
-    lines = ["| VG (V) | I_A (uA) | " + " | ".join(f"{name} mean (uA) | {name} sigma (%)" for name in OUTPUTS)
+    lines = ["| VG (V) | I_A (uA) | " + " | ".join(f"{name} mean (uA) | {name} sigma (%)" for name in curves.OUTPUTS)
              + " | correlation of the sinks | of the sources |"]
-    lines.append("|---|---|" + "---|---|" * len(OUTPUTS) + "---|---|")
+    lines.append("|---|---|" + "---|---|" * len(curves.OUTPUTS) + "---|---|")
     for entry in curves.spread_table(folder / "spread.csv"):
-        cells = [f"{entry[name][0]:.3f} | {100 * entry[name][1] / entry[name][0]:.2f}" for name in OUTPUTS]
+        cells = [f"{entry[name][0]:.3f} | {100 * entry[name][1] / entry[name][0]:.2f}" for name in curves.OUTPUTS]
         # outputs of one kind share their reference, so a high correlation puts the spread there
         same = [row for row in rows if row[1] == entry["vg_v"]]
         sinks = numpy.corrcoef([row[3] for row in same], [row[4] for row in same])[0, 1]
