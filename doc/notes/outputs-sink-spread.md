@@ -7,7 +7,7 @@ for each source. The two sinks move together (correlation 0.87), as do the two s
 lies in the reference that each pair shares and not in each output's own mirror.
 
 The cause is a guess, not isolated by a run: the sinks' gate voltage is set by one 4/2 um device, `XMN0` in
-`design/enkib_outputs.spice`. Its 8 um² of gate give about 1.4 mV of VT sigma at 3.9 mV·um, which is near 2% of
+`design/enkib_outputs.spice`. By hand, its 8 um² of gate give about 1.4 mV of VT sigma at 3.9 mV·um, which is near 2% of
 current in moderate inversion before the PMOS reference and the output units add theirs.
 
 Not fixed in this release. A larger `XMN0` and output units at the same W/L would cut the spread, but they load `vgn`
