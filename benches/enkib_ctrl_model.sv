@@ -13,6 +13,7 @@ module enkib_ctrl_model (
   localparam integer SYNC_EDGES = 2;     // rising edges before the release reaches the state
   localparam integer FIRST_BIT = 8;
   localparam integer OUTWARD_DROP = 4;   // outward decisions in a row at an end that drop lock
+  localparam integer SETTLE = 12;        // decisions after the search before lock may first rise
 
   typedef enum {HELD, SEARCH, TRACK} phase_type;
 
@@ -24,8 +25,10 @@ module enkib_ctrl_model (
   integer    last_step;     // -1 down, +1 up, 0 none since the search or an end
   integer    outward_run;
   integer    step;
+  integer    settle_left;
   logic      locked;
   logic      enabled;
+  logic      settled;
 
   // The trials of bits 8, 7 and 6 wait one extra cycle for the DAC to settle.
   function automatic integer dwell_of(input integer bit_index);
@@ -62,6 +65,8 @@ module enkib_ctrl_model (
               phase       = TRACK;
               last_step   = 0;
               outward_run = 0;
+              settle_left = SETTLE;
+              enabled     = 1'b1;
             end else begin
               trial = trial - 1;
               value = value + 2 ** trial;
@@ -73,16 +78,15 @@ module enkib_ctrl_model (
         // TRACKING
         TRACK: begin
           step = cmp ? -1 : 1;
+          settled = settle_left == 0;
+          if (settle_left > 0) settle_left = settle_left - 1;
           if (value + step < 0 || value + step > TOP) begin
             outward_run = outward_run + 1;
             last_step   = 0;
             if (outward_run >= OUTWARD_DROP) locked = 1'b0;
           end else begin
             outward_run = 0;
-            if (last_step != 0 && step != last_step) begin
-              locked  = 1'b1;
-              enabled = 1'b1;
-            end
+            if (last_step != 0 && step != last_step && settled) locked = 1'b1;
             value     = value + step;
             last_step = step;
           end

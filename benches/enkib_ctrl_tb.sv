@@ -6,6 +6,7 @@ module enkib_ctrl_tb;
   localparam real    TAU = 100.0;           // VG time constant, the largest the filter may have
   localparam integer TOP = 511;
   localparam integer SEARCH_CYCLES = 15;    // two synchroniser edges, twelve search cycles, then the result
+  localparam integer SETTLE_CYCLES = 12;    // decisions after the search before lock may rise
   localparam integer NEAR = 2;              // LSB from the crossing beyond which lock must be low
   localparam integer NOISE_SEED = 12345;
   localparam integer MESSAGES = 40;
@@ -134,13 +135,19 @@ module enkib_ctrl_tb;
     crossing = x;
     sigma    = 0.0;
     in_range   = x >= 0.0 && x < TOP;
-    start_case($sformatf("crossing at %.2f", x), reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + SWEEP_TRACK) + 4);
+    start_case($sformatf("crossing at %.2f", x), reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + SWEEP_TRACK)
+                                                 + SETTLE_CYCLES + 5);
     reset_and_release(3);
     repeat (SEARCH_CYCLES) cycle();
     check(code === search_result(x), "search result");
-    repeat (SWEEP_TRACK) cycle();
+    check(enable === 1'b1, "enable at the end of the search");
+    repeat (SETTLE_CYCLES) begin
+      cycle();
+      check(lock === 1'b0, "lock before the outputs have settled");
+    end
+    repeat (SWEEP_TRACK - SETTLE_CYCLES) cycle();
     check(lock === in_range, "lock after tracking");
-    check(enable === in_range, "enable after tracking");
+    check(enable === 1'b1, "enable after tracking");
     check(!in_range || code === search_result(x) || code === search_result(x) + 1, "tracking code beside the crossing");
     finish_case();
   endtask
@@ -180,12 +187,12 @@ module enkib_ctrl_tb;
   // Reset asserted while tracking, during the search, and as a pulse shorter than a cycle.
   task automatic reset_cases;
     integer held;
-    start_case("reset during tracking", reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + 10) + 2
-                                        + reset_planned(5) + 5 * 3 + CYCLE_CHECKS * (SEARCH_CYCLES + 10) + 3);
+    start_case("reset during tracking", reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + SETTLE_CYCLES + 10) + 2
+                                        + reset_planned(5) + 5 * 3 + CYCLE_CHECKS * (SEARCH_CYCLES + SETTLE_CYCLES + 10) + 3);
     crossing = 150.5;
     sigma    = 0.0;
     reset_and_release(3);
-    repeat (SEARCH_CYCLES + 10) cycle();
+    repeat (SEARCH_CYCLES + SETTLE_CYCLES + 10) cycle();
     check(lock === 1'b1, "lock before the reset");
     check(enable === 1'b1, "enable before the reset");
 
@@ -205,7 +212,7 @@ module enkib_ctrl_tb;
 
     repeat (SEARCH_CYCLES) cycle();
     check(code === 9'd150, "search result after the reset");
-    repeat (10) cycle();
+    repeat (SETTLE_CYCLES + 10) cycle();
     check(lock === 1'b1, "lock after the second search");
     check(enable === 1'b1, "enable after the second search");
     finish_case();
@@ -238,12 +245,12 @@ module enkib_ctrl_tb;
   task automatic end_case(input string name, input real beside_crossing, input real beyond, input real back);
     integer run;
     logic   at_end;
-    start_case(name, reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + 8) + 1 + CYCLE_CHECKS * 12 + 4 + 1
+    start_case(name, reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + SETTLE_CYCLES + 8) + 1 + CYCLE_CHECKS * 12 + 4 + 1
                      + CYCLE_CHECKS * 10 + 2 + CYCLE_CHECKS * 20 + 3);
     crossing = beside_crossing;
     sigma    = 0.0;
     reset_and_release(3);
-    repeat (SEARCH_CYCLES + 8) cycle();
+    repeat (SEARCH_CYCLES + SETTLE_CYCLES + 8) cycle();
     check(lock === 1'b1, "lock beside the end");
 
     // OUTWARD DECISIONS
@@ -272,12 +279,13 @@ module enkib_ctrl_tb;
 
   // Crossing within one LSB of an end, where lock must hold.
   task automatic near_end_case(input real x);
-    start_case($sformatf("crossing at %.2f beside an end", x), reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + 6)
+    start_case($sformatf("crossing at %.2f beside an end", x), reset_planned(3)
+                                                               + CYCLE_CHECKS * (SEARCH_CYCLES + SETTLE_CYCLES + 6)
                                                                + (CYCLE_CHECKS + 1) * 40);
     crossing = x;
     sigma    = 0.0;
     reset_and_release(3);
-    repeat (SEARCH_CYCLES + 6) cycle();
+    repeat (SEARCH_CYCLES + SETTLE_CYCLES + 6) cycle();
     repeat (40) begin
       cycle();
       check(lock === 1'b1, "lock toggles beside an end");

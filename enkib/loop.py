@@ -82,7 +82,7 @@ XCWSRC0 isrc0 0 cparasitic c=100f
 XCWSRC1 isrc1 0 cparasitic c=100f
 {initial}
 .control
-save v(vdd) v(xip.vg) v(lock) v(cmp) i(vdd) i(vsense_snk0) i(vsense_snk1) i(vsense_src0) i(vsense_src1) {saves}
+save v(vdd) v(xip.vg) v(lock) v(enable) v(cmp) i(vdd) i(vsense_snk0) i(vsense_snk1) i(vsense_src0) i(vsense_src1) {saves}
 tran 5n {stop} 0 20n
 write tran.raw
 .endc
@@ -104,12 +104,12 @@ def run(context, name, shift, stop, saves="", initial=""):
     return plot
 
 
-def lock_level(plot):
-    """lock as a share of the supply, so a flag that never rises reads 0 rather than an undefined ratio."""
+def flag_level(plot, name="lock"):
+    """A controller flag as a share of the supply, so a flag that never rises reads 0 rather than an undefined ratio."""
     supply = measure.vector(plot, "v(vdd)")[-1]
     if supply <= 0:
         raise measure.MeasureError("the supply is not up at the end of the run")
-    return measure.vector(plot, "v(lock)") / supply
+    return measure.vector(plot, f"v({name})") / supply
 
 
 def output_currents(plot):

@@ -272,6 +272,17 @@ def last_rise(time, signal, threshold=0.5):
     return float(time[np.flatnonzero(~high)[-1] + 1])
 
 
+def excursion(time, signal, at, span):
+    """The largest departure of the signal from its value at `at` within `span` after it, with its sign."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if not (time[0] <= at and at + span <= time[-1]):
+        raise MeasureError(f"the run from {time[0]:.4g} to {time[-1]:.4g} s does not hold {at:.4g} to {at + span:.4g} s")
+    start = value_at(time, signal, at)
+    inside = (time >= at) & (time <= at + span)
+    departure = signal[inside] - start
+    return float(departure[np.argmax(np.abs(departure))])
+
+
 def peak_ratio(time, signal, final_start):
     """The largest value of the whole run over the mean after final_start."""
     final = time_mean(time, signal, final_start, np.asarray(time, float)[-1])

@@ -7,13 +7,14 @@ from enkib import bench, crossover, loop, measure
 STOP = 100e-6
 FINAL = 20e-6        # the last 20 us are the settled, tracking part
 SPAN = 2e-3          # V either side for the slope of I_A
+SWITCH_SPAN = 500e-9 # from the edge of enable to the next strobe
 
 
 def figures(context):
     shift = context.parameters.get("window_shift", "0")
     plot = loop.run(context, "loop", shift, STOP)
     time = measure.vector(plot, "time")
-    lock = loop.lock_level(plot)
+    lock = loop.flag_level(plot)
     currents = loop.output_currents(plot)
     final_start = STOP - FINAL
 
@@ -21,9 +22,20 @@ def figures(context):
     _, ripple_worst = measure.worst(ripple)
     vg_mean = measure.time_mean(time, measure.vector(plot, "v(xip.vg)"), final_start, STOP)
 
+    ready = measure.ready_time(time, lock, currents, final_start)
+    lock_rise = measure.last_rise(time, lock) if lock[-1] >= 0.5 else STOP
+
+    # VG PULLED BY THE OUTPUT FILTER WHEN THE TRACK SWITCH CLOSES
+    low, high = bench.window()
+    switch = measure.last_rise(time, loop.flag_level(plot, "enable"))
+    vg_step = measure.excursion(time, measure.vector(plot, "v(xip.vg)"), switch, SWITCH_SPAN)
+
     found = {
-        "ready_us": measure.ready_time(time, lock, currents, final_start) * 1e6,
-        "lock_us": measure.last_rise(time, lock) * 1e6 if lock[-1] >= 0.5 else STOP * 1e6,
+        "ready_us": ready * 1e6,
+        "lock_us": lock_rise * 1e6,
+        "lock_to_ready_us": (ready - lock_rise) * 1e6,
+        "enable_us": switch * 1e6,
+        "vg_switch_step_lsb": vg_step / ((high - low) / bench.LSB_COUNT),
         "ripple_pct": ripple_worst,
         "peak_ratio": measure.worst({name: measure.peak_ratio(time, current, final_start) for name, current in currents.items()})[1],
         "vg_loop_mv": vg_mean * 1e3,

@@ -22,7 +22,7 @@ def figures(context):
         raise measure.MeasureError(f"latch_start is {start}; it takes {', '.join(LATCH_START)}")
     plot = loop.run(context, "loop", shift, STOP, initial=LATCH_START.get(start, ""))
     time = measure.vector(plot, "time")
-    lock = loop.lock_level(plot)
+    lock = loop.flag_level(plot)
     supply = measure.vector(plot, "v(vdd)")[-1]
     decision = measure.vector(plot, "v(cmp)") / supply
     currents = loop.output_currents(plot)

@@ -5,11 +5,14 @@ module enkib_ctrl (
   input  logic       cmp,   // 1 when VG lies above the crossing
   output logic [8:0] code,
   output logic       lock,
-  output logic       enable  // outputs on from the first lock until the next reset
+  output logic       enable  // outputs on from the end of the search until the next reset
 );
 
   localparam logic [8:0] TOP = 9'd511;
   localparam logic [2:0] OUTWARD_LIMIT = 3'd4;
+  // The outputs' gate filter is charged from VG once the search ends, which pulls VG away by several LSB; lock waits
+  // this many decisions after that for the filter and the loop to settle, so that it means the outputs are valid.
+  localparam logic [3:0] SETTLE_CYCLES = 4'd12;
 
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
@@ -29,6 +32,7 @@ module enkib_ctrl (
   logic       moved;        // a tracking step has been taken since the search or an end
   logic       last_down;
   logic [2:0] outward;
+  logic [3:0] settle;       // decisions left before the first lock after the search
 
   logic [8:0] decided;
   logic       at_end;
@@ -54,6 +58,7 @@ module enkib_ctrl (
       moved     <= 1'b0;
       last_down <= 1'b0;
       outward   <= 3'd0;
+      settle    <= SETTLE_CYCLES;
     end else if (!started) begin
       started   <= 1'b1;
       code      <= 9'h100;
@@ -65,6 +70,7 @@ module enkib_ctrl (
       end else if (trial_bit == 4'd0) begin
         code      <= decided;
         searching <= 1'b0;
+        enable    <= 1'b1;
       end else begin
         code                   <= decided;
         code[trial_bit - 4'd1] <= 1'b1;
@@ -72,20 +78,19 @@ module enkib_ctrl (
         // Bits 8, 7 and 6 step too far to settle in one period.
         settling               <= (trial_bit - 4'd1) >= 4'd6;
       end
-    end else if (at_end) begin
-      moved <= 1'b0;
-      if (outward == OUTWARD_LIMIT - 3'd1) lock <= 1'b0;
-      else outward <= outward + 3'd1;
     end else begin
-      outward   <= 3'd0;
-      moved     <= 1'b1;
-      last_down <= cmp;
-      // A lock that falls at an end code leaves the outputs on, so they never follow the flag in and out.
-      if (moved && last_down != cmp) begin
-        lock   <= 1'b1;
-        enable <= 1'b1;
+      if (settle != 4'd0) settle <= settle - 4'd1;
+      if (at_end) begin
+        moved <= 1'b0;
+        if (outward == OUTWARD_LIMIT - 3'd1) lock <= 1'b0;
+        else outward <= outward + 3'd1;
+      end else begin
+        outward   <= 3'd0;
+        moved     <= 1'b1;
+        last_down <= cmp;
+        if (moved && last_down != cmp && settle == 4'd0) lock <= 1'b1;
+        code <= cmp ? code - 9'd1 : code + 9'd1;
       end
-      code <= cmp ? code - 9'd1 : code + 9'd1;
     end
 
 endmodule

@@ -206,6 +206,22 @@ def test_peak_ratio_of_an_output_that_stays_off_fails():
         measure.peak_ratio(time, np.zeros_like(time), 80e-6)
 
 
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_excursion_after_a_switch_in_both_directions(sign):
+    time = np.linspace(0, 10e-6, 10001)
+    # A pull of 3 mV with a 100 ns rise and a 1 us decay at 4 us, on a level of 0.2 V.
+    pulse = (time >= 4e-6) * (1 - np.exp(-np.maximum(time - 4e-6, 0) / 100e-9)) * np.exp(-np.maximum(time - 4e-6, 0) / 1e-6)
+    signal = 0.2 + sign * 3e-3 * pulse
+    peak = 3e-3 * (10 / 11) * 11 ** -0.1   # (1 - e^-t/100n) e^-t/1u at its maximum, t = 100 ns ln 11
+    assert measure.excursion(time, signal, 4e-6, 0.5e-6) == pytest.approx(sign * peak, rel=2e-3)
+
+
+def test_excursion_past_the_end_of_the_run_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, np.zeros_like(time), 9.8e-6, 0.5e-6)
+
+
 # NGSPICE'S OWN FORMAT
 
 @pytest.mark.parametrize("kind", ["binary", "ascii"])
