@@ -59,12 +59,15 @@ class Device:
         self.specific_current = specific_current
         self.threshold = threshold
         self.ideality = ideality
+        self.temp_c = temp_c
         self.thermal = ideality * thermal_voltage(temp_c)
 
     def pinch_off(self, vg):
         return (np.asarray(vg, float) - self.threshold) / self.slope
 
-    def current(self, vg, source=0.0, drain=None):
+    def current(self, vg, source=0.0, drain=None, body_on_source=False):
+        if body_on_source:
+            return self.current(np.asarray(vg, float) - source, 0.0, None if drain is None else np.asarray(drain) - source)
         pinch = self.pinch_off(vg)
         forward = interpolation((pinch - source) / self.thermal)
         reverse = 0.0 if drain is None else interpolation((pinch - drain) / self.thermal)
@@ -75,38 +78,54 @@ class Device:
         v = (self.pinch_off(vg) - source) / self.thermal
         return self.specific_current * interpolation_slope(v) / (self.slope * self.thermal)
 
-    def source_for(self, vg, current):
+    def source_for(self, vg, current, body_on_source=False):
         """V_S at which the device carries current at gate voltage vg (drain saturated)."""
-        return self.pinch_off(vg) - self.thermal * interpolation_inverse(current / self.specific_current)
+        excess = self.thermal * interpolation_inverse(current / self.specific_current)
+        # EKV takes its voltages from the body. With the body on the source, V_P = (V_G - V_S - V_T0)/n against a
+        # source at zero, so n scales V_GS and V_S = V_G - V_T0 - n m U_T v, where on vss V_S = V_P - m U_T v.
+        if body_on_source:
+            return np.asarray(vg, float) - self.threshold - self.slope * excess
+        return self.pinch_off(vg) - excess
+
+    def scaled(self, factor=1.0, temp_c=None, **moved):
+        """A copy with I_spec times factor, at another temperature or with other parameters."""
+        fields = {"slope": self.slope, "specific_current": self.specific_current * factor,
+                  "threshold": self.threshold, "ideality": self.ideality} | moved
+        return Device(temp_c=self.temp_c if temp_c is None else temp_c, **fields)
 
 
 # CROSSING OF MA AND MB = K MA WITH R IN ITS SOURCE
 
-def _source_gap(device, resistance, ratio, vg):
+def _source_gap(device, resistance, ratio, vg, body_on_source=False):
     """I_A R less the V_S at which K unit devices carry I_A; zero at the crossing."""
     current = device.current(vg)
-    return current * resistance - device.source_for(vg, current / ratio)
+    return current * resistance - device.source_for(vg, current / ratio, body_on_source)
 
 
-def crossing(device, resistance, ratio=WIDTH_RATIO, low=-0.5, high=3.0):
+def crossing(device, resistance, ratio=WIDTH_RATIO, low=-0.5, high=3.0, body_on_source=False):
     """VG where MA and MB carry the same current, by bisection; MB's source sits at I_B R."""
-    gap_low, gap_high = _source_gap(device, resistance, ratio, low), _source_gap(device, resistance, ratio, high)
-    if not gap_low < 0 < gap_high:
+    def gap(vg):
+        return _source_gap(device, resistance, ratio, vg, body_on_source)
+
+    if not gap(low) < 0 < gap(high):
         raise MeasureError(f"no crossing of the model between {low} and {high} V")
     for _ in range(200):
         middle = 0.5 * (low + high)
-        if _source_gap(device, resistance, ratio, middle) > 0:
+        if gap(middle) > 0:
             high = middle
         else:
             low = middle
     return 0.5 * (low + high)
 
 
-def gmr_at_crossing(device, resistance, ratio=WIDTH_RATIO):
-    vg = crossing(device, resistance, ratio)
+def gmr_at_crossing(device, resistance, ratio=WIDTH_RATIO, body_on_source=False):
+    if not (np.isfinite(resistance) and resistance > 0):
+        raise MeasureError(f"R of {resistance!r} ohm gives no crossing")
+    vg = crossing(device, resistance, ratio, body_on_source=body_on_source)
     current = float(device.current(vg))
     gm = float(device.gm(vg))
-    return {"vg": vg, "current": current, "gm": gm, "gmr": gm * resistance, "source": current * resistance}
+    return {"vg": vg, "current": current, "gm": gm, "gmr": gm * resistance, "source": current * resistance,
+            "inversion": current / device.specific_current}
 
 
 def gmr_square_law(slope, ratio=WIDTH_RATIO):
@@ -115,6 +134,60 @@ def gmr_square_law(slope, ratio=WIDTH_RATIO):
 
 def gmr_weak_inversion(slope, ratio=WIDTH_RATIO):
     return math.log(ratio) / slope
+
+
+# DRIFT OF GM*R BETWEEN TWO FITS
+
+DRIFT_QUANTITIES = ("ut", "n", "ispec", "r", "m")
+
+
+def drift_decomposition(cold, cold_resistance, hot, hot_resistance, ratio=WIDTH_RATIO, body_on_source=False):
+    """gm*R of hot over cold in %, with each of U_T, n, I_spec, R and m moved alone from its cold to its hot value,
+    and with all moved (total), and the inversion coefficient at both crossings. V_T0 only shifts the crossing's VG.
+    """
+    start = {"ut": cold.temp_c, "n": cold.slope, "ispec": cold.specific_current, "r": cold_resistance,
+             "m": cold.ideality}
+    end = {"ut": hot.temp_c, "n": hot.slope, "ispec": hot.specific_current, "r": hot_resistance, "m": hot.ideality}
+    for name in start:
+        if not all(np.isfinite(value) and (name == "ut" or value > 0) for value in (start[name], end[name])):
+            raise MeasureError(f"the fits give {name} of {start[name]!r} and {end[name]!r}, which no drift comes from")
+
+    def point(values):
+        device = cold.scaled(temp_c=values["ut"], slope=values["n"], specific_current=values["ispec"],
+                             ideality=values["m"])
+        return gmr_at_crossing(device, values["r"], ratio, body_on_source)
+
+    reference = point(start)
+    drift = {name: (point(start | {name: end[name]})["gmr"] / reference["gmr"] - 1) * 100 for name in start}
+    moved = point(end)
+    drift["total"] = (moved["gmr"] / reference["gmr"] - 1) * 100
+    drift["ic_cold"], drift["ic_hot"] = reference["inversion"], moved["inversion"]
+    return drift
+
+
+def factor_for_inversion(device, resistance, inversion, ratio=WIDTH_RATIO, body_on_source=False):
+    """Factor on I_spec that puts the crossing at the given inversion coefficient, R held."""
+    if not 0 < inversion < 100:
+        raise MeasureError(f"an inversion coefficient of {inversion!r} is outside the model's range")
+    low, high = math.log(1e-4), math.log(1e4)
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        reached = gmr_at_crossing(device.scaled(math.exp(middle)), resistance, ratio, body_on_source)["inversion"]
+        if reached > inversion:
+            low = middle
+        else:
+            high = middle
+    return math.exp(0.5 * (low + high))
+
+
+def drift_at_inversion(cold, cold_resistance, hot, hot_resistance, inversion, ratio=WIDTH_RATIO,
+                       body_on_source=False):
+    """gm*R of hot over cold in %, both fits with I_spec times the factor that sets the cold crossing's inversion
+    coefficient, as a wider unit device with the same R would."""
+    factor = factor_for_inversion(cold, cold_resistance, inversion, ratio, body_on_source)
+    drift = drift_decomposition(cold.scaled(factor), cold_resistance, hot.scaled(factor), hot_resistance, ratio,
+                                body_on_source)
+    return drift | {"factor": factor}
 
 
 # LEAST SQUARES
@@ -177,14 +250,14 @@ def _sweep(sweep):
     return vectors
 
 
-def degenerated_current(device, vg, resistance, ratio=WIDTH_RATIO):
+def degenerated_current(device, vg, resistance, ratio=WIDTH_RATIO, body_on_source=False):
     """I_B of K unit devices with R in their common source, V_S = I_B R, by bisection on V_S."""
     vg = np.asarray(vg, float)
     low = np.zeros_like(vg)
-    high = np.maximum(device.pinch_off(vg), 0.0) + 1.0
+    high = np.maximum(vg - device.threshold, 0.0) + 1.0
     for _ in range(100):
         middle = 0.5 * (low + high)
-        above = ratio * device.current(vg, middle) * resistance > middle
+        above = ratio * device.current(vg, middle, body_on_source=body_on_source) * resistance > middle
         low, high = np.where(above, middle, low), np.where(above, high, middle)
     return 0.5 * (low + high) / resistance
 

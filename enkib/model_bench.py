@@ -17,6 +17,8 @@ FIT_SPAN = 0.01             # V either side of the model's crossing
 SOURCE_STEP = 0.005         # V, MB's held source from 0 to SOURCE_HIGH
 SOURCE_HIGH = 0.1
 SOURCE_GATE_LOW = -0.15     # V, deep enough for weak inversion at every corner
+DRIFT_TEMPERATURES = (27, 105)
+LOWER_INVERSION = {"ic010": 0.10, "ic005": 0.05}
 
 # DECKS
 
@@ -345,6 +347,7 @@ def figures(context):
         fits[temp] = fitted
     figures["gmr_disagreement_pct"] = worst
     figures["gmr_local_extraction_disagreement_pct"] = worst_local
+    figures |= drift_figures(fits[DRIFT_TEMPERATURES[0]], fits[DRIFT_TEMPERATURES[1]])
     own = fits[min(fits, key=lambda temp: abs(temp - corner_temperature(header)))]
 
     # Spread of the closed loop about the model's crossing, at the corner's own temperature
@@ -367,6 +370,26 @@ def figures(context):
     print(f"noise figures are estimates from .noise over {NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz; ngspice has no "
           "periodic noise analysis and its devices are silent in transient")
     return figures
+
+
+def drift_figures(cold, hot):
+    """Decomposition of the model's gm*R drift from 27 to 105 C, and what the model predicts for MB's body on its
+    source and for the same fits at a lower inversion level."""
+    arguments = (cold["device"], cold["resistance"], hot["device"], hot["resistance"])
+    drift = model.drift_decomposition(*arguments)
+    found = {f"drift_{name}_pct": drift[name] for name in model.DRIFT_QUANTITIES + ("total",)}
+    found |= {"ic_27": drift["ic_cold"], "ic_105": drift["ic_hot"]}
+
+    body = model.drift_decomposition(*arguments, body_on_source=True)
+    found |= {"gmr_drift_body_on_source_pct": body["total"], "ic_27_body_on_source": body["ic_cold"]}
+    for label, inversion in LOWER_INVERSION.items():
+        for suffix, on_source in (("", False), ("_body_on_source", True)):
+            scaled = model.drift_at_inversion(*arguments, inversion, body_on_source=on_source)
+            found[f"gmr_drift_{label}{suffix}_pct"] = scaled["total"]
+            found[f"ispec_factor_{label}{suffix}"] = scaled["factor"]
+    print(f"gmr_drift_* figures are predictions of the model from its fits at {DRIFT_TEMPERATURES[0]} and "
+          f"{DRIFT_TEMPERATURES[1]} C; the lower inversion levels scale I_spec of both fits with R held")
+    return found
 
 
 def corner_temperature(header):

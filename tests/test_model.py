@@ -25,28 +25,93 @@ def synthetic_grid(device, low=-0.15, high=0.31, count=921):
 
 # LIMITS OF THE CROSSING
 
+@pytest.mark.parametrize("body_on_source", [False, True])
 @pytest.mark.parametrize("slope", [1.0, 1.3])
-def test_square_law_limit(slope):
-    # With a small R the crossing lies deep in strong inversion, where gm*R tends to 2(1 - 1/sqrt(K))/n.
+def test_square_law_limit(slope, body_on_source):
+    # With a small R the crossing lies deep in strong inversion, where gm*R tends to 2(1 - 1/sqrt(K))/n, or to
+    # 2(1 - 1/sqrt(K)) with MB's body on its source.
     device = model.Device(slope, 1e-6, 0.3, TEMP)
-    point = model.gmr_at_crossing(device, 1.3e3)
-    assert point["current"] / device.specific_current > 100
-    assert point["gmr"] == pytest.approx(model.gmr_square_law(slope), rel=0.01)
+    point = model.gmr_at_crossing(device, 1.3e3, body_on_source=body_on_source)
+    assert point["inversion"] > 100
+    expected = model.gmr_square_law(1.0 if body_on_source else slope)
+    assert point["gmr"] == pytest.approx(expected, rel=0.01)
     assert model.gmr_square_law(1.0) == pytest.approx(1.0)
 
 
+@pytest.mark.parametrize("body_on_source", [False, True])
 @pytest.mark.parametrize("slope", [1.0, 1.3])
-def test_weak_inversion_limit(slope):
-    device = model.Device(slope, 10e-6, 0.3, TEMP)
-    point = model.gmr_at_crossing(device, 1e9)
-    assert point["current"] / device.specific_current < 1e-4
-    assert point["gmr"] == pytest.approx(math.log(4) / slope, rel=0.01)
+def test_weak_inversion_limit(slope, body_on_source):
+    device = model.Device(slope, 10e-6, 0.3, TEMP, IDEALITY)
+    point = model.gmr_at_crossing(device, 1e9, body_on_source=body_on_source)
+    assert point["inversion"] < 1e-4
+    expected = math.log(4) if body_on_source else math.log(4) / slope
+    assert point["gmr"] == pytest.approx(expected, rel=0.01)
+
+
+def test_body_on_source_crossing_matches_the_degenerated_current():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP, IDEALITY)
+    point = model.gmr_at_crossing(device, 9e3, body_on_source=True)
+    current_b = model.degenerated_current(device, point["vg"], 9e3, body_on_source=True)
+    assert current_b == pytest.approx(point["current"], rel=1e-6)
+    assert point["gmr"] > model.gmr_at_crossing(device, 9e3)["gmr"]
 
 
 def test_moderate_inversion_lies_between_the_limits():
     device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
     gmr = model.gmr_at_crossing(device, 9e3)["gmr"]
     assert model.gmr_square_law(SLOPE) < gmr < model.gmr_weak_inversion(SLOPE)
+
+
+# DRIFT BETWEEN TWO FITS
+
+COLD = model.Device(SLOPE, SPECIFIC, THRESHOLD, 27, IDEALITY)
+HOT = model.Device(SLOPE * 1.012, SPECIFIC * 0.947, THRESHOLD - 0.06, 105, IDEALITY * 0.989)
+
+
+@pytest.mark.parametrize("body_on_source", [False, True])
+def test_drift_decomposition_adds_up_within_its_cross_terms(body_on_source):
+    drift = model.drift_decomposition(COLD, 9.1e3, HOT, 9.25e3, body_on_source=body_on_source)
+    cold = model.gmr_at_crossing(COLD, 9.1e3, body_on_source=body_on_source)
+    hot = model.gmr_at_crossing(HOT, 9.25e3, body_on_source=body_on_source)
+    assert drift["total"] == pytest.approx((hot["gmr"] / cold["gmr"] - 1) * 100, rel=1e-6)
+    parts = [drift[name] for name in model.DRIFT_QUANTITIES]
+    # the cross terms are products of parts of a few percent, so a few hundredths of a percent
+    assert sum(parts) == pytest.approx(drift["total"], abs=0.1)
+    assert drift["ut"] < 0 and drift["ispec"] < 0 and drift["r"] > 0
+    assert drift["ic_cold"] == pytest.approx(cold["inversion"]) and drift["ic_hot"] == pytest.approx(hot["inversion"])
+
+
+def test_one_quantity_moved_alone_is_the_whole_drift():
+    hot = COLD.scaled(slope=SLOPE * 1.02)
+    drift = model.drift_decomposition(COLD, 9.1e3, hot, 9.1e3)
+    assert drift["n"] == pytest.approx(drift["total"], rel=1e-9)
+    assert all(drift[name] == 0 for name in ("ut", "ispec", "r", "m"))
+
+
+def test_body_on_source_takes_n_out_of_the_drift_in_weak_inversion():
+    on_vss = model.drift_at_inversion(COLD, 9.1e3, HOT, 9.25e3, 0.01)
+    on_source = model.drift_at_inversion(COLD, 9.1e3, HOT, 9.25e3, 0.01, body_on_source=True)
+    assert on_vss["ic_cold"] == pytest.approx(0.01, rel=1e-6)
+    assert on_source["ic_cold"] == pytest.approx(0.01, rel=1e-6)
+    assert on_vss["n"] == pytest.approx((1 / 1.012 - 1) * 100, abs=0.05)
+    assert abs(on_source["n"]) < 0.05
+
+
+@pytest.mark.parametrize("inversion", [0.0, -0.1, float("nan"), 1e3])
+def test_an_inversion_level_out_of_range_fails(inversion):
+    with pytest.raises(MeasureError):
+        model.drift_at_inversion(COLD, 9.1e3, HOT, 9.25e3, inversion)
+
+
+@pytest.mark.parametrize("resistance", [0.0, -9e3, float("nan")])
+def test_a_drift_from_a_garbled_resistance_fails(resistance):
+    with pytest.raises(MeasureError):
+        model.drift_decomposition(COLD, 9.1e3, HOT, resistance)
+
+
+def test_a_drift_from_a_garbled_fit_fails():
+    with pytest.raises(MeasureError):
+        model.drift_decomposition(COLD, 9.1e3, HOT.scaled(slope=float("nan")), 9.25e3)
 
 
 # FITS
