@@ -8,8 +8,8 @@ own. With both drains held, the core alone reads −2.6 to −3.4% at 105 C.
 ## Attempts
 
 1. Inversion level. The unit device was scanned from W/L = 2 to 40 with R set for 5 uA at typical, core alone with
-   held drains (core-inversion-level). The error at 105 C stayed between −2.6 and −3.4%, so the inversion
-   coefficient does not centre the drift.
+   held drains (core-inversion-level). The error at 105 C stayed between −2.6 and −3.4%, which we read as the inversion
+   coefficient not centring the drift. That reading is corrected in the last section.
 2. Resistor value. A 20% change of R moves gm·R at 27 C by about 1% and leaves the drift with temperature as it
    was (same note). The reference moves with it, so nothing is gained against a bound taken from typical 27 C.
 3. Body of MB on its source. In a scratch copy of the schematic the four MB copies had their bulk on `sb` instead
@@ -28,3 +28,33 @@ The five points lie inside 3%. The other 22 points were not run. In silicon this
 (nBuLay under a well ring, which the kit's LVS deck recognises), and the well's junction to the buried layer then
 leaks into `sb` and loads it. We guess that this leakage is small against 5 uA at 105 C, but it was not simulated.
 The drawn core is not changed in this release, so the stretch bound stays missed and listed in the pending list.
+
+## Choosing the next core with the model
+
+The reading of attempt 1, that the inversion coefficient does not centre the drift, was wrong. The W/L scan stopped
+near an inversion coefficient of 0.16, and below that the model shows the drift shrinking. The figures below are
+predictions of the model, not figures that a core has met. They come from the fits of
+`signoff sim signoff/enkib.toml model --corner typical -j 1 --out build/signoff/model_typical_drift` (2026-12-24), as
+listed in the error and noise model note, and are the drift from 27 to 105 C at typical, 1.2 V.
+
+The model matches the transistors at the present core, −3.10% against −3.12% from 27 to 105 C. U_T gives −1.70% of
+it and n −1.22%, with the inversion coefficient rising from 0.50 to 0.69. Lower inversion shrinks the U_T part, but
+the n part stays, because n divides gm·R in weak inversion as in strong. MB's body on its own source takes n out of
+B's side of the crossing. The two together bring the drift to about 1% at an inversion coefficient of 0.10 and to
+0.6% at 0.05.
+
+| Inversion coefficient at 27 C | MB's body on vss | MB's body on its source |
+|---|---|---|
+| 0.50 (present, 0.59 with the body on the source) | −3.10% | −2.05% |
+| 0.16 | −2.45% | −1.31% |
+| 0.10 | −2.14% | −0.98% |
+| 0.05 | −1.77% | −0.58% |
+
+The review's decomposition of the same typical fits gave −2.2% at 0.11 and −1.8% at 0.05 with the body on vss, in
+line with these. The lower levels take I_spec of both fits up by 2.8 to 9.6 times with R held, as a wider unit
+device would. The row at 0.16 was worked out with the model's functions on the run's rounded typical fits (n, m,
+I_spec, V_T0 and R of the error and noise model note) and not printed by the bench. The slow and fast runs give the
+same picture within 0.1% (error and noise model note). The next core is therefore to sit in weak inversion with MB in
+an isolated p-well and its body on its source. The window must move with the lower VG. Whether the stretch bound is
+then met is to be shown by the transistor benches at every corner, supply and temperature. The well's leakage into
+`sb` at 105 C is not in the model.

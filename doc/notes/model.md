@@ -21,6 +21,11 @@ through n. The crossing is the VG at which I_A·R equals the V_S that lets four 
 gm of MA there is I_spec·q/(n·m·U_T), and the figure is gm·R. In the limits the crossing gives 2(1 − 1/√K)/n in
 strong inversion and ln(K)/n in weak inversion, whatever m is (`tests/test_model.py`).
 
+The crossing and gm·R functions also take MB's body on its own source (`body_on_source`), as MB would have in an
+isolated p-well. EKV takes its voltages from the body, so with the body on the source the pinch-off is
+(V_G − V_S − V_T0)/n against a source at zero. n then scales V_GS, and R's voltage no longer reaches MB through n. The
+limits become 2(1 − 1/√K) and ln K, free of n. MA is unchanged, because its source is on vss.
+
 ## What is fitted from what
 
 At each of 0, 27 and 105 C the bench runs:
@@ -118,6 +123,54 @@ The row `model_agreement` takes the worst of the three temperatures.
 
 `gmr_disagreement_pct` is 0.363% at typical, 0.224% at slow and 0.577% at fast, against the limit of 1%. A rerun at typical
 after the last change to `enkib/model.py` (`--out build/signoff/model_typical_final`) gave the same figures.
+
+## Drift with temperature
+
+The bench splits the model's drift of gm·R from 27 to 105 C at its corner into the fitted quantities that move with
+temperature. Each figure `drift_X_pct` is gm·R with X alone moved from its 27 C fit to its 105 C fit, over gm·R of the
+27 C fit, and `drift_total_pct` has all of them moved, which is the ratio of the two fitted gm·R. V_T0 only shifts
+the crossing's VG and is left out. `ic_27` and `ic_105` are I_A/I_spec at the two crossings.
+
+The runs are `signoff sim signoff/enkib.toml model --corner C -j 1 --out build/signoff/model_C_drift`, 2026-12-24,
+without `--vdd` or `--temp`, so at the corner's own supply (1.2, 1.08 and 1.32 V), with the core and TIA pairs
+extracted. Typical and fast ran side by side, before the drift functions gained their input checks. A rerun at
+typical after that change (`--out build/signoff/model_typical_drift2`) printed the same figures. Every drift is the
+corner's own, from its 27 C fit to its 105 C fit, and not against typical 27 C as the stretch bound takes it.
+
+| Corner | U_T | n | I_spec | R | m | Sum | All moved | Transistors | IC at 27 C | IC at 105 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | −1.696% | −1.219% | −0.396% | +0.109% | +0.081% | −3.121% | −3.103% | −3.12% | 0.503 | 0.686 |
+| slow | −1.682% | −1.257% | −0.309% | +0.108% | +0.082% | −3.058% | −3.039% | −3.04% | 0.482 | 0.647 |
+| fast | −1.709% | −1.191% | −0.452% | +0.110% | +0.069% | −3.173% | −3.156% | −3.21% | 0.524 | 0.723 |
+
+"Transistors" is `gmr_transistors_105c` over `gmr_transistors_27c` of the same run. The parts add up to the total
+within 0.02%, which is the size of their cross terms. U_T and n carry 92 to 97% of the drift. `model_agreement`
+stayed met at 0.363% (typical), 0.224% (slow) and 0.577% (fast), the same figures as run D.
+
+### Predictions for the next core
+
+From the same fits the bench prints what the model predicts for two changes of the core. These figures are
+predictions of the model and no row judges them. No core with these changes has been simulated.
+
+- `gmr_drift_body_on_source_pct`: the present fits with MB's body on its source.
+- `gmr_drift_ic010_pct` and `gmr_drift_ic005_pct`, each also with `_body_on_source`: I_spec of both fits times the
+  factor (`ispec_factor_*`) that puts the 27 C crossing at an inversion coefficient of 0.10 or 0.05 with R held,
+  as a wider unit device with the same resistor would. The model keeps n, m and V_T0 of the present device, which a
+  wider device would change a little.
+
+| Corner | Body on vss, present | Body on source, present (IC at 27 C) | IC 0.10, vss | IC 0.10, source | IC 0.05, vss | IC 0.05, source | I_spec factor for 0.10 / 0.05 (vss) |
+|---|---|---|---|---|---|---|---|
+| typical | −3.10% | −2.05% (0.586) | −2.14% | −0.98% | −1.77% | −0.58% | 4.34 / 8.47 |
+| slow | −3.04% | −1.95% (0.565) | −2.13% | −0.93% | −1.78% | −0.56% | 4.18 / 8.16 |
+| fast | −3.16% | −2.13% (0.608) | −2.15% | −1.01% | −1.76% | −0.60% | 4.49 / 8.76 |
+
+The bench prints only the totals at the lower levels. Split with `model.drift_at_inversion` on the rounded typical
+fits of the table in the agreement section, the n term stays at −1.22% at an inversion coefficient of 0.10 with the
+body on vss, because n divides gm·R in weak inversion as in strong, and falls to −0.04% with the body on the source.
+The U_T term shrinks from −1.70% to −0.82% with the inversion level. For comparison, the scratch schematic of the
+stretch note (MB's bulk on `sb`, `python3 -m enkib.crossover`) gave −2.29% at typical, 1.08 V, 105 C, where the model
+predicts −2.05% at typical from 27 to 105 C at 1.2 V. The two differ in supply and in reference, so they are not the
+same figure.
 
 ## Spread of the closed loop
 
