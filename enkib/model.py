@@ -67,7 +67,8 @@ class Device:
 
     def current(self, vg, source=0.0, drain=None, body_on_source=False):
         if body_on_source:
-            return self.current(np.asarray(vg, float) - source, 0.0, None if drain is None else np.asarray(drain) - source)
+            drain = None if drain is None else np.asarray(drain, float) - source
+            return self.current(np.asarray(vg, float) - source, 0.0, drain)
         pinch = self.pinch_off(vg)
         forward = interpolation((pinch - source) / self.thermal)
         reverse = 0.0 if drain is None else interpolation((pinch - drain) / self.thermal)
