@@ -4,7 +4,7 @@ LIBERTY  := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELLS := $(KIT)/spice/sg13g2_stdcell.spice
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cosim ctrl logic flow gds rules picture sim decks test signoff crossings review dnl spread datasheet clean
+.PHONY: all cosim ctrl logic flow gds rules picture sim decks test signoff crossings review dnl spread mismatch datasheet clean
 
 all: cosim ctrl gds
 
@@ -89,6 +89,10 @@ dnl:
 # OUTPUT SPREAD OVER MISMATCH AT SLOW, OUTSIDE CI
 spread:
 	$(PYTHON) scripts/spread.py --jobs 2
+
+# GM*R OVER 200 MISMATCH SAMPLES AT SLOW, OUTSIDE CI
+mismatch: all
+	$(PYTHON) scripts/mismatch.py --jobs 2
 
 # DATASHEET AND README RESULTS FROM THE LAST MAKE TEST, OUTSIDE CI
 datasheet: gds
