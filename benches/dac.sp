@@ -21,12 +21,12 @@ Rlo wlo vwin_lo {rwin}
 
 * CODE
 * Vcode holds the code. The DC sweep runs it over the window to find this corner's crossing; the transient then
-* holds it at the even code just below, so the one-LSB step at 1 us moves d0 alone. At 4.5 us every bit goes to
+* holds it at the even code just below, so the one-LSB step at 2 us moves d0 alone. At 4.5 us every bit goes to
 * 255, and at 12 us to 256, the worst carry. The outputs' gate filter takes part of the large step to 255 with its
 * own 1.5 us, so the carry waits five of those. The three gates are ramps with real edges, so every bit moves
 * with the edge of a PWL source even though the code arithmetic is in B sources.
 Vcode code 0 0
-Vstep step 0 pwl(0 0 1u 0 {1u+edge} 1)
+Vstep step 0 pwl(0 0 2u 0 {2u+edge} 1)
 Vcarry carry 0 pwl(0 0 4.5u 0 {4.5u+edge} 1)
 Vlast last 0 pwl(0 0 12u 0 {12u+edge} 1)
 .func bit(k) {floor((v(code)+0.5)/pow(2,k)) - 2*floor((v(code)+0.5)/pow(2,k+1))}
@@ -65,10 +65,13 @@ XLOADSNK1 isnk1 isnk1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=12
 XLOADSRC0 isrc0 isrc0 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 XLOADSRC1 isrc1 isrc1 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
-* LATCH, CLOCKED AS IN THE LOOP
-* The clock rises with each code change and falls 500 ns later; its DC value is high, so the latch is in reset
-* during the sweep.
-Vclock clks 0 pulse({vdd} 0 500n 2n 2n 498n 1u)
+* LATCH
+* The clock is high at DC, so the latch is in reset during the sweep. With the code held it falls at 0.5 us and
+* rises at 1 us, which gives the reset's own kick on VG. It then stays high through the one-LSB step, because the
+* kick of a reset at the step's edge is larger than the step and would be read as its time constant. From 4.5 us
+* it is clocked as in the loop, rising with each code change and falling 500 ns later.
+Vclock clks 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 1u 0 1.002u {vdd} 4.5u {vdd} 4.502u 0 5u 0 5.002u {vdd} 5.5u {vdd}
++ r=4.5u)
 Rclock clks clk 1k
 Xlatch vdd 0 outp outn clk cmp enkib_latch
 XCWP outp 0 cparasitic c=5f
@@ -90,23 +93,29 @@ alter Vcode dc = $&code_even
 tran 1n 15.5u 0 2n
 let step_code = $stepcode
 
-* ONE LSB, D0 ONLY
-* The final value is taken 3.4 us after the step, past the slow recovery of the
-* comparator front end that couples back into VG.
-* The latch's reset at the same clock edge kicks VG by more than the step itself, so the first crossing of 63%
-* comes early. The time constant is taken instead as the last time before the strobe that VG lies outside 1/e
-* of the step from its final value, which is the time constant of a clean first-order step.
-meas tran v_low avg v(vg) from=0.9u to=1u
+* ONE LSB, D0 ONLY, LATCH IN RESET
+* The final value is taken 2.4 us after the step, past the slow part that the outputs' gate filter draws from VG.
+* The time constant is the last time before the strobe that VG lies outside 1/e of the step from its final value,
+* which for a clean first-order step is its time constant and does not come early if the step rings.
+meas tran v_low avg v(vg) from=1.9u to=2u
 meas tran v_high avg v(vg) from=4.4u to=4.5u
-meas tran v_strobe find v(vg) at=1.5u
+meas tran v_strobe find v(vg) at=2.5u
 let step = v_high - v_low
 let error = abs(v(vg) - v_high)/step
-meas tran t_band when error=0.36788 cross=last from=1u to=1.5u
-meas tran kick max error from=1u to=1.5u
-let tau_ns = (t_band - 1.00015u)*1e9
-let kick_lsb = kick - 1
+meas tran t_band when error=0.36788 cross=last from=2u to=2.5u
+let tau_ns = (t_band - 2.00015u)*1e9
 let lsb_mv = step*1e3
 let settle_lsb = abs(v_strobe - v_high)/step
+
+* LATCH RESET WITH THE CODE HELD
+* VG is settled at its DC value until the clock falls at 0.5 us. The kick is read against that value after the
+* rising edge at 1 us, and what is left of it at the strobe 500 ns later.
+meas tran v_rest avg v(vg) from=0.4u to=0.5u
+meas tran v_reset_strobe find v(vg) at=1.5u
+let deviation = abs(v(vg) - v_rest)
+meas tran deviation_max max deviation from=1u to=1.5u
+let vg_kick_lsb = deviation_max/step
+let vg_kick_strobe_lsb = abs(v_reset_strobe - v_rest)/step
 
 * WORST CARRY, 255 TO 256
 * The carry glitch swings both ways, so the carry is judged by its settling time into
@@ -126,7 +135,8 @@ let settle_carry_ns = (c_settle - 12.00015u)*1e9
 let lsb_carry_mv = c_step*1e3
 let settle_carry_lsb = abs(c_strobe - c_high)/c_step
 
-print step_code tau_ns kick_lsb lsb_mv settle_lsb
+print step_code tau_ns lsb_mv settle_lsb
+print vg_kick_lsb vg_kick_strobe_lsb
 print settle_carry_ns lsb_carry_mv settle_carry_lsb glitch_carry_lsb
 .endc
 .end

@@ -32,3 +32,14 @@ measured time constant grows much less than the RC product. The bench takes it a
 that VG lies outside 1/e of the step, and the latch's reset edge kicks VG at the same time (`kick_lsb` 1.35 at slow,
 clean). With the larger capacitor the kick fell to 0.45 LSB at slow. Our guess, not yet shown by a run with the kick
 removed, is that the smaller kick takes back part of the slower settling.
+
+## After the kick was taken out of the time constant
+
+Once `benches/dac.sp` measured the time constant with the latch in reset (see the note on the DAC step with the
+latch as load), the 40-square slip was no longer a fault. `signoff sim signoff/enkib.toml dac --corner C` with the
+old patch applied gave 72.3 ns at typical, 78.6 ns at slow and 70.1 ns at fast (2026-12-24), all inside the limit.
+Its earlier catch at 101 ns came from the kick added to a resistor that was itself inside the specification.
+
+The patch now draws XRF 1 um wide and 160 um long, 160 squares instead of 4. The same command with it applied gave
+210.6 ns at typical and 209.6 ns at fast, so the row is missed by about a factor of two (2026-12-24). Slow and the
+model were not run with the new patch.
