@@ -58,3 +58,33 @@ above it after the trial at 320. The search ends at 287 and tracking climbs eigh
 The redesign (a preamplifier of low input capacitance ahead of the latch, or a lower transresistance with a tighter
 clamp) changes the comparator's architecture, so it waits until the specification stands. The locked loop rows are
 met with the comparator as it is.
+
+## Attempt 4: a shorter clamp
+
+Three changes came before this one: the NMOS load at the clamp midpoint, a 20 fF stand-in for the latch, and the
+smaller latch input. The fourth cut each of the six clamp devices XMKP1 to XMKN3 in `design/enkib_tia.spice` from
+9 um to 3 um long, a third of the stack's length, to lower the transresistance and with it the output pole. The
+bias and its clamp replica were left as they are, so `vbnc` did not move. Runs:
+`python3 -m enkib.sim benches/tia_recovery.sp --corner slow` and `--corner fast --vdd 1.08`, 2026-12-24.
+
+| figure | ss, 1.08 V, 0 C, before | ss, after | ff, 1.08 V, 105 C, before | ff, after | limit |
+|---|---|---|---|---|---|
+| `transresistance_mohm`, differential | 2.08 | 1.36 | | 0.92 | |
+| `tau_output_ns` | 211 | 130 | | 94.6 | |
+| output for 1 LSB, settled (mV) | 20.4 | 13.4 | 15.7 | 9.9 | |
+| `residue_lsb`, from 16 LSB | 1.10 | 0.58 | 0.74 | 0.31 | 0.02 |
+| `half_lsb_mv`, from 16 LSB | -7.7 | 0.99 | 1.9 | 3.19 | 10 |
+| `residue_window_lsb`, from the window end | 11.6 | 6.21 | 0.97 | 0.95 | |
+| wrong latch decisions of 8 | 6 | 6 | 4 | 3 | 0 |
+
+The "before" figures at slow are those of the sections above. The fast corner's time constant was not run before.
+
+The transresistance fell by a third, not by the factor of three in length. The rest of the output conductance (our
+guess: the load stack and the cascodes, not split by a run) then sets more of it. The output pole moved from 211 to
+130 ns at slow, still well above the 74 ns that a start 16 LSB away needs, and the residue halved without coming
+near 0.02 LSB. The output for 1 LSB shrank in step with the transresistance, so the same change cuts the latch's
+input signal. It does not meet, and the circuit was left as it was. The `crossover` bench was not run with it.
+
+A transresistance low enough for 74 ns would leave about 7 mV for 1 LSB at slow. We expect that an equalising
+switch across the outputs, released before the strobe, would need a timing signal that the latch's clock does not
+give, since the clock falls at the strobe itself. That is a guess, and it was not tried.
