@@ -41,5 +41,5 @@ old patch applied gave 72.3 ns at typical, 78.6 ns at slow and 70.1 ns at fast (
 Its earlier catch at 101 ns came from the kick added to a resistor that was itself inside the specification.
 
 The patch now draws XRF 1 um wide and 160 um long, 160 squares instead of 4. The same command with it applied gave
-210.6 ns at typical and 209.6 ns at fast, so the row is missed by about a factor of two (2026-12-24). Slow and the
-model were not run with the new patch.
+210.6 ns at typical, 223.0 ns at slow and 209.6 ns at fast, so the row is missed by about a factor of two at every
+corner (2026-12-24). The model was not run with the new patch.
