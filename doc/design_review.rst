@@ -185,14 +185,14 @@ itself.
        pulls VG down by 11 to 12 LSB, four outward decisions at 511 drop ``lock``, and the cycle repeats every 6 us
        with the outputs between 0.3 and 3.9 uA against 8.3 uA.
      - major
-     - The controller's ``enable`` rises with the first lock and falls only at reset, and gates the outputs in place
+     - The controller's ``enable`` rises when the search ends and falls only at reset, and gates the outputs in place
        of ``lock``.
      - ``make review`` at slow, window shift -76.25
    * - 24
      - With the crossing just beyond an end of the window the outputs stayed off for the whole run, and comparator
        noise at an end code would switch them off for about 12 us at each fall of ``lock``.
      - major
-     - The sticky ``enable`` of row 23. The outputs are off only until the first lock, which the port table states.
+     - The sticky ``enable`` of row 23. The outputs are off only until the search ends, which the port table states.
      - ``make review`` with the crossing outside the window
    * - 25
      - With the switch alone, the outputs carried 12% of their locked current through reset at fast, because the
@@ -206,3 +206,39 @@ itself.
      - minor
      - The outputs, enabled and loaded by diodes, are part of the DAC bench's load.
      - ``filter_tau``
+   * - 27
+     - Over mismatch at slow the sinking outputs spread 3.5% sigma and the sourcing ones 1.6% (``make spread``), so a
+       consumer sees about ±10% at 3 sigma, twice the IP's own bound on gm·R. A hand budget puts most of the sinks'
+       variance in the one 4/2 um sink reference.
+     - major
+     - Not yet mended. Reference and output units of one W/L with about four times the gate area, and a larger PMOS
+       hop and replica, then stability and compliance again.
+     - ``output_spread`` (pending)
+   * - 28
+     - No bench holds a delivered current against I_A. Every output row is relative to the output's own value, so a
+       mirror at the wrong ratio passes them all. The sinks sit at 2.028 I_A at typical and 2.047 at fast.
+     - major
+     - Not yet mended. ``outputs`` to print each output over its multiple of I_A, with a planted wrong-ratio fault.
+     - ``output_ratio`` (pending)
+   * - 29
+     - ``lock`` rose 9 to 12 us before the outputs were usable, because the track switch closed with ``lock`` and the
+       discharged output filter pulled VG down by 8 to 11 LSB.
+     - major
+     - The track switch closes when the search ends, and ``lock`` first rises 12 decisions later, once the output
+       filter and the loop have settled.
+     - ``lock_means_ready`` (``powerup.lock_to_ready_us`` at most 0 at every corner and shift); ``vg_switch_step_lsb``
+       printed; the logic bench's check that lock stays low for 12 decisions after the search
+   * - 30
+     - ``filter_tau`` measured the latch's reset kick on VG, not the RC: 70.5 ns at typical but 31.6 ns at slow, where
+       the RC is largest.
+     - major (bench)
+     - τ taken with the latch held in reset. The kick is printed on its own, with its remainder at the strobe.
+     - ``filter_tau``; ``vg_kick_strobe`` (at most 0.02 LSB)
+   * - 31
+     - The drift of gm·R from 27 to 105 C is the core's own. The model splits it into U_T, n, I_spec, R and m, and
+       shows that both a lower inversion level and MB's body on its own source shrink it. The worst point of the ±5%
+       row over every crossing is −4.63%.
+     - major
+     - Not yet mended in the circuit. The model bench prints the decomposition at each corner and predicts the drift
+       with the body on the source and at lower inversion. The core in an isolated p-well is the next step.
+     - ``model`` decomposition figures; ``gmr_spread_stretch`` (pending)

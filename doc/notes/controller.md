@@ -52,6 +52,15 @@ or bit 7 in one cycle (21,707 and 23,509 failures), no two-cycle trials (23,545)
 end not clearing the reversal memory (13), reset to code 0 (3,272), the search's polarity inverted (27,751) and a
 one-stage synchroniser (24,091).
 
+## Lock and enable
+
+`enable` rises when the search ends and falls only at reset. `lock` first rises at a reversal of tracking no earlier
+than twelve decisions after the search, so that it means the outputs have settled (doc/notes/lock-ready.md). The model
+holds the same rule, and each crossing of the first case checks on its own that `lock` stays low for the twelve
+decisions after the search and that `enable` is high when the search ends. `python3 -m enkib.logic` (2026-12-24) gave
+`failures = 0` over 543 cases and 103,759 checks, and `unknown_outputs = 0`, with this rule. In a scratch copy, the RTL with no wait gave 9,550 failures
+and the RTL with `enable` left to rise at the first lock gave 20,751 (with the wait at ten decisions).
+
 ## Reset test
 
 `benches/enkib_ctrl_reset_tb.sv` is run four-state. Every input starts unknown, and the clock gives three rising
