@@ -55,7 +55,11 @@ set ia_cross_ua = "$&value"
 alter vgate dc = $vg_cross
 
 * MID-RAIL DRAINS
+* The core sits at the same VG, so MA's current at its own drain voltage is the I_A of this operating point
+alter vcore dc = $vg_cross
 op
+let value = i(vma)*1e6
+set ia_ua = "$&value"
 let value = v(vdd)
 set supply = "$&value"
 let value = v(vdd)/2
@@ -74,6 +78,23 @@ let value = -i(vsupply)*1e6 - $isrc0_ua - $isrc1_ua
 set reference_ua = "$&value"
 let value = (v(vg) - v(xout.vgf))*1e6
 set filter_drop_uv = "$&value"
+
+* DELIVERED CURRENT OVER ITS DESIGN MULTIPLE OF I_A
+let value = $isnk0_ua/(2*$ia_ua)
+set ratio_isnk0 = "$&value"
+let value = $isnk1_ua/(2*$ia_ua)
+set ratio_isnk1 = "$&value"
+let value = $isrc0_ua/(2*$ia_ua)
+set ratio_isrc0 = "$&value"
+let value = $isrc1_ua/(2*$ia_ua)
+set ratio_isrc1 = "$&value"
+let errors = vector(4)
+let errors[0] = abs($ratio_isnk0 - 1)
+let errors[1] = abs($ratio_isnk1 - 1)
+let errors[2] = abs($ratio_isrc0 - 1)
+let errors[3] = abs($ratio_isrc1 - 1)
+let value = 100*vecmax(errors)
+set ratio_error_pct = "$&value"
 
 * EACH DRAIN 0.4 V FROM ITS RAIL
 alter vsnk0 dc = 0.4
@@ -118,6 +139,7 @@ set headroom_src0_mv = "$&value"
 
 echo "vg_cross = $vg_cross"
 echo "ia_cross_ua = $ia_cross_ua"
+echo "ia_ua = $ia_ua"
 echo "isnk0_ua = $isnk0_ua"
 echo "isnk1_ua = $isnk1_ua"
 echo "isrc0_ua = $isrc0_ua"
@@ -131,6 +153,11 @@ echo "headroom_snk0_mv = $headroom_snk0_mv"
 echo "headroom_src0_mv = $headroom_src0_mv"
 echo "reference_ua = $reference_ua"
 echo "filter_drop_uv = $filter_drop_uv"
+echo "ratio_isnk0 = $ratio_isnk0"
+echo "ratio_isnk1 = $ratio_isnk1"
+echo "ratio_isrc0 = $ratio_isrc0"
+echo "ratio_isrc1 = $ratio_isrc1"
+echo "ratio_error_pct = $ratio_error_pct"
 
 * CURRENT AGAINST DRAIN VOLTAGE
 * Each drain is swept over the whole supply with the others at mid-rail, one raw file an output.
