@@ -64,3 +64,5 @@ XRN at 9 um in place of 14 um gave XMNC0 52 mV and still left 24 mV between the 
 ## Loops and supply after the change
 
 `signoff sim signoff/enkib.toml stability --corner slow` (2026-12-24) gives 90.3 deg of phase margin on the sourcing reference's loop and 94.3 deg on the sinking one (unity gain at 6.28 and 4.94 MHz), and the row's worst loop is still the TIA's common mode at 55.4 deg.
+
+`signoff sim signoff/enkib.toml supply --corner typical` (2026-12-24) gives `idd_ua` = 44.35 uA against the limit of 90 uA, with the larger reference branches in it. The supply bench was not run on the first cut in this series, so the change in supply current is not measured here. By the outputs bench's `reference_ua` it is about 12 uA.
