@@ -384,6 +384,15 @@ Mismatch was not run together with the source resistance. Ten mismatch samples a
 
 ### Output spread over mismatch
 
+The outputs' references have since been enlarged (the replica to eight of MA's fingers, the PMOS references and hop
+to four units, the sink reference to four 8/4 um mains). Rows of our own now hold each output over 2 I_A
+(`output_ratio`, ±2% at every corner) and its sigma over mean across 40 samples at slow and typical
+(`output_spread_*`, at most 1%). With the larger references `signoff sim output_spread --samples 40` (2026-12-24) gave
+1.20 to 1.56% at slow and 1.07 to 1.38% at typical, and `signoff sim outputs` gave a ratio error of 1.65%, 1.54% and
+3.30% at typical, slow and fast. Both rows are missed and stand in the pending list with their cause
+(doc/notes/outputs-sink-spread.md). The section below is the spread before the change, and `make spread` has not been
+rerun since.
+
 No locked row runs the outputs with mismatch. `make spread` (`scripts/spread.py`) runs the circuit of
 `benches/outputs.sp` at slow over fixed seeds, at a few values of VG with every drain at mid-rail, and reads I_A of
 the core at the same VG beside each output current.
