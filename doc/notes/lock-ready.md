@@ -26,8 +26,9 @@ decision while the filter charges with its 1.5 us.
 ## Fix: twelve decisions
 
 With `SETTLE_CYCLES` = 12 the same bench at slow gave lock and ready both at 40.0 us at window shift 0 and 0.5 (VG
-step −13.9 and −12.9 LSB), so lock to ready is 0. The typical and fast corners were not rerun alone with twelve; the
-sign-off run holds them at every window shift.
+step −13.9 and −12.9 LSB), so lock to ready is 0. After the outputs' references were enlarged, the same bench at
+window shift 0 gave lock and ready both at 40.0 us at typical, slow and fast, with VG steps of −10.1, −14.0 and
+−5.8 LSB and ripple of 0.48, 0.19 and 0.16%. The sign-off run holds every corner at the four window shifts.
 
 Ready is now about 40 us at every corner, within the 60 us row but above the 35 us that we aimed at. Precharging
 the output filter while the search runs would remove most of the pull and the wait, and is not built yet.
