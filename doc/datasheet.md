@@ -148,7 +148,7 @@ Untrimmed samples of the crossover bench, one draw a device instance (one a fing
 
 A sigma from 40 samples is uncertain by about 11%, so `make mismatch` (`scripts/mismatch.py`, outside CI) runs the
 same bench at slow and 1.08 V over five further seed sets of 40 (`signoff sim --seed 1` to `5`). Its run of
-2026-12-24, on the commit that added it, gave the figures below. Every one of the 400 samples lies within 8% of the
+2026-12-24, at commit baec079 (the crossover bench's cells as in the sign-off run), gave the figures below. Every one of the 400 samples lies within 8% of the
 typical 27 C value. The table that follows it is the sign-off run's own 40 samples at each temperature, and its 3 sigma
 comes from those 40 alone.
 
