@@ -106,7 +106,8 @@ def gmr_temperature(spec, image):
     save(figure, image)
 
 
-def mismatch_histogram(spec, image):
+def mismatch_samples(spec):
+    """{temp: [gm*R error of each mismatch sample]} of the crossover runs under spec."""
     samples = {}
     for folder in run_folders(Path(spec) / "crossover"):
         corner, settings = conditions(folder.name)
@@ -114,6 +115,11 @@ def mismatch_histogram(spec, image):
             samples.setdefault(settings["temp"], []).append(figures(run_log(folder))["gmr_error_pct"])
     if not samples:
         raise MissingData("the crossover runs hold no mismatch sample")
+    return samples
+
+
+def mismatch_histogram(spec, image):
+    samples = mismatch_samples(spec)
     figure, axis = plt.subplots(figsize=(6.0, 3.0))
     bins = np.arange(-8, 8.01, 0.5)
     for temp, values in sorted(samples.items()):

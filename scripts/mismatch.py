@@ -26,16 +26,10 @@ def run_set(seed, folder, jobs):
         raise SystemExit(f"seed set {seed} failed, see {folder.parent / f'seed_{seed}.log'}")
 
 
-def samples_of(folder):
-    """{temp: [gm*R error of each sample]} of one seed set; a run without its figure fails."""
-    found = {}
-    for run in curves.run_folders(folder / "spec/crossover"):
-        corner, settings = curves.conditions(run.name)
-        if "sample" in settings:
-            found.setdefault(settings["temp"], []).append(curves.figures(curves.run_log(run))["gmr_error_pct"])
-    if not found:
-        raise SystemExit(f"{folder} holds no mismatch sample of crossover")
-    return found
+def summary(temp, label, values):
+    values = np.asarray(values)
+    return {"temp": temp, "seed": label, "samples": len(values), "mean_pct": values.mean(),
+            "sigma_pct": values.std(ddof=1), "within_8pct": int(np.sum(np.abs(values) <= LIMIT_PCT))}
 
 
 def main():
@@ -50,24 +44,25 @@ def main():
     for seed in SEEDS:
         folder = out / f"seed_{seed}"
         run_set(seed, folder, args.jobs)
-        for temp, values in samples_of(folder).items():
+        try:
+            samples = curves.mismatch_samples(folder / "spec")
+        except curves.MissingData as error:
+            raise SystemExit(f"seed set {seed}: {error}") from None
+        for temp, values in samples.items():
             if len(values) != SAMPLES:
                 raise SystemExit(f"seed set {seed} at {temp:g} C holds {len(values)} samples where {SAMPLES} were asked")
             table.setdefault(temp, {})[seed] = values
 
     with open(out / "summary.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["temp", "seed", "samples", "mean_pct", "sigma_pct", "within_8pct"])
+        writer = csv.DictWriter(handle, ["temp", "seed", "samples", "mean_pct", "sigma_pct", "within_8pct"])
+        writer.writeheader()
         for temp, sets in sorted(table.items()):
-            for seed, values in sets.items():
-                values = np.array(values)
-                writer.writerow([temp, seed, len(values), f"{values.mean():.4f}", f"{values.std(ddof=1):.4f}",
-                                 int(np.sum(np.abs(values) <= LIMIT_PCT))])
-            every = np.concatenate(list(sets.values()))
-            writer.writerow([temp, "all", len(every), f"{every.mean():.4f}", f"{every.std(ddof=1):.4f}",
-                             int(np.sum(np.abs(every) <= LIMIT_PCT))])
-            print(f"slow 1.08 V {temp:g} C: {len(every)} samples, mean {every.mean():+.3f}%, sigma {every.std(ddof=1):.3f}%, "
-                  f"3 sigma {3 * every.std(ddof=1):.3f}%, within 8%: {np.sum(np.abs(every) <= LIMIT_PCT)}")
+            every = summary(temp, "all", np.concatenate(list(sets.values())))
+            for row in [summary(temp, seed, values) for seed, values in sets.items()] + [every]:
+                writer.writerow(row | {key: f"{row[key]:.4f}" for key in ("mean_pct", "sigma_pct")})
+            print(f"slow 1.08 V {temp:g} C: {every['samples']} samples, mean {every['mean_pct']:+.3f}%, "
+                  f"sigma {every['sigma_pct']:.3f}%, 3 sigma {3 * every['sigma_pct']:.3f}%, "
+                  f"within 8%: {every['within_8pct']}")
 
 
 if __name__ == "__main__":
