@@ -2,6 +2,7 @@ DAC and filter step response at VG, at the corner's own crossing code, with comp
 .include $ROOT/design/enkib_dac.spice
 .include $ROOT/design/enkib_filter.spice
 .include $ROOT/design/enkib_core.spice
+.include $ROOT/design/enkib_core_wells.spice
 .include $ROOT/design/enkib_tia.spice
 .include $ROOT/design/enkib_tia_sources.spice
 .include $ROOT/design/enkib_tia_loads.spice
@@ -52,7 +53,8 @@ Rd8 s8 d8 {rbit}
 * DAC, FILTER AND VG LOAD
 Xdac vdd 0 vwin_hi vwin_lo d0 d1 d2 d3 d4 d5 d6 d7 d8 dac enkib_dac
 Xfilter dac vg 0 enkib_filter
-Xcore vg da db sb 0 enkib_core
+Xcore vg da db sb 0 vdd enkib_core
+Xwells sb 0 vdd enkib_core_wells
 Xtia vdd 0 da db vbp vbpc vbnc outp outn enkib_tia
 Xbias vdd 0 vg vbp vbpc vbnc enkib_bias
 XCWVG vg 0 cparasitic c=40f

@@ -1,5 +1,6 @@
 TIA DC decision point and sign over the DAC window
 .include $ROOT/design/enkib_core.spice
+.include $ROOT/design/enkib_core_wells.spice
 .include $ROOT/design/enkib_tia.spice
 .include $ROOT/design/enkib_tia_sources.spice
 .include $ROOT/design/enkib_tia_loads.spice
@@ -15,7 +16,8 @@ Vg vgs 0 0.17
 Rg vgs vg 10k
 
 * CORE, WITH AMMETERS ON THE DRAINS
-Xcore vg dacore dbcore sb 0 enkib_core
+Xcore vg dacore dbcore sb 0 vddt enkib_core
+Xwells sb 0 vddt enkib_core_wells
 Vma da dacore 0
 Vmb db dbcore 0
 
@@ -34,7 +36,7 @@ Ccmp cmp 0 10f
 .options method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(sb) v(da) v(db) v(vbp) v(vbpc) v(vbnc) v(xtia.cm) i(Vma) i(Vmb) i(Vtia) i(Vbias)
-dc Vg 0.05 0.30 0.0005
+dc Vg 0.0 0.25 0.0005
 let diff = v(outp) - v(outn)
 let ia = i(Vma)
 let ib = i(Vmb)
@@ -53,12 +55,12 @@ meas dc vbpccross find v(vbpc) at=vcross
 meas dc vbnccross find v(vbnc) at=vcross
 meas dc itia find i(Vtia) at=vcross
 meas dc ibias find i(Vbias) at=vcross
-meas dc difflo find diff at=0.08
-meas dc diffhi find diff at=0.26
-meas dc cmlo find cm at=0.08
-meas dc cmhi find cm at=0.26
-meas dc cmmax max cm from=0.08 to=0.26
-meas dc cmmin min cm from=0.08 to=0.26
+meas dc difflo find diff at=0.005
+meas dc diffhi find diff at=0.205
+meas dc cmlo find cm at=0.005
+meas dc cmhi find cm at=0.205
+meas dc cmmax max cm from=0.005 to=0.205
+meas dc cmmin min cm from=0.005 to=0.205
 let vg_cross_mv = vcross*1000
 let ia_ua = iacross*1e6
 let gmr = gmcross*sbcross/ibcross

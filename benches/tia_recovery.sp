@@ -1,5 +1,6 @@
 TIA recovery from a full opposite decision, read at the strobe
 .include $ROOT/design/enkib_core.spice
+.include $ROOT/design/enkib_core_wells.spice
 .include $ROOT/design/enkib_tia.spice
 .include $ROOT/design/enkib_tia_sources.spice
 .include $ROOT/design/enkib_tia_loads.spice
@@ -16,7 +17,8 @@ Rg vgs vg 10k
 XCWVG vg 0 cparasitic c=40f
 
 * CORE, WITH AMMETERS ON THE DRAINS
-Xcore vg dacore dbcore sb 0 enkib_core
+Xcore vg dacore dbcore sb 0 vddt enkib_core
+Xwells sb 0 vddt enkib_core_wells
 Vma da dacore 0
 Vmb db dbcore 0
 * differential test current for the output time constant, zero but in the ac run
@@ -55,7 +57,7 @@ let hi = vcoarse + 0.002
 dc Vg $&lo $&hi 0.00001
 let diff = v(outp) - v(outn)
 meas dc vcross when diff=0 cross=1
-let lsbv = 0.3516e-3
+let lsbv = 0.3906e-3
 let at0 = vcross + lsbv
 let at1 = vcross - lsbv
 let at2 = vcross + lsbv/2
@@ -74,7 +76,7 @@ set value3 = "$&level3"
 set curplot = new
 set keep = $curplot
 let vx = $value
-let lsbv = 0.3516e-3
+let lsbv = 0.3906e-3
 let starts = vector(8)
 let targets = vector(8)
 let settled = vector(8)
@@ -103,10 +105,10 @@ while k < 8
   let starts[k] = vx - sign*16*lsbv
   let k = k + 1
 end
-let starts[4] = 0.08
-let starts[5] = 0.26
-let starts[6] = 0.08
-let starts[7] = 0.26
+let starts[4] = 0.005
+let starts[5] = 0.205
+let starts[6] = 0.005
+let starts[7] = 0.205
 let k = 0
 while k < 8
   let a = starts[k]

@@ -6,7 +6,8 @@ XDAC vdd vss vwin_hi vwin_lo d0 d1 d2 d3 d4 d5 d6 d7 d8 dac enkib_dac
 XFILTER dac vg vss enkib_filter
 
 * COMPARATOR
-XCORE vg da db sb vss enkib_core
+XCORE vg da db sb vss vdd enkib_core
+XWELLS sb vss vdd enkib_core_wells
 XTIA vdd vss da db vbp vbpc vbnc outp outn enkib_tia
 XBIAS vdd vss vg vbp vbpc vbnc enkib_bias
 XLATCH vdd vss outp outn clk cmp enkib_latch

@@ -43,7 +43,7 @@ XCF vgf vss cap_cmim w=63.2u l=63.2u
 * share of the output spread by half, and MA's own mismatch is left as the larger part.
 * MA's current depends on its drain voltage, so the replica drain is left at vdd - 0.45 V,
 * close to where the comparator holds the core's drains, rather than cascoded to a fixed level
-XMR vpc vgf vss vss sg13_lv_nmos w=80u l=4u ng=8 as=19.4p ad=17.6p ps=99.88u pd=80u
+XMR vpc vgf vss vss sg13_lv_nmos w=160u l=2u ng=8 as=38.8p ad=35.2p ps=179.88u pd=160u
 
 * SOURCING REFERENCE
 * four units as in the outputs, so five output units give 2 I_A from the replica's 1.6 I_A

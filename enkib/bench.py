@@ -12,7 +12,7 @@ from enkib.measure import MeasureError
 ROOT = sim.ROOT
 CELLS = ["enkib_core", "enkib_tia_sources", "enkib_tia_loads", "enkib_latch", "enkib_bias", "enkib_dac", "enkib_filter", "enkib_outputs"]
 # A listed parent would hide its children's layouts, so the levels above the leaf cells are included apart.
-PARENTS = ["enkib_tia"]
+PARENTS = ["enkib_tia", "enkib_core_wells"]
 LSB_COUNT = 512
 
 

@@ -14,7 +14,8 @@ VDD vdd 0 {vdd}
 VSWEEP sweep 0 0.17
 VCLK clk 0 {vdd}
 XFILTER sweep vg 0 enkib_filter
-XCORE vg core_a core_b sb 0 enkib_core
+XCORE vg core_a core_b sb 0 vdd enkib_core
+XWELLS sb 0 vdd enkib_core_wells
 VSENSE_A da core_a 0
 VSENSE_B db core_b 0
 XTIA vdd 0 da db vbp vbpc vbnc outp outn enkib_tia
