@@ -30,6 +30,16 @@ GAP = 2.0           # active to active between devices
 SPINE = 1.0         # tie spine beyond the outer dummies
 TAP_DROP = 3.0      # tap strip below the row
 
+# ISOLATED WELLS OF THE CORE
+# Active sits 1.2 um inside the ring's hole, where nBuLay, 0.65 um under the ring, encloses it by 1.85 um (nmosi.b 1.24)
+BOX_EDGE = 1.2
+RING = 1.05         # the isolbox ring's NWell width
+BOX_CLEAR = 1.5     # ring to ring and ring to dummy, NBL.b and NBL.e with room
+TAP_WIDTH = 1.0
+TAP_GAP = 0.6       # body tap to device active
+END_TAP = 1.0
+TAP_BELOW = 1.5     # ring to the substrate tap strip
+
 
 class Drawing:
     def __init__(self, layout, name):
@@ -150,37 +160,125 @@ def row(drawing, kind, devices, rails, tie, tap_kind, ports):
 
 def core(layout):
     drawing = Drawing(layout, "enkib_core")
-    unit = dict(w="50u", l="4u", ng="5")
-    dummy = dict(w="10u", l="4u", ng="1")
+    unit = dict(w="100u", l="2u", ng="5")
+    dummy = dict(w="20u", l="2u", ng="1")
 
-    # D B B A B B D, mirrored about A
-    devices = [
-        (dummy, False, "vss", "vss", "vss"),
-        (unit, False, "sb", "db", "vg"),
-        (unit, False, "sb", "db", "vg"),
-        (unit, False, "vss", "da", "vg"),
-        (unit, True, "sb", "db", "vg"),
-        (unit, True, "sb", "db", "vg"),
-        (dummy, True, "vss", "vss", "vss"),
-    ]
-    rails = {"vss": 1.25, "da": 3.75, "db": 6.25, "sb": 8.75}
-    left, right, top = row(drawing, "nmos", devices, rails, "vss", "ptap1", ["da", "db", "sb", "vss"])
+    # D B B A B B D, mirrored about A, every unit in a box of its own
+    units = [("sb", "db"), ("sb", "db"), ("vss", "da"), ("sb", "db"), ("sb", "db")]
+    master = drawing.pcell("nmos", **unit)
+    device = max(drawing.shapes(master, "activ", pya.DTrans()), key=lambda box: box.area())
+    hole_width = BOX_EDGE + TAP_WIDTH + TAP_GAP + device.width() + BOX_EDGE
+    hole_height = BOX_EDGE + device.height() + 0.78 + BOX_EDGE
+    ring = drawing.pcell("isolbox", l=f"{round(hole_width + 2 * RING, 3)}u", w=f"{round(hole_height + 2 * RING, 3)}u",
+                         cont_ring="O")
+    bottom = BOX_EDGE
+    top = bottom + device.height()
+    rails = {"vss": bottom + 2.5, "da": bottom + 7.5, "db": bottom + 12.5, "sb": bottom + 17.5}
+
+    # DUMMIES AND BOXES
+    dummy_master = drawing.pcell("nmos", **dummy)
+    dummy_width = max(drawing.shapes(dummy_master, "activ", pya.DTrans()), key=lambda box: box.area()).width()
+    x = END_TAP + BOX_CLEAR
+    strips, fingers, dummies, rings = [], [], [], []
+    dummies.append(drawing.place(dummy_master, x, bottom))
+    x += dummy_width + BOX_CLEAR + RING
+    for index, (source, drain) in enumerate(units):
+        mirror = index >= len(units) // 2 + 1
+        drawing.place(ring, x, 0)
+        rings.append(x)
+        tap_x = x + hole_width - BOX_EDGE - TAP_WIDTH if mirror else x + BOX_EDGE
+        device_x = x + BOX_EDGE if mirror else tap_x + TAP_WIDTH + TAP_GAP
+        transform = drawing.place(master, device_x, bottom, mirror=mirror)
+        metal = sorted((box for box in drawing.shapes(master, "metal1", pya.DTrans()) if box.height() >= device.height() - 1e-6),
+                       key=lambda box: box.left)
+        centres = [box.transformed(transform).center().x for box in metal]
+        strips += [(centre, source if number % 2 == 0 else drain) for number, centre in enumerate(centres)]
+        fingers.append(sorted((box for box in drawing.shapes(master, "gatpoly", transform) if box.height() > device.height()),
+                              key=lambda box: box.left))
+
+        # Body tap beside the outer source strip, joined to it on Metal1
+        well_tap = drawing.pcell("ptap1", w=f"{round(device.height(), 2)}u", l=f"{TAP_WIDTH}u")
+        drawing.place(well_tap, tap_x + TAP_WIDTH, bottom, rotate=True)
+        outer = centres[0]
+        drawing.box("metal1", min(tap_x + 0.2, outer), bottom, max(tap_x + TAP_WIDTH - 0.2, outer), top)
+        x += hole_width + 2 * RING + BOX_CLEAR
+    x += BOX_CLEAR - RING - BOX_CLEAR
+    dummies.append(drawing.place(dummy_master, x, bottom, mirror=True))
+    left, right = 0.0, x + dummy_width + BOX_CLEAR + END_TAP
+
+    # GATE BARS
+    for row_fingers in fingers:
+        centres = [finger.center().x for finger in row_fingers]
+        drawing.box("gatpoly", row_fingers[0].left, top + 0.18, row_fingers[-1].right, top + 0.78)
+        drawing.box("metal1", centres[0] - 0.2, top + 0.28, centres[-1] + 0.2, top + 0.68)
+        for centre in centres:
+            drawing.box("cont", centre - 0.08, top + 0.40, centre + 0.08, top + 0.56)
+        for first, second in zip(centres, centres[1:]):
+            drawing.via1((first + second) / 2, top + 0.48)
+    drawing.box("metal2", fingers[0][0].left, top + 0.28, fingers[-1][-1].right, top + 0.68)
+
+    # RAILS
+    for net, y in rails.items():
+        edges = [strip_x for strip_x, _ in strips]
+        start, end = (left + END_TAP / 2, right - END_TAP / 2) if net == "vss" else (min(edges) - 0.2, max(edges) + 0.2)
+        drawing.box("metal2", start, y - RAIL / 2, end, y + RAIL / 2)
+    for strip_x, net in strips:
+        drawing.via1(strip_x, rails[net])
+
+    # RING SUPPLY
+    # Each ring's contact row is joined on Metal2 above the boxes
+    ring_y = hole_height + 0.54
+    drawing.box("metal2", rings[0], ring_y - RAIL / 2, rings[-1] + hole_width, ring_y + RAIL / 2)
+    for ring_x in rings:
+        for along in (0.25, 0.5, 0.75):
+            drawing.via1(ring_x + along * hole_width, ring_y)
+
+    # DUMMIES TIED TO THE SUBSTRATE
+    # Gate, source and drain of each dummy sit on the vss rail, and a substrate tap stands beside it
+    for transform in dummies:
+        strips_x = [box.transformed(transform).center().x for box in drawing.shapes(dummy_master, "metal1", pya.DTrans())
+                    if box.height() >= device.height() - 1e-6]
+        finger = next(box for box in drawing.shapes(dummy_master, "gatpoly", transform) if box.height() > device.height())
+        drawing.box("gatpoly", finger.left, top + 0.18, finger.right, top + 0.78)
+        drawing.box("cont", finger.center().x - 0.08, top + 0.40, finger.center().x + 0.08, top + 0.56)
+        drawing.box("metal1", finger.center().x - 0.2, top + 0.28, finger.center().x + 0.2, top + 0.68)
+        drawing.via1(finger.center().x, top + 0.48)
+        drawing.box("metal2", finger.center().x - 0.2, rails["vss"], finger.center().x + 0.2, top + 0.68)
+        for strip_x in strips_x:
+            drawing.via1(strip_x, rails["vss"])
+    end_tap = drawing.pcell("ptap1", w=f"{round(device.height(), 2)}u", l=f"{TAP_WIDTH}u")
+    for tap_x in (left, right - TAP_WIDTH):
+        drawing.place(end_tap, tap_x + TAP_WIDTH, bottom, rotate=True)
+        drawing.via1(tap_x + TAP_WIDTH / 2, rails["vss"])
+
+    # SUBSTRATE TAP BELOW THE BOXES
+    strip_y = -2 * RING - TAP_BELOW - TAP_WIDTH
+    strip = drawing.pcell("ptap1", w=f"{round(right - left, 2)}u", l=f"{TAP_WIDTH}u")
+    drawing.place(strip, left, strip_y)
+    for tap_x in (left, right - TAP_WIDTH):
+        drawing.box("metal1", tap_x + 0.2, strip_y + 0.2, tap_x + TAP_WIDTH - 0.2, bottom + 1.0)
 
     # DEGENERATION
-    # The resistor runs along the row under the tap strip, its sb end on the left.
+    # The resistor runs along the row under the tap strip, its sb end on the left
     resistor = drawing.pcell("rppd", w="2u", l="70.5u", b="0")
     middle = (left + right) / 2
-    y = -TAP_DROP - 4.0
+    y = strip_y - 4.0
     transform = drawing.place(resistor, middle + 70.5 / 2, y, rotate=True)
     ends = sorted(drawing.shapes(resistor, "metal1", transform), key=lambda box: box.left)
     sb_end, vss_end = ends[0], ends[-1]
-    drawing.box("metal1", vss_end.left, vss_end.bottom, vss_end.right, -TAP_DROP)
+    drawing.box("metal1", vss_end.left, vss_end.bottom, vss_end.right, strip_y + 0.5)
     x = sb_end.center().x
     drawing.via1(x, sb_end.center().y)
     drawing.box("metal2", x - 0.15, sb_end.center().y, x + 0.15, sb_end.center().y + 1.0)
     drawing.via2(x, sb_end.center().y + 1.0)
     drawing.box("metal3", x - 0.15, sb_end.center().y + 1.0, x + 0.15, rails["sb"])
     drawing.via2(x, rails["sb"])
+
+    # PORTS
+    drawing.label("vg", middle, top + 0.48)
+    drawing.label("vdd", middle, ring_y)
+    for net, y in rails.items():
+        drawing.label(net, middle, y)
     return drawing.cell
 
 
