@@ -80,6 +80,9 @@ XCWP outp 0 cparasitic c=5f
 XCWN outn 0 cparasitic c=5f
 XCWCMP cmp 0 cparasitic c=10f
 
+* The wells' junction diodes stall the first operating point at slow, so the comparator starts near its answer
+.nodeset v(da)={vdd-0.4} v(db)={vdd-0.4} v(outp)=0.38 v(outn)=0.38 v(sb)=0.05
+.nodeset v(vbp)={vdd-0.57} v(vbpc)={vdd-0.8} v(vbnc)=0.81
 .options method=gear reltol=1e-5 vntol=1n abstol=1e-14
 .save v(vg) v(outp) v(outn)
 
@@ -88,7 +91,8 @@ XCWCMP cmp 0 cparasitic c=10f
 * CROSSING CODE OF THIS CORNER
 dc Vcode 0 511 1
 let diff = v(outp) - v(outn)
-meas dc crossing when diff=0 cross=1
+* the last rise, because near the window's low end both currents are off and the outputs can cross on nothing
+meas dc crossing when diff=0 rise=last
 let code_even = 2*floor(crossing/2)
 set stepcode = "$&code_even"
 alter Vcode dc = $&code_even

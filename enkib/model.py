@@ -51,11 +51,14 @@ class Device:
     """One unit device: I = I_spec [F((V_P - V_S)/(m U_T)) - F((V_P - V_D)/(m U_T))] with V_P = (V_G - V_T0)/n.
 
     The charge sheet gives m = 1. The kit's devices show a source slope of 1/(m U_T) in weak inversion with m a few
-    percent above 1, so the fit carries m.
+    percent above 1, so the fit carries m. With the body on the source, the drain held and the source raised, V_T also
+    rises with the falling V_DS, so the source moves the device by (1 + sigma) V_S, where sigma is the drain's pull on
+    V_T (source_gain = 1 + sigma).
     """
 
-    def __init__(self, slope, specific_current, threshold, temp_c, ideality=1.0):
+    def __init__(self, slope, specific_current, threshold, temp_c, ideality=1.0, source_gain=1.0):
         self.slope = slope
+        self.source_gain = source_gain
         self.specific_current = specific_current
         self.threshold = threshold
         self.ideality = ideality
@@ -68,7 +71,7 @@ class Device:
     def current(self, vg, source=0.0, drain=None, body_on_source=False):
         if body_on_source:
             drain = None if drain is None else np.asarray(drain, float) - source
-            return self.current(np.asarray(vg, float) - source, 0.0, drain)
+            return self.current(np.asarray(vg, float) - self.source_gain * np.asarray(source, float), 0.0, drain)
         pinch = self.pinch_off(vg)
         forward = interpolation((pinch - source) / self.thermal)
         reverse = 0.0 if drain is None else interpolation((pinch - drain) / self.thermal)
@@ -85,13 +88,13 @@ class Device:
         # EKV takes its voltages from the body. With the body on the source, V_P = (V_G - V_S - V_T0)/n against a
         # source at zero, so n scales V_GS and V_S = V_G - V_T0 - n m U_T v, where on vss V_S = V_P - m U_T v.
         if body_on_source:
-            return np.asarray(vg, float) - self.threshold - self.slope * excess
+            return (np.asarray(vg, float) - self.threshold - self.slope * excess) / self.source_gain
         return self.pinch_off(vg) - excess
 
     def scaled(self, factor=1.0, temp_c=None, **moved):
         """A copy with I_spec times factor, at another temperature or with other parameters."""
         fields = {"slope": self.slope, "specific_current": self.specific_current * factor,
-                  "threshold": self.threshold, "ideality": self.ideality} | moved
+                  "threshold": self.threshold, "ideality": self.ideality, "source_gain": self.source_gain} | moved
         return Device(temp_c=self.temp_c if temp_c is None else temp_c, **fields)
 
 
@@ -139,23 +142,24 @@ def gmr_weak_inversion(slope, ratio=WIDTH_RATIO):
 
 # DRIFT OF GM*R BETWEEN TWO FITS
 
-DRIFT_QUANTITIES = ("ut", "n", "ispec", "r", "m")
+DRIFT_QUANTITIES = ("ut", "n", "ispec", "r", "m", "gain")
 
 
 def drift_decomposition(cold, cold_resistance, hot, hot_resistance, ratio=WIDTH_RATIO, body_on_source=False):
-    """gm*R of hot over cold in %, with each of U_T, n, I_spec, R and m moved alone from its cold to its hot value,
+    """gm*R of hot over cold in %, with each of U_T, n, I_spec, R, m and the source gain moved alone from its cold to its hot value,
     and with all moved (total), and the inversion coefficient at both crossings. V_T0 only shifts the crossing's VG.
     """
     start = {"ut": cold.temp_c, "n": cold.slope, "ispec": cold.specific_current, "r": cold_resistance,
-             "m": cold.ideality}
-    end = {"ut": hot.temp_c, "n": hot.slope, "ispec": hot.specific_current, "r": hot_resistance, "m": hot.ideality}
+             "m": cold.ideality, "gain": cold.source_gain}
+    end = {"ut": hot.temp_c, "n": hot.slope, "ispec": hot.specific_current, "r": hot_resistance, "m": hot.ideality,
+           "gain": hot.source_gain}
     for name in start:
         if not all(np.isfinite(value) and (name == "ut" or value > 0) for value in (start[name], end[name])):
             raise MeasureError(f"the fits give {name} of {start[name]!r} and {end[name]!r}, which no drift comes from")
 
     def point(values):
         device = cold.scaled(temp_c=values["ut"], slope=values["n"], specific_current=values["ispec"],
-                             ideality=values["m"])
+                             ideality=values["m"], source_gain=values["gain"])
         return gmr_at_crossing(device, values["r"], ratio, body_on_source)
 
     reference = point(start)
@@ -285,6 +289,24 @@ def slope_from_sources(grid, low, high):
     return slope
 
 
+def source_gain_from_sources(grid, low, high):
+    """1 + sigma = -(dI/dV_S)/(dI/dV_G) of a unit device with its body on its source, median over low <= VG <= high
+    and every V_S of the grid."""
+    vg, source, current = _grid(grid)
+    inside = (vg >= low) & (vg <= high)
+    if inside.sum() < 3:
+        raise MeasureError(f"fewer than three points of the well's source sweep between {low:.4g} and {high:.4g} V")
+    log = np.log(current)
+    gate_slope = np.gradient(log, vg, axis=1, edge_order=2)[:, inside]
+    source_slope = np.gradient(log, source, axis=0, edge_order=2)[:, inside]
+    if np.any(gate_slope <= 0) or np.any(source_slope >= 0):
+        raise MeasureError("the well device's current does not rise with VG and fall with V_S")
+    gain = float(np.median(-source_slope / gate_slope))
+    if not 0.9 < gain < 1.2:
+        raise MeasureError(f"the well's source sweep gives a source gain of {gain:.4g}, outside 0.9 to 1.2")
+    return gain
+
+
 def ideality_from_sources(grid, temp_c):
     """m = -1/(U_T dlnI/dV_S) of MB in weak inversion, the lowest over VG of its median over V_S.
 
@@ -330,22 +352,35 @@ def fit_gate_sweep(vg, current, slope, ideality, temp_c, low, high):
     return Device(slope, math.exp(log_specific), threshold, temp_c, ideality)
 
 
-def fit_predictive(sweep, grid, temp_c, span=0.01, ratio=WIDTH_RATIO, iterations=30, slope=None):
+def fit_predictive(sweep, grid, temp_c, span=0.01, ratio=WIDTH_RATIO, iterations=30, slope=None, body_on_source=False,
+                   well=None):
     """The unit device from n and m of the source sweep and I_spec, V_T0 fitted to MA within span of the crossing,
     repeated about the model's crossing until that moves by less than 10 uV. A given slope replaces the measured one.
+
+    With MB's body on its source, well is the source sweep of a unit device with its body on its source. Its gate
+    shift per volt of source is 1 + sigma, and sigma is taken out of n and m of the source sweep on vss, which hold it.
     """
     vg, current_a, current_b, source_b = _sweep(sweep)
-    ideality = ideality_from_sources(grid, temp_c)
+    measured_ideality = ideality_from_sources(grid, temp_c)
+    if body_on_source and well is None:
+        raise MeasureError("MB's body sits on its source, but no source sweep of a device in its own well was given")
 
     def fitted(at):
         measured = slope_from_sources(grid, at - span, at + span) if slope is None else slope
-        return fit_gate_sweep(vg, current_a, measured, ideality, temp_c, at - span, at + span)
+        if not body_on_source:
+            return fit_gate_sweep(vg, current_a, measured, measured_ideality, temp_c, at - span, at + span)
+        gain = source_gain_from_sources(well, at - span, at + span)
+        sigma = gain - 1
+        true_slope = measured - sigma
+        ideality = measured_ideality * (1 + sigma / true_slope)
+        device = fit_gate_sweep(vg, current_a, true_slope, ideality, temp_c, at - span, at + span)
+        return device.scaled(source_gain=gain)
 
     return settle(fitted, vg, current_b, source_b, sign_change(vg, current_a - current_b), span, ratio, 1e-5,
-                  iterations, "the fit")
+                  iterations, "the fit", body_on_source)
 
 
-def settle(device_at, vg, current_b, source_b, at, span, ratio, tolerance, iterations, what):
+def settle(device_at, vg, current_b, source_b, at, span, ratio, tolerance, iterations, what, body_on_source=False):
     """Take the unit device at the model's crossing, re-solve the crossing, and repeat until it moves by less than
     tolerance. R is V(sb)/I_B of MB at the crossing."""
     with np.errstate(divide="ignore", invalid="ignore"):
@@ -355,44 +390,69 @@ def settle(device_at, vg, current_b, source_b, at, span, ratio, tolerance, itera
             raise MeasureError(f"the model's crossing {at:.6g} V lies outside the device sweep")
         device = device_at(at)
         resistance = value_at_finite(vg, resistance_curve, at)
-        moved = crossing(device, resistance, ratio)
+        moved = crossing(device, resistance, ratio, body_on_source=body_on_source)
         if abs(moved - at) < tolerance:
-            return gmr_at_crossing(device, resistance, ratio) | {"device": device, "resistance": resistance}
+            return gmr_at_crossing(device, resistance, ratio, body_on_source) | {"device": device, "resistance": resistance}
         at = moved
     raise MeasureError(f"{what} and the crossing do not settle")
 
 
 # EXTRACTION AT THE CROSSING
 
-def collocate(vg, current_a, gm_a, current_b, source_b, temp_c, ratio=WIDTH_RATIO):
-    """n, I_spec and V_T0 that give MA's I and gm at vg and MB's I_B at its V_S there."""
+def collocate(vg, current_a, gm_a, current_b, source_b, temp_c, ratio=WIDTH_RATIO, body_on_source=False):
+    """n, I_spec and V_T0 that give MA's I and gm at vg and MB's I_B at its V_S there.
+
+    With MB's body on its source, its pinch-off moves by V_S/n, not V_S, so n is solved for by bisection between
+    0.5 and the n at which that shift would equal the ratio's logarithm.
+    """
     if min(current_a, gm_a, current_b) <= 0:
         raise MeasureError("the devices carry no current or have no gm at the extraction point")
     thermal = thermal_voltage(temp_c)
-    source = source_b / thermal
     target = math.log(ratio * current_a / current_b)
-    if not 0 < target < source:
-        raise MeasureError(f"MB's source voltage {source_b * 1e3:.4g} mV cannot give a ratio of {math.exp(target):.4g}")
 
-    # ln F(v) - ln F(v - s) falls from s to 0 as v rises
-    def excess(v):
-        return float(np.log(interpolation(v)) - np.log(interpolation(v - source))) - target
+    def solved(slope):
+        source = source_b / thermal / (slope if body_on_source else 1.0)
+        if not 0 < target < source:
+            raise MeasureError(f"MB's source voltage {source_b * 1e3:.4g} mV cannot give a ratio of {math.exp(target):.4g}")
 
-    low, high = -60.0, 400.0
-    for _ in range(200):
+        # ln F(v) - ln F(v - s) falls from s to 0 as v rises
+        def excess(v):
+            return float(np.log(interpolation(v)) - np.log(interpolation(v - source))) - target
+
+        low, high = -60.0, 400.0
+        for _ in range(200):
+            middle = 0.5 * (low + high)
+            if excess(middle) > 0:
+                low = middle
+            else:
+                high = middle
+        pinch = 0.5 * (low + high)
+        specific = current_a / float(interpolation(pinch))
+        moved = specific * float(interpolation_slope(pinch)) / (thermal * gm_a)
+        return Device(moved, specific, vg - moved * thermal * pinch, temp_c)
+
+    if not body_on_source:
+        return solved(1.0)
+
+    # n from MA's gm must equal the n that sets MB's shift. Their difference changes sign once between 0.5 and the
+    # n at which the shift would equal the ratio's logarithm; the root near zero is not a device.
+    def disagreement(slope):
+        return solved(slope).slope - slope
+
+    low, high = 0.5, source_b / thermal / target * (1 - 1e-9)
+    if not (high > low and disagreement(low) * disagreement(high) < 0):
+        raise MeasureError("no slope factor above 0.5 agrees with both MA's gm and MB's shift")
+    rising = disagreement(high) > 0
+    for _ in range(100):
         middle = 0.5 * (low + high)
-        if excess(middle) > 0:
-            low = middle
-        else:
+        if (disagreement(middle) > 0) == rising:
             high = middle
-    pinch = 0.5 * (low + high)
-    specific = current_a / float(interpolation(pinch))
-    derivative = float(interpolation_slope(pinch))
-    slope = specific * derivative / (thermal * gm_a)
-    return Device(slope, specific, vg - slope * thermal * pinch, temp_c)
+        else:
+            low = middle
+    return solved(0.5 * (low + high))
 
 
-def fit_at_crossing(sweep, temp_c, ratio=WIDTH_RATIO, span=2e-3, iterations=50):
+def fit_at_crossing(sweep, temp_c, ratio=WIDTH_RATIO, span=2e-3, iterations=50, body_on_source=False):
     """Extract the unit device at the model's own crossing, re-solve the crossing, and repeat until it stays put.
 
     sweep holds vg, current_a (MA alone), current_b and source_b (MB with R), all with the drains held.
@@ -401,10 +461,11 @@ def fit_at_crossing(sweep, temp_c, ratio=WIDTH_RATIO, span=2e-3, iterations=50):
 
     def extracted(at):
         return collocate(at, float(np.interp(at, vg, current_a)), slope_at(vg, current_a, at, span),
-                         float(np.interp(at, vg, current_b)), float(np.interp(at, vg, source_b)), temp_c, ratio)
+                         float(np.interp(at, vg, current_b)), float(np.interp(at, vg, source_b)), temp_c, ratio,
+                         body_on_source)
 
     return settle(extracted, vg, current_b, source_b, 0.5 * (vg[0] + vg[-1]), span, ratio, 1e-7, iterations,
-                  "the extraction")
+                  "the extraction", body_on_source)
 
 
 def slope_at(x, y, at, span):
@@ -423,7 +484,8 @@ def value_at_finite(x, y, at):
 
 # SPREAD OF THE CLOSED LOOP
 
-def loop_spread(device, resistance, vg, lsb, tau, strobe, offset_sigma, noise_sigma, ratio=WIDTH_RATIO, step=1e-4):
+def loop_spread(device, resistance, vg, lsb, tau, strobe, offset_sigma, noise_sigma, ratio=WIDTH_RATIO, step=1e-4,
+                body_on_source=False):
     """Bound on the loop's gm*R error about the crossing at vg, in % of gm*R there, term by term.
 
     Each term is a shift of the loop's mean VG, turned into gm*R through d(gm R)/dVG of MA:
@@ -435,8 +497,8 @@ def loop_spread(device, resistance, vg, lsb, tau, strobe, offset_sigma, noise_si
         raise MeasureError("the spread needs a positive LSB, time constant and strobe delay")
     gmr = float(device.gm(vg)) * resistance
     gmr_slope = (float(device.gm(vg + step)) - float(device.gm(vg - step))) / (2 * step) * resistance
-    current_b_slope = (degenerated_current(device, vg + step, resistance, ratio)
-                       - degenerated_current(device, vg - step, resistance, ratio)) / (2 * step)
+    current_b_slope = (degenerated_current(device, vg + step, resistance, ratio, body_on_source)
+                       - degenerated_current(device, vg - step, resistance, ratio, body_on_source)) / (2 * step)
     difference_slope = float(device.gm(vg)) - current_b_slope
     if difference_slope <= 0:
         raise MeasureError("I_A - I_B does not rise with VG at the crossing")

@@ -19,6 +19,7 @@ SOURCE_HIGH = 0.1
 SOURCE_GATE_LOW = -0.15     # V, deep enough for weak inversion at every corner
 DRIFT_TEMPERATURES = (27, 105)
 LOWER_INVERSION = {"ic010": 0.10, "ic005": 0.05}
+BODY_ON_SOURCE = True       # each MB sits in an isolated p-well tied to its source
 
 # DECKS
 
@@ -26,7 +27,9 @@ DEVICES = """\
 VG vg 0 0.17
 VDA da 0 {drain_a:.9g}
 VDB db 0 {drain_b:.9g}
-XCORE vg da db sb 0 enkib_core
+VRING vdd 0 {{vdd}}
+XCORE vg da db sb 0 vdd enkib_core
+XWELLS sb 0 vdd enkib_core_wells
 .options reltol=1e-5
 .control
 dc VG {low:.6g} {high:.6g} 0.5m
@@ -34,17 +37,20 @@ write devices.raw v(vg) i(vda) i(vdb) v(sb)
 .endc
 """
 
-# MB with its source held, for the ratio of source to gate transconductance and the source slope in weak inversion
+# A unit device as drawn in the core with its source held, once with its body on vss, for the ratio of source to gate
+# transconductance and the source slope in weak inversion, and once with its body on its source as MB has it, for
+# the drain's pull on V_T as the source rises.
 SOURCES = """\
 VG vg 0 0.17
-VDA da 0 {drain_a:.9g}
 VDB db 0 {drain_b:.9g}
+VDW dw 0 {drain_b:.9g}
 VSB sb 0 0
-XCORE vg da db sb 0 enkib_core
+XUNIT db vg sb 0 {unit}
+XWELL dw vg sb sb {unit}
 .options reltol=1e-5
 .control
 dc VG {low:.6g} {high:.6g} 0.5m VSB 0 {source_high:.6g} {source_step:.6g}
-write sources.raw v(vg) v(sb) i(vdb)
+write sources.raw v(vg) v(sb) i(vdb) i(vdw)
 .endc
 """
 
@@ -221,10 +227,19 @@ def devices(context, header, name, drain_a, drain_b):
             "source_b": measure.vector(plot, "v(sb)")}
 
 
+def unit_device():
+    """Model and sizes of MA from the core's netlist, so the held-source device is the unit as drawn."""
+    text = (bench.ROOT / "design/enkib_core.spice").read_text()
+    found = re.findall(r"^XMA\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_nmos\s.*?)\s*$", text, flags=re.M)
+    if len(found) != 1:
+        raise MeasureError(f"design/enkib_core.spice holds {len(found)} lines for MA where one was expected")
+    return found[0]
+
+
 def sources(context, header, name, drain_a, drain_b):
-    """I_B of MB on a grid of VG and its held source voltage, one row a source voltage."""
+    """Current of a unit device on a grid of VG and its held source voltage, one row a source voltage."""
     low, high = bench.window()
-    deck = SOURCES.format(drain_a=drain_a, drain_b=drain_b, low=SOURCE_GATE_LOW, high=high + SWEEP_MARGIN,
+    deck = SOURCES.format(drain_b=drain_b, unit=unit_device(), low=SOURCE_GATE_LOW, high=high + SWEEP_MARGIN,
                           source_high=SOURCE_HIGH, source_step=SOURCE_STEP)
     folder = run_with_header(context, header, name, deck)
     plot = measure.read_raw(folder / "sources.raw")[0]
@@ -237,7 +252,9 @@ def sources(context, header, name, drain_a, drain_b):
         raise MeasureError("the source sweep's rows do not share their VG and V_S")
     measure.require_end(vg[0], high + SWEEP_MARGIN, tolerance=1e-4)
     measure.require_end(source[:, 0], SOURCE_HIGH, tolerance=1e-6)
-    return {"vg": vg[0], "source": source[:, 0], "current_b": -measure.vector(plot, "i(vdb)").reshape(rows, -1)}
+    grid = {"vg": vg[0], "source": source[:, 0], "current_b": -measure.vector(plot, "i(vdb)").reshape(rows, -1)}
+    well = grid | {"current_b": -measure.vector(plot, "i(vdw)").reshape(rows, -1)}
+    return grid, well
 
 
 # DAC STEP
@@ -320,13 +337,13 @@ def figures(context):
         hot = at_temperature(header, temp)
         drains = comparator(context, hot, f"drains_{temp}", noise=False)
         sweep = devices(context, hot, f"devices_{temp}", drains["drain_a"], drains["drain_b"])
-        grid = sources(context, hot, f"sources_{temp}", drains["drain_a"], drains["drain_b"])
-        fitted = model.fit_predictive(sweep, grid, temp, FIT_SPAN)
+        grid, well = sources(context, hot, f"sources_{temp}", drains["drain_a"], drains["drain_b"])
+        fitted = model.fit_predictive(sweep, grid, temp, FIT_SPAN, body_on_source=BODY_ON_SOURCE, well=well)
         loaded, held = crossover.characteristic(context, f"transistors_{temp}", hot)
         transistors = measure.held_gmr(loaded, held, crossover.decision_point(loaded), crossover.SPAN)
         disagreement = (fitted["gmr"] / transistors["gmr"] - 1) * 100
         worst = max(worst, abs(disagreement))
-        local = model.fit_at_crossing(sweep, temp)
+        local = model.fit_at_crossing(sweep, temp, body_on_source=BODY_ON_SOURCE)
         local_disagreement = (local["gmr"] / transistors["gmr"] - 1) * 100
         worst_local = max(worst_local, abs(local_disagreement))
         device = fitted["device"]
@@ -337,6 +354,7 @@ def figures(context):
             f"vg_model_{temp}c_mv": fitted["vg"] * 1e3,
             f"n_{temp}c": device.slope,
             f"m_{temp}c": device.ideality,
+            f"source_gain_{temp}c": device.source_gain,
             f"ispec_{temp}c_ua": device.specific_current * 1e6,
             f"vt0_{temp}c_mv": device.threshold * 1e3,
             f"r_{temp}c_kohm": fitted["resistance"] * 1e-3,
@@ -352,7 +370,8 @@ def figures(context):
 
     # Spread of the closed loop about the model's crossing, at the corner's own temperature
     spread = model.loop_spread(own["device"], own["resistance"], own["vg"], lsb=lsb, tau=tau, strobe=STROBE_DELAY,
-                               offset_sigma=offset_sigma, noise_sigma=decision["noise_current"])
+                               offset_sigma=offset_sigma, noise_sigma=decision["noise_current"],
+                               body_on_source=BODY_ON_SOURCE)
     figures |= {f"spread_{name}_pct": value for name, value in spread.items()}
     figures["lsb_mv"] = step["lsb_mv"]
     figures["filter_tau_ns"] = step["tau_ns"]
@@ -373,20 +392,19 @@ def figures(context):
 
 
 def drift_figures(cold, hot):
-    """Decomposition of the model's gm*R drift from 27 to 105 C, and what the model predicts for MB's body on its
-    source and for the same fits at a lower inversion level."""
+    """Decomposition of the model's gm*R drift from 27 to 105 C, and what the model predicts for the same fits at a
+    lower inversion level and with MB's body on vss."""
     arguments = (cold["device"], cold["resistance"], hot["device"], hot["resistance"])
-    drift = model.drift_decomposition(*arguments)
+    drift = model.drift_decomposition(*arguments, body_on_source=BODY_ON_SOURCE)
     found = {f"drift_{name}_pct": drift[name] for name in model.DRIFT_QUANTITIES + ("total",)}
     found |= {"ic_27": drift["ic_cold"], "ic_105": drift["ic_hot"]}
 
-    body = model.drift_decomposition(*arguments, body_on_source=True)
-    found |= {"gmr_drift_body_on_source_pct": body["total"], "ic_27_body_on_source": body["ic_cold"]}
+    body = model.drift_decomposition(*arguments, body_on_source=not BODY_ON_SOURCE)
+    found |= {"gmr_drift_body_on_vss_pct": body["total"], "ic_27_body_on_vss": body["ic_cold"]}
     for label, inversion in LOWER_INVERSION.items():
-        for suffix, on_source in (("", False), ("_body_on_source", True)):
-            scaled = model.drift_at_inversion(*arguments, inversion, body_on_source=on_source)
-            found[f"gmr_drift_{label}{suffix}_pct"] = scaled["total"]
-            found[f"ispec_factor_{label}{suffix}"] = scaled["factor"]
+        scaled = model.drift_at_inversion(*arguments, inversion, body_on_source=BODY_ON_SOURCE)
+        found[f"gmr_drift_{label}_pct"] = scaled["total"]
+        found[f"ispec_factor_{label}"] = scaled["factor"]
     print(f"gmr_drift_* figures are predictions of the model from its fits at {DRIFT_TEMPERATURES[0]} and "
           f"{DRIFT_TEMPERATURES[1]} C; the lower inversion levels scale I_spec of both fits with R held")
     return found

@@ -10,10 +10,10 @@ TEMP = 27
 SLOPE, SPECIFIC, THRESHOLD, IDEALITY = 1.18, 10e-6, 0.18, 1.05
 
 
-def synthetic_sweep(device, resistance, low=0.03, high=0.31, count=561):
+def synthetic_sweep(device, resistance, low=0.03, high=0.31, count=561, body_on_source=False):
     """MA alone and four unit devices with R in their source, from the equations themselves."""
     vg = np.linspace(low, high, count)
-    current_b = model.degenerated_current(device, vg, resistance)
+    current_b = model.degenerated_current(device, vg, resistance, body_on_source=body_on_source)
     return {"vg": vg, "current_a": device.current(vg), "current_b": current_b, "source_b": current_b * resistance}
 
 
@@ -124,6 +124,15 @@ def test_extraction_returns_the_parameters_of_synthetic_data():
     assert fitted["device"].threshold == pytest.approx(THRESHOLD, abs=1e-5)
     assert fitted["resistance"] == pytest.approx(9e3, rel=1e-6)
     assert fitted["gmr"] == pytest.approx(model.gmr_at_crossing(device, 9e3)["gmr"], rel=1e-4)
+
+
+def test_extraction_with_mb_body_on_source_returns_the_parameters_of_synthetic_data():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
+    fitted = model.fit_at_crossing(synthetic_sweep(device, 9e3, body_on_source=True), TEMP, body_on_source=True)
+    # n now also carries the finite difference of MA's gm through MB's shift
+    assert fitted["device"].slope == pytest.approx(SLOPE, rel=5e-4)
+    assert fitted["device"].specific_current == pytest.approx(SPECIFIC, rel=2e-3)
+    assert fitted["gmr"] == pytest.approx(model.gmr_at_crossing(device, 9e3, body_on_source=True)["gmr"], rel=1e-4)
 
 
 def test_predictive_fit_returns_the_parameters_of_synthetic_data():
