@@ -21,6 +21,9 @@ VSENSE_B db core_b 0
 XTIA vdd 0 da db vbp vbpc vbnc outp outn enkib_tia
 XBIAS vdd 0 vg vbp vbpc vbnc enkib_bias
 XLATCH vdd 0 outp outn clk cmp enkib_latch
+* The wells' junction diodes can stall the first operating point at slow, so the comparator starts near its answer
+.nodeset v(da)={vdd-0.4} v(db)={vdd-0.4} v(outp)=0.38 v(outn)=0.38 v(sb)=0
+.nodeset v(vbp)={vdd-0.57} v(vbpc)={vdd-0.8} v(vbnc)=0.81
 """
 
 SWEEP = """\

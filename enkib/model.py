@@ -464,8 +464,9 @@ def fit_at_crossing(sweep, temp_c, ratio=WIDTH_RATIO, span=2e-3, iterations=50, 
                          float(np.interp(at, vg, current_b)), float(np.interp(at, vg, source_b)), temp_c, ratio,
                          body_on_source)
 
-    return settle(extracted, vg, current_b, source_b, 0.5 * (vg[0] + vg[-1]), span, ratio, 1e-7, iterations,
-                  "the extraction", body_on_source)
+    # started at the sweep's own crossing, because far from it the extraction can put the crossing outside the sweep
+    return settle(extracted, vg, current_b, source_b, sign_change(vg, current_a - current_b), span, ratio, 1e-7,
+                  iterations, "the extraction", body_on_source)
 
 
 def slope_at(x, y, at, span):

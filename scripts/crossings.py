@@ -54,13 +54,14 @@ def passive_jobs():
 
 # CASES OF THE DESIGN REVIEW
 # A mismatch sample at slow with the latch powering up in each state, the crossing below and above the window, and
-# the crossing between codes 510 and 511.
+# the crossing between codes 510 and 511. The shifts follow the window of 5 to 205 mV: the typical crossing sits near
+# code 313 and the slow one near code 465 (crossover at slow, vg_cross_mv 186.6).
 REVIEW = {
     "latch_high_slow_seed3": ["--corner", "slow", "--seed", "3", "--set", "latch_start=1"],
     "latch_low_slow_seed3": ["--corner", "slow", "--seed", "3", "--set", "latch_start=-1"],
-    "crossing_below_window_typical": ["--corner", "typical", "--set", "window_shift=300"],
+    "crossing_below_window_typical": ["--corner", "typical", "--set", "window_shift=330"],
     "crossing_above_window_slow": ["--corner", "slow", "--set", "window_shift=-100"],
-    "crossing_at_top_code_slow": ["--corner", "slow", "--set", "window_shift=-76.25"],
+    "crossing_at_top_code_slow": ["--corner", "slow", "--set", "window_shift=-45.75"],
 }
 
 

@@ -79,24 +79,27 @@ typical, but every locked row is met with it.
 ## Drawn cells
 
 The core pair with its resistor and the TIA's PMOS sources and NMOS loads are drawn in common centroid with dummies
-by `layout/draw.py` (details in doc/notes/layout.md). `signoff run signoff/enkib_core.toml` in the clean-clone
-run of 2026-12-24 gave zero DRC errors, an LVS match in all three cells, SIGNOFF PASS, and the row below on the extracted cells,
-with the blocks not yet drawn as schematics. `make rules` found no violation of LU.b or of the wide-metal spacing
-rules in the three GDS files.
+by `layout/draw.py` (details in doc/notes/layout.md). Each of the core's five unit devices sits in an isolated p-well
+of its own, whose ring is tied to a sixth port, `vdd`. `signoff run signoff/enkib_core.toml -j 1` on 2026-12-24 gave
+zero DRC errors, an LVS match in all three cells, SIGNOFF PASS, and the row below on the extracted cells, with the
+blocks not yet drawn as schematics and the wells' junctions (which extraction leaves out) placed beside the core.
+`layout/rules.py` found no violation of LU.b or of the wide-metal spacing rules in the three GDS files.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| gm·R of the drawn core against typical 27 C, decision point | ±5% | 0.000% | +0.876% | −3.186% | extracted layout, `core` |
+| gm·R of the drawn core against typical 27 C, decision point | ±5% | 0.0% | +0.120% | −1.173% | extracted layout, `core` |
+
+The wiring of the TIA cells is from the earlier run of the layout note; the new core's wiring was not tabulated.
 
 | Cell | Area (um²) | Extracted wiring (fF) |
 |---|---|---|
-| `enkib_core` | 2434.9 | 198.3 |
+| `enkib_core` | 3663.7 | not tabulated |
 | `enkib_tia_sources` | 1665.9 | 108.9 |
 | `enkib_tia_loads` | 1446.1 | 120.9 |
 
 ![Drawn core](doc/layout_core.png)
 
-The picture shows `enkib_core` as drawn (D B B A B B D along the row, rppd below the tap strip), rendered by
+The picture shows `enkib_core` as drawn (D B B A B B D along the row, each unit in its well, rppd below the tap strip), rendered by
 `scripts/plot_layout.py` through `make picture`.
 
 ## Getting started

@@ -58,3 +58,40 @@ same picture within 0.1% (error and noise model note). The next core is therefor
 an isolated p-well and its body on its source. The window must move with the lower VG. Whether the stretch bound is
 then met is to be shown by the transistor benches at every corner, supply and temperature. The well's leakage into
 `sb` at 105 C is not in the model.
+
+## Isolated-well route, attempt 1: W 100 um, L 2 um, each unit in its own p-well
+
+Each of the five unit devices (MA and the four copies of MB) is now W 100 um, L 2 um (five 20 um fingers), in an
+isolated p-well of its own (the kit's `isolbox`: nBuLay under an n-well ring on vdd), MA's body on vss and each
+MB's body on `sb`. R stays about 9.1 kOhm, so I_A falls to 4.9 uA at typical and the crossing moves to an inversion
+coefficient of 0.11. The DAC window moved down to 5 to 205 mV with it.
+
+A probe of the bare pair (both drains held at 0.6 V, scratch decks, 2026-12-24) put the worst locked point at
+−1.57% and the worst crossing at −2.23%. With the whole comparator (`python3 -m enkib.crossover`, schematic core with
+the wells' junctions beside it, 2026-12-24):
+
+| Point | gm·R error | VG (mV) |
+|---|---|---|
+| typical, 1.2 V, 27 C | 0 (reference, gm·R 1.3107, I_A 4.87 uA) | 127.1 |
+| slow, 1.08 V, 0 C | +0.12% | 186.6 |
+| slow, 1.08 V, 105 C | −1.57% | |
+| ss, res bcs, 1.08 V, 0 C | −0.68% | 193.3 |
+| ss, res bcs, 1.08 V, 105 C | −2.60% | 107.3 |
+| fast, 1.08 V, 105 C | −1.68% | 30.8 |
+| ff, res wcs, 1.32 V, 105 C | −0.19% | 17.2 |
+| ff, res wcs, 1.08 V, 105 C | −0.69% | 21.1 |
+
+The old core's worst point, fast at 1.08 V and 105 C, moved from −3.55% to −1.68%. The worst crossing is now ss with
+the low resistor at 105 C (−2.60%), inside 3%. The lowest crossing, 21.1 mV at ff with res wcs, keeps 41 LSB above
+the window's low end. The drawn core gave `core_gmr` of 0.0% at typical, +0.12% at slow and −1.17% at fast
+(`signoff run signoff/enkib_core.toml -j 1`, 2026-12-24, SIGNOFF PASS, against −3.19% at fast before).
+
+The model (`python3 -m enkib.model_bench --corner typical`, 2026-12-24, schematic core) puts the drift from 27 to
+105 C at −1.29%, with U_T −0.88%, I_spec −0.23%, the drain's pull on MB's V_T −0.21%, n −0.04%, R +0.05% and m +0.04%,
+and the inversion coefficient rising from 0.110 to 0.148. The n term, −1.22% on the old core, is gone with MB's body
+on its source, as predicted.
+
+The 27 points of the stretch bound are judged by the sign-off run in CI and listed in the crossings note. The
+isolbox junctions are not extracted, so every bench that uses the core places the kit's `isolbox` for the five wells
+beside it (`design/enkib_core_wells.spice`, sized as drawn). The crossover runs above include their leakage into `sb`
+at 105 C; no run without them was made to size its share.

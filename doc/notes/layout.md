@@ -4,7 +4,7 @@ Three leaf cells are drawn by `layout/draw.py` from the PDK's PCells, placed one
 
 | Cell | Devices | Ports |
 |---|---|---|
-| `enkib_core` | MA, MB1 to MB4 (sg13_lv_nmos 50/4, ng=5), R (rppd 2/70.5, b=0) | `vg da db sb vss` |
+| `enkib_core` | MA, MB1 to MB4 (sg13_lv_nmos 100/2, ng=5), each in its own isolated p-well, R (rppd 2/70.5, b=0) | `vg da db sb vss vdd` |
 | `enkib_tia_sources` | XMPA, XMPB (sg13_lv_pmos 40/9, ng=4) | `vdd vbp da db` |
 | `enkib_tia_loads` | XMLA1, XMLA2, XMLB1, XMLB2 (sg13_lv_nmos 14/10, ng=2) | `outn outp cm vss` |
 
@@ -20,7 +20,7 @@ Every cell is one row of devices with the same plan:
 - A contacted tap strip runs 3 um below the row (p+ for the NMOS cells, a 1 um wide n+ strip inside one common NWell for the PMOS cell). Metal2 spines at both ends tie it to the supply rail and carry the dummy gates.
 - Ports are labelled on Metal2 in the top cell, `sb` included.
 
-In `enkib_core` the resistor lies along the row under the tap strip. Its `vss` end is joined to the tap's Metal1, and its `sb` end climbs on Metal3 to the `sb` rail.
+In `enkib_core` each unit device sits in an isolbox of its own (nBuLay under an n-well ring with a contacted ring, the kit's PCell), 18.3 by 25.28 um outside the ring. A 1 um p+ body tap stands beside the outer source strip of each device inside its well and is joined to that strip on Metal1, so MB's bodies are on `sb` and MA's on `vss`. The rings are tied to a `vdd` rail on Metal2 along the top of the row. That rail is a sixth port, `vdd`, which the architecture's port list of the core does not have. The dummies stand outside the wells on the substrate, and a substrate tap strip runs below the boxes. The resistor lies along the row under the tap strip. Its `vss` end is joined to the tap's Metal1, and its `sb` end climbs on Metal3 to the `sb` rail.
 
 ## Common centroid and dummies
 
@@ -34,7 +34,15 @@ Each dummy is a single finger of the row's own finger size (10/4, 10/9 or 7/10) 
 
 ## Results
 
-From `signoff run signoff/enkib_core.toml -j 2` on 2026-12-24, with capacitance extraction only. DRC has zero errors and LVS matches in all three cells. The wiring capacitance is the total of the extracted coupling capacitors.
+The isolated-well core was run with `signoff run signoff/enkib_core.toml -j 1` on 2026-12-24: SIGNOFF PASS, with DRC,
+LVS, extraction and the planted `mb_drain_on_da` caught. The cell is 3663.7 um², against 2434.9 um² for the core of
+50/4 devices without wells. `core_gmr` was 0.0% at typical, +0.120% at slow and −1.173% at fast. `layout/rules.py`
+found no violation. The extracted netlist holds MB's bodies on `sb` and MA's on `vss`. The extraction leaves out the
+isolbox junctions (p-well to ring and ring to substrate), so the benches place the kit's `isolbox` for each well
+beside the cell (`design/enkib_core_wells.spice`), which `signoff/pending` lists.
+
+The table and notes below are from the earlier core of 50/4 devices without wells, from
+`signoff run signoff/enkib_core.toml -j 2` on 2026-12-24, with capacitance extraction only. DRC has zero errors and LVS matches in all three cells. The wiring capacitance is the total of the extracted coupling capacitors.
 
 | Cell | Area (um²) | Wiring (fF) |
 |---|---|---|
