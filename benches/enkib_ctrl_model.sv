@@ -13,7 +13,7 @@ module enkib_ctrl_model (
   localparam integer SYNC_EDGES = 2;     // rising edges before the release reaches the state
   localparam integer FIRST_BIT = 8;
   localparam integer OUTWARD_DROP = 4;   // outward decisions in a row at an end that drop lock
-  localparam integer SETTLE = 12;        // decisions after the search before lock may first rise
+  localparam integer SETTLE = 16;        // decisions after the outputs turn on, or after leaving an end, before lock
 
   typedef enum {HELD, SEARCH, TRACK} phase_type;
 
@@ -25,7 +25,8 @@ module enkib_ctrl_model (
   integer    last_step;     // -1 down, +1 up, 0 none since the search or an end
   integer    outward_run;
   integer    step;
-  integer    settle_left;
+  integer    settle_left;   // decisions left of the wait, counted once waiting is set
+  logic      waiting;
   logic      locked;
   logic      enabled;
   logic      settled;
@@ -42,6 +43,8 @@ module enkib_ctrl_model (
       released_edges = 0;
       locked         = 1'b0;
       enabled        = 1'b0;
+      waiting        = 1'b0;
+      settle_left    = SETTLE;
     end else begin
       case (phase)
 
@@ -65,8 +68,6 @@ module enkib_ctrl_model (
               phase       = TRACK;
               last_step   = 0;
               outward_run = 0;
-              settle_left = SETTLE;
-              enabled     = 1'b1;
             end else begin
               trial = trial - 1;
               value = value + 2 ** trial;
@@ -76,17 +77,26 @@ module enkib_ctrl_model (
         end
 
         // TRACKING
+        // The first reversal turns the outputs on and starts the wait; a drop of lock at an end restarts it.
         TRACK: begin
           step = cmp ? -1 : 1;
-          settled = settle_left == 0;
-          if (settle_left > 0) settle_left = settle_left - 1;
+          settled = waiting && settle_left == 0;
+          if (waiting && settle_left > 0) settle_left = settle_left - 1;
           if (value + step < 0 || value + step > TOP) begin
             outward_run = outward_run + 1;
             last_step   = 0;
-            if (outward_run >= OUTWARD_DROP) locked = 1'b0;
+            if (outward_run >= OUTWARD_DROP) begin
+              locked      = 1'b0;
+              waiting     = 1'b0;
+              settle_left = SETTLE;
+            end
           end else begin
             outward_run = 0;
-            if (last_step != 0 && step != last_step && settled) locked = 1'b1;
+            if (last_step != 0 && step != last_step) begin
+              if (settled) locked = 1'b1;
+              enabled = 1'b1;
+              waiting = 1'b1;
+            end
             value     = value + step;
             last_step = step;
           end

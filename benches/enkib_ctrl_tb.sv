@@ -6,7 +6,8 @@ module enkib_ctrl_tb;
   localparam real    TAU = 100.0;           // VG time constant, the largest the filter may have
   localparam integer TOP = 511;
   localparam integer SEARCH_CYCLES = 15;    // two synchroniser edges, twelve search cycles, then the result
-  localparam integer SETTLE_CYCLES = 12;    // decisions after the search before lock may rise
+  localparam integer SETTLE_CYCLES = 16;    // decisions after enable, or after leaving an end, before lock may rise
+  localparam integer FIRST_REVERSAL = 2;    // tracking decisions from an exact search result to its first reversal
   localparam integer NEAR = 2;              // LSB from the crossing beyond which lock must be low
   localparam integer NOISE_SEED = 12345;
   localparam integer MESSAGES = 40;
@@ -131,23 +132,29 @@ module enkib_ctrl_tb;
   localparam integer SWEEP_TRACK = 24;
 
   task automatic fixed_crossing(input real x);
-    logic in_range;
+    logic   in_range;
+    integer enabled_for;
     crossing = x;
     sigma    = 0.0;
     in_range   = x >= 0.0 && x < TOP;
     start_case($sformatf("crossing at %.2f", x), reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + SWEEP_TRACK)
-                                                 + SETTLE_CYCLES + 5);
+                                                 + 2 + (FIRST_REVERSAL + SETTLE_CYCLES) + 4);
     reset_and_release(3);
     repeat (SEARCH_CYCLES) cycle();
     check(code === search_result(x), "search result");
-    check(enable === 1'b1, "enable at the end of the search");
-    repeat (SETTLE_CYCLES) begin
+    check(enable === 1'b0, "enable at the end of the search, before a reversal");
+
+    // The outputs turn on at the first reversal, and lock waits SETTLE_CYCLES decisions after that.
+    enabled_for = 0;
+    repeat (FIRST_REVERSAL + SETTLE_CYCLES) begin
       cycle();
-      check(lock === 1'b0, "lock before the outputs have settled");
+      check(lock === 1'b0 || enabled_for > SETTLE_CYCLES, "lock before the outputs have settled");
+      if (enable === 1'b1) enabled_for = enabled_for + 1;
     end
-    repeat (SWEEP_TRACK - SETTLE_CYCLES) cycle();
+    check(enabled_for == (in_range ? SETTLE_CYCLES + 1 : 0), "enable from the first reversal");
+    repeat (SWEEP_TRACK - FIRST_REVERSAL - SETTLE_CYCLES) cycle();
     check(lock === in_range, "lock after tracking");
-    check(enable === 1'b1, "enable after tracking");
+    check(enable === in_range, "enable after tracking");
     check(!in_range || code === search_result(x) || code === search_result(x) + 1, "tracking code beside the crossing");
     finish_case();
   endtask
@@ -246,7 +253,7 @@ module enkib_ctrl_tb;
     integer run;
     logic   at_end;
     start_case(name, reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + SETTLE_CYCLES + 8) + 1 + CYCLE_CHECKS * 12 + 4 + 1
-                     + CYCLE_CHECKS * 10 + 2 + CYCLE_CHECKS * 20 + 3);
+                     + CYCLE_CHECKS * 10 + 2 + (CYCLE_CHECKS + 1) * SETTLE_CYCLES + CYCLE_CHECKS * 14 + 3);
     crossing = beside_crossing;
     sigma    = 0.0;
     reset_and_release(3);
@@ -269,8 +276,13 @@ module enkib_ctrl_tb;
     check(enable === 1'b1, "enable fell at the end");
 
     // LEAVING THE END
+    // The wait starts again at the first reversal after the end, so lock stays low while the outputs catch up.
     crossing = back;
-    repeat (20) cycle();
+    repeat (SETTLE_CYCLES) begin
+      cycle();
+      check(lock === 1'b0, "lock rose again before the outputs caught up");
+    end
+    repeat (14) cycle();
     check(lock === 1'b1, "lock did not rise again after leaving the end");
     check(enable === 1'b1, "enable after leaving the end");
     check(code === search_result(back) || code === search_result(back) + 1, "code after leaving the end");
@@ -297,18 +309,23 @@ module enkib_ctrl_tb;
   // code comes near it.
   task automatic far_crossing(input string name, input real far, input integer far_cycles, input real x,
                               input integer cycles);
-    start_case(name, reset_planned(3) + (CYCLE_CHECKS + 1) * (far_cycles + cycles) + 3);
+    logic found;
+    start_case(name, reset_planned(3) + (CYCLE_CHECKS + 2) * (far_cycles + cycles) + 3);
     crossing = far;
     sigma    = 0.0;
     reset_and_release(3);
     repeat (far_cycles) begin
       cycle();
       check(lock !== 1'b1 || distance(crossing) <= NEAR, "lock high far from the crossing");
+      check(enable !== 1'b1, "outputs on with no crossing in the window");
     end
     crossing = x;
+    found    = 1'b0;
     repeat (cycles) begin
       cycle();
       check(lock !== 1'b1 || distance(crossing) <= NEAR, "lock high far from the crossing");
+      check(enable !== 1'b1 || found, "outputs on before the code reached the crossing");
+      if (distance(crossing) <= 1) found = 1'b1;
     end
     check(lock === 1'b1, "lock at the end of the sequence");
     check(enable === 1'b1, "enable at the end of the sequence");

@@ -5,14 +5,14 @@ module enkib_ctrl (
   input  logic       cmp,   // 1 when VG lies above the crossing
   output logic [8:0] code,
   output logic       lock,
-  output logic       enable  // outputs on from the end of the search until the next reset
+  output logic       enable  // outputs on from the first reversal after the search until the next reset
 );
 
   localparam logic [8:0] TOP = 9'd511;
   localparam logic [2:0] OUTWARD_LIMIT = 3'd4;
-  // The outputs' gate filter is charged from VG once the search ends, which pulls VG away by several LSB; lock waits
-  // this many decisions after that for the filter and the loop to settle, so that it means the outputs are valid.
-  localparam logic [3:0] SETTLE_CYCLES = 4'd12;
+  // The outputs' gate filter is charged from VG once enable rises, which pulls VG away by several LSB. Lock waits this
+  // many decisions after that, and again after leaving an end, so that it means the outputs are valid.
+  localparam logic [4:0] SETTLE_CYCLES = 5'd16;
 
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
@@ -32,10 +32,12 @@ module enkib_ctrl (
   logic       moved;        // a tracking step has been taken since the search or an end
   logic       last_down;
   logic [2:0] outward;
-  logic [3:0] settle;       // decisions left before the first lock after the search
+  logic       counting;     // the wait runs from the first reversal after the search or an end
+  logic [4:0] settle;       // decisions left before lock may rise
 
   logic [8:0] decided;
   logic       at_end;
+  logic       reversal;
 
   // The trial bit is cleared when VG lies above the crossing.
   always_comb begin
@@ -44,6 +46,7 @@ module enkib_ctrl (
   end
 
   assign at_end = (code == 9'd0 && cmp) || (code == TOP && !cmp);
+  assign reversal = moved && last_down != cmp;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -58,6 +61,7 @@ module enkib_ctrl (
       moved     <= 1'b0;
       last_down <= 1'b0;
       outward   <= 3'd0;
+      counting  <= 1'b0;
       settle    <= SETTLE_CYCLES;
     end else if (!started) begin
       started   <= 1'b1;
@@ -70,7 +74,6 @@ module enkib_ctrl (
       end else if (trial_bit == 4'd0) begin
         code      <= decided;
         searching <= 1'b0;
-        enable    <= 1'b1;
       end else begin
         code                   <= decided;
         code[trial_bit - 4'd1] <= 1'b1;
@@ -79,16 +82,26 @@ module enkib_ctrl (
         settling               <= (trial_bit - 4'd1) >= 4'd6;
       end
     end else begin
-      if (settle != 4'd0) settle <= settle - 4'd1;
+      if (counting && settle != 5'd0) settle <= settle - 5'd1;
       if (at_end) begin
         moved <= 1'b0;
-        if (outward == OUTWARD_LIMIT - 3'd1) lock <= 1'b0;
-        else outward <= outward + 3'd1;
+        if (outward == OUTWARD_LIMIT - 3'd1) begin
+          lock     <= 1'b0;
+          counting <= 1'b0;
+          settle   <= SETTLE_CYCLES;
+        end else begin
+          outward <= outward + 3'd1;
+        end
       end else begin
         outward   <= 3'd0;
         moved     <= 1'b1;
         last_down <= cmp;
-        if (moved && last_down != cmp && settle == 4'd0) lock <= 1'b1;
+        // A search that found no crossing sees no reversal, so the outputs stay off.
+        if (reversal) begin
+          enable   <= 1'b1;
+          counting <= 1'b1;
+          if (counting && settle == 5'd0) lock <= 1'b1;
+        end
         code <= cmp ? code - 9'd1 : code + 9'd1;
       end
     end

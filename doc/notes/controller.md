@@ -26,27 +26,28 @@ that did not run counts as a failure, as does a case that did not run. A bench t
 
 | Case | Crossings | Cycles each | Own checks |
 |---|---|---|---|
-| every crossing | -0.5 to 511.5 in steps of 1 LSB, -40.5 and 560.5 (515) | 42 | search result, lock and enable after 24 tracking cycles, tracking code |
+| every crossing | -0.5 to 511.5 in steps of 1 LSB, -40.5 and 560.5 (515) | 42 | search result with enable low, enable from the first reversal with lock low for the wait, lock and enable after 24 tracking cycles (both low outside the window), tracking code |
 | two-cycle trial levels | 0.9 LSB below and 1.1 LSB above 64, 128, 192, 256, 320, 384 and 448 (14) | 42 | as above |
 | moving crossing | from 300.5, up 20 LSB at 1 LSB in 4 cycles, a step of 30 LSB down, down 20 LSB at 1 LSB in 2 cycles | 188 | code within 2 LSB on the slow ramp and 3 on the fast one, code after the step, lock and enable |
 | reset while tracking | 150.5 | 58 | outputs 1 ns after the reset edge and at every cycle while it is held, search result after the release |
 | reset during the search | 77.5 | 25 | search result after the second release |
 | reset shorter than a cycle | 400.5 | 25 | outputs 1 ns after the reset edge, tracking code |
-| both ends | 0.5 then -3 then 5.5, and 510.5 then 514 then 505.5 | 68 | lock high through three outward decisions and low at the fourth, enable high throughout, lock high again 20 cycles after leaving the end |
+| both ends | 0.5 then -3 then 5.5, and 510.5 then 514 then 505.5 | 68 | lock high through three outward decisions and low at the fourth, enable high throughout, lock low for 16 cycles after leaving the end and high 30 cycles after |
 | beside an end | 0.25 and 510.75 | 64 | lock high on every one of the last 40 cycles |
-| crossing far away first | above 511 for 60 cycles from the release, then 250; above 511 through the search only, then 250; below 0 for 60 cycles, then 250 | 363, 317, 363 | lock low on every cycle on which the code lies more than 2 LSB from the crossing, lock, enable and code at the end |
+| crossing far away first | above 511 for 60 cycles from the release, then 250; above 511 through the search only, then 250; below 0 for 60 cycles, then 250 | 363, 317, 363 | lock low on every cycle on which the code lies more than 2 LSB from the crossing, enable low until the code has reached it, lock, enable and code at the end |
 | comparator noise, sigma 0.5 LSB | 200.5, 0.3 and 510.7 | 3000, 1000, 1000 tracking cycles | code within 4 LSB of the crossing on every cycle |
 
 The first of the far-away cases is the review's sequence in which the window reference is still low when reset is
 released (row 14 of the design review). The second moves the crossing as the search ends, so that no decision is taken at
 the end code and only the rule "after the search" keeps `lock` low.
 
-`python3 -m enkib.logic` and `signoff sim signoff/enkib.toml logic -j 2` (2026-12-24) gave `failures = 0` over 543
-cases and 96,666 checks. Under noise the code stayed within 2 LSB of the crossing in all three cases. With the crossing
+`make logic` (2026-12-24, with the rules of the section on lock and enable) gave `failures = 0` over 543 cases and
+108,660 checks. Under noise the code stayed within 2 LSB of the crossing in all three cases. With the crossing
 at 0.3 LSB, `lock` fell once in 1000 cycles after four outward decisions in a row at code 0 and rose again after the
 code left it, as the rule allows.
 
-Hand-made variants of the RTL were run through the same bench in a scratch folder, outside the tree: trials of bit 6
+Hand-made variants of the RTL were run through the same bench in a scratch folder, outside the tree, before `enable`
+moved to the first reversal: trials of bit 6
 or bit 7 in one cycle (21,707 and 23,509 failures), no two-cycle trials (23,545), `lock` raised without a reversal
 (2,314), `lock` dropped at the third or the fifth outward decision (25 and 5), `enable` cleared with `lock` (57), the
 end not clearing the reversal memory (13), reset to code 0 (3,272), the search's polarity inverted (27,751) and a
@@ -54,12 +55,20 @@ one-stage synchroniser (24,091).
 
 ## Lock and enable
 
-`enable` rises when the search ends and falls only at reset. `lock` first rises at a reversal of tracking no earlier
-than twelve decisions after the search, so that it means the outputs have settled (doc/notes/lock-ready.md). The model
-holds the same rule, and each crossing of the first case checks on its own that `lock` stays low for the twelve
-decisions after the search and that `enable` is high when the search ends. `python3 -m enkib.logic` (2026-12-24) gave
-`failures = 0` over 543 cases and 103,759 checks, and `unknown_outputs = 0`, with this rule. In a scratch copy, the RTL with no wait gave 9,550 failures
-and the RTL with `enable` left to rise at the first lock gave 20,751 (with the wait at ten decisions).
+`enable` rises at the first reversal of tracking after the search and falls only at reset, so a search that finds no
+crossing leaves the outputs off until tracking reaches one. A counter of `SETTLE_CYCLES` = 16 decisions starts at that
+reversal, and `lock` first rises at a later reversal once it has run out, which is at least 17 decisions after
+`enable`. When lock drops at a window end the counter is reloaded and stopped, and it starts again at the first
+reversal after the end. The margin that this gives over the outputs' settling is in the note on lock and ready.
+
+The model holds the same rules. Each crossing of the first case checks that `enable` is low when the search ends,
+that it rises at the first reversal and that `lock` stays low for the wait after it, and that neither rises for a
+crossing outside the window. The end cases check that `lock` stays low for 16 decisions after tracking leaves the
+end, and the far-crossing cases check that `enable` stays low until the code reaches the crossing.
+
+`make logic` (2026-12-24) gave `failures = 0` over 543 cases and 108,660 checks, and `unknown_outputs = 0`. In
+scratch copies, the RTL with `enable` rising at the end of the search gave 3,969 failures, and the RTL without the
+reload at a window end gave 71.
 
 ## Reset test
 
