@@ -1,5 +1,6 @@
 """The whole circuit powering up, with the controller through d_cosim, as a deck for the powerup and supply benches."""
 
+import math
 import os
 import shutil
 from pathlib import Path
@@ -10,6 +11,9 @@ COSIM = bench.ROOT / "build/cosim/enkib_ctrl_cosim.so"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 RAMP = 10e-6
 RESET_RELEASE = 12.25e-6
+FIRST_EDGE = 11e-6
+PERIOD = 1e-6
+WINDOW_RISE = 1e-6
 OUTPUTS = ["isnk0", "isnk1", "isrc0", "isrc1"]
 
 DECK = """\
@@ -24,14 +28,14 @@ VDD vdd 0 pwl(0 0 {ramp} {{vdd}})
 
 * WINDOW FROM THE CHIP REFERENCE
 * The ladder draws 11 to 24 uA that change with the code, so the reference must stay near 1 ohm to hold the DNL.
-VWINLO window_lo 0 {{vwin_lo + {shift} * lsb}}
+VWINLO window_lo 0 {window_lo}
 RWINLO window_lo vwin_lo 1
-VWINHI window_hi 0 {{vwin_hi + {shift} * lsb}}
+VWINHI window_hi 0 {window_hi}
 RWINHI window_hi vwin_hi 1
 
 * CLOCK AND RESET
-* The clock starts once the supply is up; its first rising edge is at 11 us.
-VCLK clock 0 pulse(0 {{vdd}} 11u 2n 2n 498n 1u)
+* The clock starts once the supply is up.
+VCLK clock 0 pulse(0 {{vdd}} {first_edge:g} 2n 2n {high:g} {period:g})
 RCLK clock clk 1k
 * Verilator applies an asynchronous reset only on an edge, so reset falls at 2 ns, before the supply has risen by
 * a millivolt, and the wrapper starts the synchroniser released. The code then holds 511 from power-on, as in silicon.
@@ -89,15 +93,26 @@ write tran.raw
 """
 
 
-def run(context, name, shift, stop, saves="", initial=""):
+def window_source(value, delay):
+    """A window voltage, held at 0 V until delay when the chip's reference comes up late."""
+    if delay is None:
+        return f"{{{value}}}"
+    return f"pwl(0 0 {delay:g} 0 {delay + WINDOW_RISE:g} {{{value}}})"
+
+
+def run(context, name, shift, stop, saves="", initial="", window_delay=None):
     """Simulate the loop; returns the transient plot, checked to reach its end."""
     if not COSIM.exists():
         raise measure.MeasureError(f"{COSIM} is missing: run make cosim")
     folder = context.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(COSIM, folder / COSIM.name)
+    shift = float(shift)
     body = DECK.format(root=bench.ROOT, stdcells=STDCELLS, ramp=RAMP, release=RESET_RELEASE, release_end=RESET_RELEASE + 2e-9,
-                       shift=float(shift), stop=stop, saves=saves, initial=initial)
+                       first_edge=FIRST_EDGE, period=PERIOD, high=PERIOD / 2 - 2e-9,
+                       window_lo=window_source(f"vwin_lo + {shift} * lsb", window_delay),
+                       window_hi=window_source(f"vwin_hi + {shift} * lsb", window_delay),
+                       stop=stop, saves=saves, initial=initial)
     context.run(name, body)
     plot = measure.read_raw(folder / "tran.raw")[0]
     measure.require_end(measure.vector(plot, "time"), stop)
@@ -110,6 +125,19 @@ def flag_level(plot, name="lock"):
     if supply <= 0:
         raise measure.MeasureError("the supply is not up at the end of the run")
     return measure.vector(plot, f"v({name})") / supply
+
+
+def strobes(start, stop):
+    """The falling clock edges from start to stop, at which the latch decides and the code is steady."""
+    first = FIRST_EDGE + PERIOD / 2
+    count = math.floor((stop - first) / PERIOD + 1e-9) + 1
+    return [first + index * PERIOD for index in range(count) if first + index * PERIOD >= start - 1e-12]
+
+
+def codes(plot, moments):
+    """The controller's code at each moment, from its nine output bits."""
+    bits = [flag_level(plot, f"code{bit}") for bit in range(9)]
+    return measure.codes_at(measure.vector(plot, "time"), bits, moments)
 
 
 def output_currents(plot):

@@ -261,6 +261,18 @@ def ready_time(time, lock, outputs, final_start, band_pct=1.5, threshold=0.5):
     return float(time[min(last + 1, len(time) - 1)])
 
 
+def codes_at(time, bits, moments, threshold=0.5):
+    """The integer that the bits (least significant first, each as a share of the supply) hold at each moment."""
+    if not bits:
+        raise MeasureError("no bits to read a code from")
+    if not moments:
+        raise MeasureError("no moment to read the code at")
+    found = []
+    for moment in moments:
+        found.append(sum(1 << index for index, bit in enumerate(bits) if value_at(time, bit, moment) >= threshold))
+    return found
+
+
 def last_rise(time, signal, threshold=0.5):
     """The time at which the signal last rose through threshold; it must end high."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)

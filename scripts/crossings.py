@@ -36,6 +36,9 @@ def crossing_jobs():
             name = Path(deck).stem
             yield f"{name}_{crossing}", [sys.executable, "-m", "enkib.sim", deck, *options, "--dir", str(OUT / f"{name}_{crossing}")]
         for name, command in COMMANDS.items():
+            # powerup at the hot crossing is the margin group's run at ff, wcs, 1.08 V, 105 C
+            if name == "powerup" and crossing == "fast_hot_low_supply_res_wcs":
+                continue
             yield f"{name}_{crossing}", [sys.executable, *command, *options, "--dir", str(OUT / f"{name}_{crossing}")]
 
 
@@ -64,12 +67,48 @@ REVIEW = {
 }
 
 
+# The window's reference comes up 30 us after the start, after the search has run on a dead window, so tracking walks
+# from where the search ended; the run is long enough for a walk across the whole window.
+REVIEW_POWERUP = {
+    "window_after_reset_typical": ["--corner", "typical", "--set", "window_shift=0", "--set", "window_delay_us=30",
+                                   "--set", "stop_us=600"],
+}
+
+
 def review_jobs():
     for name, options in REVIEW.items():
         yield f"review_{name}", [sys.executable, "-m", "enkib.review", *options, "--dir", str(OUT / f"review_{name}")]
+    for name, options in REVIEW_POWERUP.items():
+        yield f"review_{name}", [sys.executable, "-m", "enkib.powerup", *options, "--dir", str(OUT / f"review_{name}")]
 
 
-GROUPS = {"crossings": crossing_jobs, "passives": passive_jobs, "review": review_jobs}
+# LOCK MARGIN AT THE EXTREME CROSSINGS
+# The output filter charges slowest with the low resistor on slow transistors and fastest the other way, at 1.08 V and
+# 105 C, where the crossing lies highest and lowest in the window.
+EXTREMES = {
+    "ss_bcs_1.08v_105c": ["--corner", "slow", "--res", "bcs", "--cap", "bcs", "--hbt", "bcs", "--vdd", "1.08", "--temp", "105"],
+    "ff_wcs_1.08v_105c": ["--corner", "fast", "--res", "wcs", "--cap", "wcs", "--hbt", "wcs", "--vdd", "1.08", "--temp", "105"],
+}
+MARGIN_FIGURES = ["lock_margin_us", "band_us", "lock_us", "ready_us", "enable_us", "peak_ratio", "tracking_codes"]
+
+
+def margin_jobs():
+    for name, options in EXTREMES.items():
+        yield f"margin_{name}", [sys.executable, *COMMANDS["powerup"], *options, "--dir", str(OUT / f"margin_{name}")]
+
+
+def margin_table(found):
+    """Lock's margin at each extreme crossing; a run that failed, as when lock never rises, shows FAILED."""
+    lines = ["| Crossing | " + " | ".join(f"`{figure}`" for figure in MARGIN_FIGURES) + " |", "|---|" + "---|" * len(MARGIN_FIGURES)]
+    for name in EXTREMES:
+        if f"margin_{name}" not in found:
+            continue
+        values = dict(line.split(" = ", 1) for line in found[f"margin_{name}"] or [])
+        lines.append(f"| {name} | " + " | ".join(values.get(figure, "FAILED") for figure in MARGIN_FIGURES) + " |")
+    return "\n".join(lines) + "\n"
+
+
+GROUPS = {"crossings": crossing_jobs, "margin": margin_jobs, "passives": passive_jobs, "review": review_jobs}
 
 
 def run(job):
@@ -109,6 +148,8 @@ def main():
     text = "\n".join(report for _, report, _ in results)
     if "passives" in args.groups:
         text += "\n" + grid_table({name: figures for name, _, figures in results})
+    if "margin" in args.groups:
+        text += "\n" + margin_table({name: figures for name, _, figures in results})
     whole = args.groups == list(GROUPS)
     (OUT / ("summary.txt" if whole else f"summary_{'_'.join(args.groups)}.txt")).write_text(text)
     print(text)

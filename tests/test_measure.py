@@ -222,6 +222,34 @@ def test_excursion_past_the_end_of_the_run_fails():
         measure.excursion(time, np.zeros_like(time), 9.8e-6, 0.5e-6)
 
 
+def code_bits(time, sequence, period=1e-6):
+    """Nine bits as shares of the supply that step through sequence, one code each period from t = 0."""
+    index = np.minimum((time / period).astype(int), len(sequence) - 1)
+    codes = np.asarray(sequence)[index]
+    return [((codes >> bit) & 1).astype(float) for bit in range(9)]
+
+
+def test_codes_are_read_between_their_changes():
+    time = np.linspace(0, 4e-6, 4001)
+    sequence = [511, 294, 295, 1]
+    bits = code_bits(time, sequence)
+    moments = [0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6]
+    assert measure.codes_at(time, bits, moments) == sequence
+    # the most significant bit moved to the front reads another code
+    assert measure.codes_at(time, bits[::-1], moments) != sequence
+
+
+def test_codes_outside_the_run_or_without_bits_fail():
+    time = np.linspace(0, 4e-6, 401)
+    bits = code_bits(time, [3, 4, 5, 6])
+    with pytest.raises(measure.MeasureError):
+        measure.codes_at(time, bits, [4.5e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.codes_at(time, [], [1e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.codes_at(time, bits, [])
+
+
 # NGSPICE'S OWN FORMAT
 
 @pytest.mark.parametrize("kind", ["binary", "ascii"])
