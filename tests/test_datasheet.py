@@ -134,6 +134,24 @@ def test_a_second_run_stands_beside_the_first(case):
     assert "−4.50% at fast" in lines[1] and "| schematic, second run |" in lines[1]
 
 
+def test_a_configuration_without_a_run_is_said_so(case):
+    shutil.copy(case / "macro.limits.toml", case / "limits/macro.limits.toml")
+    text, readme = build(case)
+    for document in (text, readme):
+        line = [line for line in document.splitlines() if "settling of the assembled macro" in line]
+        assert len(line) == 1
+        assert "configuration `macro` not run yet" in line[0]
+        assert "macro not run yet" in document
+    assert "−4.00% at fast, 105 C, 1.32 V" in line_of(text, "spread")
+
+
+def test_a_configuration_with_a_partial_run_fails(case):
+    shutil.copy(case / "macro.limits.toml", case / "limits/macro.limits.toml")
+    (case / "run/macro").mkdir()
+    with pytest.raises(datasheet.DatasheetError, match="values.csv"):
+        build(case)
+
+
 # MISSING OR UNREADABLE INPUT
 
 @pytest.mark.parametrize("path", [
