@@ -23,10 +23,14 @@ The DAC window lies above the zero-current state, so every code gives a live cor
                                        +--------------------------------+
 ```
 
-The outputs stay off, each pulled to its consumer's rail, until the controller raises `enable` at the end of the
-search. They then rise once to the locked current and stay on until the next reset, also while `lock` is low at an end
-code. `lock` first rises twelve decisions after the search ends, once the output filter and the loop have settled, so
-a high `lock` means that every output is within 1.5% of its final value.
+The outputs stay off, each pulled to its consumer's rail, until the controller raises `enable` at the first reversal
+of tracking after the search, which is at least two decisions after the search ends. A search that finds no crossing
+sees no reversal, so the outputs stay off until tracking reaches one. Once on, they rise once to the locked current and
+stay on until the next reset, also while `lock` is low at an end code. `lock` first rises at a reversal at least 17
+decisions after `enable`, once the output filter and the loop have settled, so a high `lock` means that every output
+is within 1.5% of its final value. `powerup` shows at least 4.5 us between the outputs entering that band and the
+rise of `lock` at every corner and window shift (note *Lock that means the outputs are valid*, 2026-12-24).
+
 ## Results
 
 Figures from `signoff run` on both configurations, the run that `.ci/run` makes through `make test`. Corners are
@@ -127,10 +131,10 @@ generated parts of `doc/datasheet.md` and the results table above from `build/si
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, 0 to 105 C |
 | `vwin_hi`, `vwin_lo` | analog in | DAC window, 0.260 and 0.080 V. The ladder draws 11 to 24 uA that move with the code, so the reference must have an output resistance of 10 ohm at most (table below) |
 | `clk` | digital in | 1 MHz. The code changes on the rising edge and the latch decides on the falling edge |
-| `rst_n` | digital in | asynchronous assertion, synchronised release inside the controller. The code is held at 511 during reset, and the outputs are off from reset until the search ends |
-| `lock` | digital out | outputs valid. Rises at a reversal of tracking, no earlier than twelve decisions after the search, and again when tracking leaves an end code. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |
+| `rst_n` | digital in | asynchronous assertion, synchronised release inside the controller, which starts the search. The window must be valid before `rst_n` rises. The code is held at 511 during reset, and the outputs are off from reset until the first reversal of tracking |
+| `lock` | digital out | outputs valid. Rises at a reversal of tracking at least 17 decisions after `enable`, and again after tracking leaves an end code, at a reversal at least 17 decisions after the first reversal there. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |
 | `code[8:0]` | digital out | DAC code, a process and temperature readout |
-| `isnk0`, `isnk1`, `isrc0`, `isrc1` | analog out | about 10 uA each at typical, cascoded, for a consumer's diode. Held at the consumer's rail until the search ends |
+| `isnk0`, `isnk1`, `isrc0`, `isrc1` | analog out | about 10 uA each at typical, cascoded, for a consumer's diode. Held at the consumer's rail until `enable` rises |
 
 DNL of the DAC against the source resistance of both window references, with mismatch left out, from `make dnl`
 (`scripts/dnl_source.py`, 2026-12-24). The DNL budget is ±0.5 LSB, which 10 ohm meets at both corners.

@@ -17,9 +17,11 @@ slope factor). A loop finds that point:
 - A 9-bit SAR controller moves an R-2R DAC between `vwin_lo` and `vwin_hi`. The DAC drives VG through an RC filter
   whose time constant stays under 100 ns, so each decision sees the present code only.
 - After reset the controller runs a binary search of twelve cycles (the trials of bits 8, 7 and 6 take two cycles
-  each) and then tracks in one-LSB steps. `lock` rises once tracking has reversed direction, no earlier than twelve decisions after the search, when the outputs have settled.
+  each) and then tracks in one-LSB steps. `enable` rises at the first reversal of tracking, and `lock` rises at a
+  reversal at least 17 decisions later, when the outputs have settled.
 - Four cascoded mirrors take VG through their own filter of about 1.5 us, which smooths the tracking dither. They stay
-  off, each pulled to its consumer's rail, until the search ends, then rise once to the locked current.
+  off, each pulled to its consumer's rail, until `enable` rises, then rise once to the locked current. A search that
+  finds no crossing sees no reversal, so the outputs stay off until tracking reaches one.
 
 The window (80 to 260 mV, 0.352 mV a code) lies above the zero-current state of the core, so every code gives a live
 core and no start-up circuit is needed. Every bias current inside the IP is derived from VG.
@@ -35,11 +37,11 @@ through Verilator in the whole-circuit benches and as the kit's standard cells i
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, 0 to 105 C |
 | `vwin_hi`, `vwin_lo` | analog in | DAC window, 0.260 and 0.080 V. The ladder draws 11 to 24 uA that change with the code, so each reference must have a source resistance of 10 ohm at most (see the DNL curves) |
 | `clk` | digital in | 1 MHz. The code changes on the rising edge, and the latch decides on the falling edge |
-| `rst_n` | digital in | asserted asynchronously, released through a synchroniser in the controller. The code holds 511 during reset, and the outputs are off from reset until the search ends |
-| `lock` | digital out | outputs valid. Rises once tracking reverses, no earlier than twelve decisions after the search, and again after leaving an end code. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |
+| `rst_n` | digital in | asserted asynchronously, released through a synchroniser in the controller, which starts the search. The window must be valid before `rst_n` rises. The code holds 511 during reset, and the outputs are off from reset until the first reversal of tracking |
+| `lock` | digital out | outputs valid. Rises at a reversal of tracking at least 17 decisions after `enable`, and again after leaving an end code, at a reversal at least 17 decisions after the first reversal there. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |
 | `code[8:0]` | digital out | DAC code, a readout of process and temperature |
-| `isnk0`, `isnk1` | analog out | sinking, about 10 uA each at typical, for a consumer's PMOS diode. Pulled to `vdd` until the search ends |
-| `isrc0`, `isrc1` | analog out | sourcing, about 10 uA each at typical, for a consumer's NMOS diode. Pulled to `vss` until the search ends |
+| `isnk0`, `isnk1` | analog out | sinking, about 10 uA each at typical, for a consumer's PMOS diode. Pulled to `vdd` until `enable` rises |
+| `isrc0`, `isrc1` | analog out | sourcing, about 10 uA each at typical, for a consumer's NMOS diode. Pulled to `vss` until `enable` rises |
 
 `cmp` is the latch's decision, an internal net between the comparator and the controller. Its timing is the
 controller's and is given with the other digital pins below, from the stock OpenROAD flow at its slow and fast
@@ -170,10 +172,17 @@ comes from those 40 alone.
 
 Ready and lock times, ripple and the peak output current over its final mean are the worst over the four window
 shifts (0, ¼, ½ and ¾ LSB). The currents are those at window shift 0. The peak stays near 1 because the outputs are
-held off until the search ends. The track switch then closes and the discharged output filter pulls VG down by 6 to
-14 LSB (`vg_switch_step_lsb`), which the loop tracks out before `lock` first rises twelve decisions later. Without that hold they followed the reset code through their filter and peaked at
-6.4 times their locked current at fast (`python3 -m enkib.powerup --corner fast`, 2026-12-24,
-doc/notes/powerup-reset.md).
+held off until the first reversal of tracking. The track switch then closes, and the discharged output filter pulls
+VG down by 1 to 8 LSB at the next strobe (`vg_switch_pull_lsb`, the code's own step taken out), which the loop tracks
+out before `lock` rises at least 17 decisions later. `vg_switch_step_lsb`, the largest move of VG within 500 ns of
+the switch closing, also holds that tracking step and the latch's reset kick. The outputs enter their 1.5% band at
+least 4.5 us before `lock` rises at every corner and shift (`lock_margin_us` of `powerup`, 2026-12-24).
+
+When the window comes up 30 us after the start, the search runs on a dead window and ends at code 511 without a
+reversal. The outputs stay off while tracking walks down to the crossing, and then peak at 1.0015 times their final
+current, with ready at 248 us (`python3 -m enkib.powerup --corner typical --set window_delay_us=30 --set stop_us=600`,
+2026-12-24). With an earlier core and window, outputs that followed the reset code through their filter peaked at
+6.4 times their locked current at fast (note *Reset from power-on and the outputs' first rise*, 2026-12-24).
 
 <!-- BEGIN GENERATED powerup -->
 *Generated by `scripts/datasheet.py` from the sign-off run of 2026-12-24 at commit 1feabf2, kit IHP SG13G2, changelog entry Unreleased of 2024-10-14. Verdicts: enkib PASS, enkib_core PASS.*

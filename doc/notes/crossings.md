@@ -27,8 +27,21 @@ loads, and the DAC bench loaded by the latch and the outputs. Its full output is
 | tia_recovery | `half_lsb_mv` | -0.10 | 1.21 | 10 |
 | tia_recovery | `wrong_decisions` | 6 | 4 | 0 |
 
-Every locked row holds at both crossings. The window keeps about 47 LSB to spare at each end there, so the loop locks
-in the middle of its range. The TIA transient bench misses its budget here as at the locked corners, and stays on the
+The table predates the W 100 um, L 2 um core and the 5 to 205 mV window, and its powerup rows also predate `enable`
+at the first reversal of tracking. The powerup rows were run again after both changes with `python3 -m enkib.powerup
+--set window_shift=0` and the crossing's options (2026-12-24):
+
+| Figure | ss, 0 C, 1.08 V, bcs | ff, 105 C, 1.08 V, wcs | Limit |
+|---|---|---|---|
+| `gmr_error_pct` | -0.73 | -0.71 | ±5 |
+| `ready_us` | 50.0 | 48.0 | 60 |
+| `lock_margin_us` | 9.15 | 10.80 | at least 2 |
+| `ripple_pct` | 0.90 | 0.44 | 1.5 |
+| `peak_ratio` | 1.0045 | 1.0022 | |
+
+The loop's mean VG in these runs was 193.3 mV at the cold crossing and 21.1 mV at the hot one, about 30 and 41 LSB
+inside the ends of the window. In the older table every locked row held at both crossings, and the window kept about
+47 LSB to spare at each end. The TIA transient bench misses its budget here as at the locked corners, and stays on the
 pending list with those figures.
 
 An earlier run of this table, before the drain was held, gave `gmr_error_pct` of -2.12 and -2.03 for crossover; the
