@@ -137,27 +137,32 @@ Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and the coverage of A
 them as `chip_density_items` and leaves them out of `violations`. With `USE_FILL=1` the TopMetal items went and 13
 were left (a scratch run of the same configuration).
 
-Figures from `python3 scripts/flow.py` in `build/flow` and from `signoff sim signoff/enkib.toml flow -j 2`
-(2026-12-24), which agreed to every digit printed. The whole bench took 2 min 20 s on two cores.
+Figures from `make flow` in `build/flow` (2026-12-24), with `enable` at the first reversal and the wait of 16
+decisions. The whole bench took 1 min 37 s on two cores.
 
 | Figure | Slow | Fast | Reported |
 |---|---|---|---|
 | violations | | | 0 |
-| setup slack (ns) | 48.77 | 49.43 | 48.77 |
-| hold slack (ns) | 0.365 | 0.094 | 0.094 |
-| `cmp` setup, hold (ns) | 2.085, -0.254 | 0.911, -0.041 | 2.085, -0.041 |
-| `rst_n` setup, hold (ns) | 0.780, -0.443 | 0.384, -0.125 | 0.780, -0.125 |
-| clock to `code`, maximum and minimum (ns) | 1.128, 0.891 | 0.473, 0.372 | 1.128, 0.372 |
-| clock to `lock`, maximum and minimum (ns) | 0.771, 0.688 | 0.327, 0.292 | 0.771, 0.292 |
-| clock to `enable`, maximum and minimum (ns) | 0.778, 0.693 | 0.329, 0.294 | 0.778, 0.294 |
+| setup slack (ns) | 48.77 | 49.42 | 48.77 |
+| hold slack (ns) | 0.346 | 0.085 | 0.085 |
+| `cmp` setup, hold (ns) | 2.642, -0.152 | 1.146, -0.002 | 2.642, -0.002 |
+| `rst_n` setup, hold (ns) | 0.744, -0.402 | 0.370, -0.109 | 0.744, -0.109 |
+| clock to `code`, maximum and minimum (ns) | 1.130, 0.826 | 0.475, 0.347 | 1.130, 0.347 |
+| clock to `lock`, maximum and minimum (ns) | 0.832, 0.739 | 0.352, 0.313 | 0.832, 0.313 |
+| clock to `enable`, maximum and minimum (ns) | 0.814, 0.727 | 0.345, 0.309 | 0.814, 0.309 |
 
 | Layout | Value |
 |---|---|
-| cells, fill left out | 249, of which 25 flip-flops |
-| cell area | 3338.5 um² |
-| core area | 9906.6 um² |
-| die area | 18620 um² |
+| cells, fill left out | 263, of which 31 flip-flops |
+| cell area | 3728.6 um² |
+| core area | 11278.3 um² |
+| die area | 20236 um² |
 
-The setup slack is set by the outputs' 50 ns budget, against clock-to-output paths of about 1 ns. The worst hold
-slack at fast is a flip-flop feeding itself through one gate (`outward[2]`), with 0.1 ns of clock uncertainty in its
-requirement.
+Before this change (249 cells, 25 flip-flops) the same bench gave setup slack 48.77 ns and hold slack 0.094 ns, and
+`python3 scripts/flow.py` agreed with `signoff sim signoff/enkib.toml flow -j 2` to every digit printed.
+
+The setup slack is set by the outputs' 50 ns budget, against clock-to-output paths of about 1 ns. In the run before
+this change the worst hold slack at fast was a flip-flop feeding itself through one gate (`outward[2]`). In this run
+the flow's own minimum-delay report (`6_finish.rpt`, without the derate) names the removal check from the
+synchroniser's output to `started`, with 0.1 ns of clock uncertainty in its requirement. The path behind the derated
+0.085 ns was not printed.

@@ -79,6 +79,7 @@ found the outputs entering their band 0.12 to 0.47 us before `lock` at slow. It 
 outputs on at code 511 after a search on a dead window, and that the wait was not reloaded after a window end.
 
 Fix: `enable` moved to the first reversal, the wait became 16 decisions counted from there, and it is reloaded at a
-window end. Ready moved from about 40 us to 46 to 48 us, 2 to 3 us for the later `enable` and 4 us for the longer
+window end. The controller grew from 249 to 263 cells. `python3 -m enkib.supply --corner typical` with the cells
+synthesised again (2026-12-24) gave 43.15 uA, of which the controller draws 1.11 uA. Ready moved from about 40 us to 46 to 48 us, 2 to 3 us for the later `enable` and 4 us for the longer
 wait. Precharging the output filter while the search runs would remove most of the pull and could bring ready toward
 the 35 us aim. It needs a change to the outputs block and has not been built or run.
