@@ -118,8 +118,10 @@ make test    # the tests, the own rule check on the GDS, every deck once, signof
 once at typical and fails on any ngspice error or missing figure. `make logic` runs the controller's own testbenches in
 Icarus and `make flow` takes it through the stock OpenROAD flow; `signoff run` calls both as benches. Outside CI, `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges (slow and cold with the low resistor, fast and hot at 1.08 V with
-the high resistor) and `crossover` over every supply and temperature with the passives against the transistors,
-`make review` runs the whole-circuit cases of the design review, `make dnl` sweeps the window's source
+the high resistor), `crossover` over every supply and temperature with the passives against the transistors, and
+`powerup` with lock's margin at 1.08 V and 105 C on slow transistors with the low resistor and on fast ones with the
+high resistor. `make review` runs the whole-circuit cases of the design review, among them a window that comes up
+30 us after the start, `make dnl` sweeps the window's source
 resistance, and `make spread` runs the outputs over 100 mismatch samples at slow. `make datasheet` writes the
 generated parts of `doc/datasheet.md` and the results table above from `build/signoff` of the last `make test`
 (`make datasheet COMMIT=...` stamps the commit that made the run).
