@@ -449,9 +449,11 @@ def powerup_table(configuration):
             continue
         zero = configuration.log("powerup", first)
         lines.append([corner, number(max(log["ready_us"] for log in logs)), number(max(log["lock_us"] for log in logs)),
+                      number(min(log["lock_margin_us"] for log in logs)),
                       number(max(log["ripple_pct"] for log in logs)), number(max(log["peak_ratio"] for log in logs), 4),
                       " / ".join(number(zero[f"{name}_ua"]) for name in curves.OUTPUTS)])
-    return table(["Corner", "Ready (us)", "Lock (us)", "Ripple (%)", "Peak over final", "isnk0 / isnk1 / isrc0 / isrc1 (uA)"], lines)
+    return table(["Corner", "Ready (us)", "Lock (us)", "Lock margin (us)", "Ripple (%)", "Peak over final",
+                  "isnk0 / isnk1 / isrc0 / isrc1 (uA)"], lines)
 
 
 LOOPS = {

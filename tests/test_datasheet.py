@@ -214,3 +214,42 @@ def test_run_folder_names():
     assert curves.conditions("fast") == ("fast", {})
     with pytest.raises(curves.measure.MeasureError):
         curves.conditions("slow_temp")
+
+
+# POWER-UP TABLE
+
+class PowerupRuns:
+    """A configuration's powerup logs at typical, two window shifts, without run folders."""
+
+    corners = {"typical": {}}
+
+    def __init__(self, logs):
+        self.logs = logs
+
+    def has_bench(self, name):
+        return name == "powerup"
+
+    def runs(self, bench):
+        return {name: ("typical", {"window_shift": shift}) for name, shift in (("zero", 0.0), ("half", 0.5))}
+
+    def log(self, bench, name):
+        return datasheet.Figures(name, self.logs[name])
+
+
+def powerup_log(margin, ready):
+    found = {"ready_us": ready, "lock_us": ready, "lock_margin_us": margin, "ripple_pct": 0.3, "peak_ratio": 1.0015}
+    return found | {f"{name}_ua": 9.9 for name in curves.OUTPUTS}
+
+
+def test_powerup_table_gives_the_smallest_lock_margin():
+    text = datasheet.powerup_table(PowerupRuns({"zero": powerup_log(7.46, 46.0), "half": powerup_log(4.51, 47.0)}))
+    header, _, row = text.splitlines()
+    assert "Lock margin (us)" in header
+    assert row.startswith("| typical | 47.0 | 47.0 | 4.51 | 0.300 | 1.002 |")
+
+
+def test_powerup_table_without_the_margin_fails():
+    log = powerup_log(4.51, 47.0)
+    del log["lock_margin_us"]
+    with pytest.raises(datasheet.DatasheetError, match="lock_margin_us"):
+        datasheet.powerup_table(PowerupRuns({"zero": log, "half": powerup_log(7.46, 46.0)}))

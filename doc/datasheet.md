@@ -170,8 +170,8 @@ comes from those 40 alone.
 
 ### Power-up and tracking
 
-Ready and lock times, ripple and the peak output current over its final mean are the worst over the four window
-shifts (0, ¼, ½ and ¾ LSB). The currents are those at window shift 0. The peak stays near 1 because the outputs are
+Ready and lock times, lock's margin over the outputs' 1.5% band, ripple and the peak output current over its final
+mean are the worst over the four window shifts (0, ¼, ½ and ¾ LSB). The currents are those at window shift 0. The peak stays near 1 because the outputs are
 held off until the first reversal of tracking. The track switch then closes, and the discharged output filter pulls
 VG down by 1 to 8 LSB at the next strobe (`vg_switch_pull_lsb`, the code's own step taken out), which the loop tracks
 out before `lock` rises at least 17 decisions later. `vg_switch_step_lsb`, the largest move of VG within 500 ns of
