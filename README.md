@@ -134,7 +134,7 @@ generated parts of `doc/datasheet.md` and the results table above from `build/si
 | Port | Kind | Notes |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, 0 to 105 C |
-| `vwin_hi`, `vwin_lo` | analog in | DAC window, 0.260 and 0.080 V. The ladder draws 11 to 24 uA that move with the code, so the reference must have an output resistance of 10 ohm at most (table below) |
+| `vwin_hi`, `vwin_lo` | analog in | DAC window, 0.205 and 0.005 V. The ladder draws 11 to 24 uA that move with the code, so the reference must have an output resistance of 10 ohm at most (table below) |
 | `clk` | digital in | 1 MHz. The code changes on the rising edge and the latch decides on the falling edge |
 | `rst_n` | digital in | asynchronous assertion, synchronised release inside the controller, which starts the search. The window must be valid before `rst_n` rises. The code is held at 511 during reset, and the outputs are off from reset until the first reversal of tracking |
 | `lock` | digital out | outputs valid. Rises at a reversal of tracking at least 17 decisions after `enable`, and again after tracking leaves an end code, at a reversal at least 17 decisions after the first reversal there. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |
@@ -167,8 +167,9 @@ DNL of the DAC against the source resistance of both window references, with mis
 
 ## DAC window
 
-The window was chosen from `vg_cross_mv` of the crossover bench. The decision point lies at 232.7 mV at slow and
-106.8 mV at fast (`signoff run`, 2026-12-24), and at 242.0 mV (ss, 0 C, res bcs, 1.08 V) and 96.5 mV (ff, 105 C,
-res wcs, 1.08 V) at the crossings (`make crossings`, 2026-12-24). Mismatch moves it by 0.65 mV
-sigma at slow 0 C over 40 samples. A window of 80 to 260 mV (LSB 0.352 mV) leaves at least 47 LSB at each end, where
-the budget sets 10. `crossover` fails when the decision point lies outside the window.
+The window was chosen from `vg_cross_mv` of the crossover bench on the isolated-well core. The decision point lies
+at 127.1 mV at typical and 186.6 mV at slow, and at 193.3 mV (ss, 0 C, res bcs, 1.08 V) and 21.1 mV (ff, 105 C, res
+wcs, 1.08 V) at the crossings (`python3 -m enkib.crossover` on the schematic, 2026-12-24). A window of 5 to 205 mV
+(LSB 0.391 mV) leaves 30 LSB above the highest crossing and 41 LSB below the lowest, where the budget sets 10.
+`crossover` fails when the decision point lies outside the window. At the lowest codes, at slow and 0 C, both devices
+carry picoamperes and the comparator's outputs can cross on nothing, so the benches read the last rising crossing.

@@ -23,8 +23,8 @@ slope factor). A loop finds that point:
   off, each pulled to its consumer's rail, until `enable` rises, then rise once to the locked current. A search that
   finds no crossing sees no reversal, so the outputs stay off until tracking reaches one.
 
-The window (80 to 260 mV, 0.352 mV a code) lies above the zero-current state of the core, so every code gives a live
-core and no start-up circuit is needed. Every bias current inside the IP is derived from VG.
+The window (5 to 205 mV, 0.391 mV a code) holds VG at every code, so the core's state is defined from the first
+code and no start-up circuit is needed. Every bias current inside the IP is derived from VG.
 
 The core pair with its resistor and the comparator's matched PMOS sources and NMOS loads are drawn in common centroid.
 The other blocks are schematics with junction areas and estimated wire loads. The controller is SystemVerilog, run
@@ -35,7 +35,7 @@ through Verilator in the whole-circuit benches and as the kit's standard cells i
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, 0 to 105 C |
-| `vwin_hi`, `vwin_lo` | analog in | DAC window, 0.260 and 0.080 V. The ladder draws 11 to 24 uA that change with the code, so each reference must have a source resistance of 10 ohm at most (see the DNL curves) |
+| `vwin_hi`, `vwin_lo` | analog in | DAC window, 0.205 and 0.005 V. The ladder draws 11 to 24 uA that change with the code, so each reference must have a source resistance of 10 ohm at most (see the DNL curves) |
 | `clk` | digital in | 1 MHz. The code changes on the rising edge, and the latch decides on the falling edge |
 | `rst_n` | digital in | asserted asynchronously, released through a synchroniser in the controller, which starts the search. The window must be valid before `rst_n` rises. The code holds 511 during reset, and the outputs are off from reset until the first reversal of tracking |
 | `lock` | digital out | outputs valid. Rises at a reversal of tracking at least 17 decisions after `enable`, and again after leaving an end code, at a reversal at least 17 decisions after the first reversal there. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |

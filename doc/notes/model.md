@@ -26,6 +26,44 @@ isolated p-well. EKV takes its voltages from the body, so with the body on the s
 (V_G − V_S − V_T0)/n against a source at zero. n then scales V_GS, and R's voltage no longer reaches MB through n. The
 limits become 2(1 − 1/√K) and ln K, free of n. MA is unchanged, because its source is on vss.
 
+In an isolated p-well with its body on its source, MB still feels its source through its drain. Both drains are held,
+so raising V_S lowers V_DS and raises V_T by sigma·V_S (the drain's pull on V_T). MB then sees V_GS less
+(1 + sigma)·V_S, and the model carries 1 + sigma as the source gain. The same pull enters the source sweep of a device
+with its body on vss, whose ratio of source to gate transconductance is n + sigma and whose weak-inversion source
+factor is m/(1 + sigma/n). The bench measures 1 + sigma on a unit device in its own well and takes sigma out of both.
+
+## The isolated-well core
+
+The core of W 100 um, L 2 um units, each in its own p-well with MB's body on `sb`, was run with
+`python3 -m enkib.model_bench --corner C` on 2026-12-24 (schematic core with the wells' junctions beside it). The
+first runs, without the source gain, read the model 1.46 to 1.68% above the transistors at typical. The gain fitted to
+a unit device in its own well is 1.0146 to 1.0221, and with it:
+
+| Corner | Temp (C) | Model gm·R | Transistors gm·R | Difference (%) | n | m | Source gain |
+|---|---|---|---|---|---|---|---|
+| typical | 0 | 1.31594 | 1.31640 | −0.035 | 1.1158 | 1.0740 | 1.0146 |
+| typical | 27 | 1.31031 | 1.31072 | −0.031 | 1.1194 | 1.0679 | 1.0155 |
+| typical | 105 | 1.29343 | 1.29368 | −0.019 | 1.1326 | 1.0564 | 1.0178 |
+| slow | 0 | 1.31133 | 1.31229 | −0.074 | 1.1177 | 1.0667 | 1.0182 |
+| slow | 27 | 1.30577 | 1.30671 | −0.072 | 1.1213 | 1.0612 | 1.0193 |
+| slow | 105 | 1.28918 | 1.29013 | −0.074 | 1.1344 | 1.0504 | 1.0221 |
+| fast | 0 | 1.31989 | 1.31893 | +0.073 | 1.1136 | 1.0788 | 1.0119 |
+| fast | 27 | 1.31427 | 1.31307 | +0.091 | 1.1173 | 1.0729 | 1.0127 |
+| fast | 105 | 1.29729 | 1.29536 | +0.149 | 1.1306 | 1.0625 | 1.0146 |
+
+The drift from 27 to 105 C splits as follows (same runs):
+
+| Corner | U_T | n | I_spec | R | m | Source gain | All moved | IC at 27 C | IC at 105 C |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | −0.877% | −0.041% | −0.225% | +0.053% | +0.038% | −0.214% | −1.288% | 0.110 | 0.148 |
+| slow | −0.873% | −0.041% | −0.176% | +0.053% | +0.035% | −0.256% | −1.271% | 0.109 | 0.145 |
+| fast | −0.874% | −0.041% | −0.253% | +0.053% | +0.034% | −0.182% | −1.292% | 0.110 | 0.149 |
+
+The n term, −1.22% on the old core, is gone, as the model predicted for MB's body on its source. The old prediction
+of −0.98% at an inversion coefficient of 0.10 left out the source gain, which adds −0.18 to −0.26%. What remains is
+mostly U_T, which a lower inversion level would shrink further (`gmr_drift_ic005_pct` −0.82% at typical). The tables
+below this section are from the earlier core of 50/4 devices with MB's body on vss.
+
 ## What is fitted from what
 
 At each of 0, 27 and 105 C the bench runs:
