@@ -71,8 +71,9 @@ At each of 0, 27 and 105 C the bench runs:
 - a comparator deck (filter, core, TIA, bias, latch held in reset) over the window, whose decision point gives the
   drain voltages of MA and MB where the loop holds them;
 - a device sweep of `enkib_core` with both drains held at those voltages, VG from 30 to 310 mV, MB with R;
-- a source sweep of the same core with both drains held and MB's source held by a bench source at 0 to 100 mV in
-  5 mV steps, VG from −150 to 310 mV;
+- a source sweep of a unit device as drawn, its drain at MB's and its source held by a bench source at 0 to 100 mV
+  in 5 mV steps, VG from −150 mV to the window's top plus 50 mV, once with its body on vss and once with its body on
+  its source;
 - the transistor crossing of `crossover` (`crossover.characteristic`, gm at a held drain), which is only compared.
 
 The judged figure `gmr_disagreement_pct` comes from a predictive fit:
