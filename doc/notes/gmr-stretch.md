@@ -95,3 +95,14 @@ The 27 points of the stretch bound are judged by the sign-off run in CI and list
 isolbox junctions are not extracted, so every bench that uses the core places the kit's `isolbox` for the five wells
 beside it (`design/enkib_core_wells.spice`, sized as drawn). The crossover runs above include their leakage into `sb`
 at 105 C; no run without them was made to size its share.
+
+All 27 points of the stretch bound on the schematic core (`python3 -m enkib.crossover --corner C --vdd V --temp T`,
+2026-12-24), gm·R error against typical 27 C:
+
+| Corner | 1.08 V, 0 / 27 / 105 C | 1.2 V, 0 / 27 / 105 C | 1.32 V, 0 / 27 / 105 C |
+|---|---|---|---|
+| typical | +0.13 / −0.30 / −1.60% | +0.43 / 0 / −1.30% | +0.69 / +0.26 / −1.04% |
+| slow | +0.12 / −0.31 / −1.57% | +0.45 / +0.02 / −1.24% | +0.71 / +0.30 / −0.96% |
+| fast | +0.11 / −0.34 / −1.68% | +0.39 / −0.06 / −1.41% | +0.63 / +0.18 / −1.17% |
+
+The worst point is −1.68% at fast, 1.08 V, 105 C, and every point lies inside 3% on this first attempt of the route.
