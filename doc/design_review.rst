@@ -239,6 +239,37 @@ itself.
        shows that both a lower inversion level and MB's body on its own source shrink it. The worst point of the ±5%
        row over every crossing is −4.63%.
      - major
-     - Not yet mended in the circuit. The model bench prints the decomposition at each corner and predicts the drift
-       with the body on the source and at lower inversion. The core in an isolated p-well is the next step.
-     - ``model`` decomposition figures; ``gmr_spread_stretch`` (pending)
+     - Five unit devices of W 100 um, L 2 um at an inversion coefficient of 0.11, each in an isolated p-well of its
+       own with MB's body on ``sb``, and the window moved to 5 to 205 mV. The n term of the drift fell from −1.22% to
+       −0.04% and the worst of the 27 points from −3.55% to −1.68% on the schematic (gmr-stretch note). The model
+       carries the drain's pull on MB's V_T as a source gain.
+     - ``gmr_spread_stretch``; ``core_gmr`` on the drawn wells; ``model`` decomposition figures; the wells'
+       junctions, which extraction leaves out, placed beside the core in every bench (pending, 'tool:')
+   * - 32
+     - Lock waited a fixed twelve decisions set on an older, smaller replica. The outputs then entered their 1.5% band
+       only 0.12 to 0.47 us before lock at slow, ``lock_to_ready_us`` read 0 for any margin and also when lock never
+       rose, and the wait was not reloaded after a window end.
+     - major
+     - ``enable`` rises at the first reversal after the search, lock waits sixteen decisions counted from there, and
+       the wait is reloaded after a window end. ``powerup`` prints the band time and the margin and fails when lock is
+       low at the end of the run.
+     - ``lock_margin`` (at least 2 us at every corner and shift, 4.51 us at slow, shift 0.5, in the lock note's runs);
+       ``lock_means_ready``; the margin at both extreme crossings in ``make crossings``; the wait checks of the logic
+       bench
+   * - 33
+     - ``enable`` rose at the end of the search even when no crossing was found, so a window that came up after reset
+       turned the outputs on at code 511, at several times their current, for as long as tracking took to walk back.
+     - major
+     - ``enable`` from the first reversal after the search. The port table states that the window must be valid
+       before ``rst_n`` rises.
+     - the logic bench's enable checks (fixed and far crossings); ``make review`` case ``window_after_reset_typical``
+       (outputs under 0.04 uA until tracking found the crossing, peak 1.0015 of final)
+   * - 34
+     - Statements in comments and notes no longer held after the fourth landing: the outputs' filter and sizing
+       comments, the lock note's unnamed run, the crossings note's ready times, the README's "twelve decisions" and
+       peak figure, and ``vg_switch_step_lsb``, which also holds the latch kick and the last search step.
+     - minor
+     - Each corrected or dated with the run that it comes from. ``powerup`` also prints the switch's pull with the code
+       step taken out (``vg_switch_pull_lsb``). ``scripts/datasheet.py`` shows a configuration without a run as "not
+       run yet".
+     - read in full against the runs named; the datasheet regenerated from the clean-clone run
