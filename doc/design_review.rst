@@ -272,4 +272,4 @@ itself.
      - Each corrected or dated with the run that it comes from. ``powerup`` also prints the switch's pull with the code
        step taken out (``vg_switch_pull_lsb``). ``scripts/datasheet.py`` shows a configuration without a run as "not
        run yet".
-     - read in full against the runs named; the datasheet regenerated from the clean-clone run
+     - each listed statement corrected in place; the datasheet and README table regenerated from the clean-clone run
