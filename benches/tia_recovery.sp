@@ -49,7 +49,7 @@ save v(outp) v(outn) v(vg) v(vbp) v(vbpc) v(vbnc) v(xtia.cm) v(cmp)
 * DECISION POINT OF THIS CORNER
 * The settled outputs one and half an LSB either side come from the fine sweep, which follows one
 * solution from below; a fresh operating point there can land on a starved state instead.
-dc Vg 0.05 0.30 0.0005
+dc Vg 0.005 0.30 0.0005
 let diff = v(outp) - v(outn)
 meas dc vcoarse when diff=0 cross=1
 let lo = vcoarse - 0.002
@@ -77,12 +77,12 @@ set curplot = new
 set keep = $curplot
 let vx = $value
 let lsbv = 0.3906e-3
-let starts = vector(8)
-let targets = vector(8)
-let settled = vector(8)
-let strobed = vector(8)
-let vgleft = vector(8)
-let decision = vector(8)
+let starts = vector(10)
+let targets = vector(10)
+let settled = vector(10)
+let strobed = vector(10)
+let vgleft = vector(10)
+let decision = vector(10)
 let shift = vector(4)
 let shift[0] = lsbv
 let shift[1] = -lsbv
@@ -94,8 +94,7 @@ let level[1] = $value1
 let level[2] = $value2
 let level[3] = $value3
 
-* STEPS FROM 16 LSB ON THE OTHER SIDE AND FROM THE FAR END OF THE WINDOW
-let side = vector(8)
+* STEPS FROM 16 LSB ON THE OTHER SIDE, FROM THE FAR END OF THE WINDOW AND ACROSS ONE TRACKING STEP
 let k = 0
 while k < 8
   let n = k - 4*floor(k/4)
@@ -109,8 +108,14 @@ let starts[4] = 0.005
 let starts[5] = 0.205
 let starts[6] = 0.005
 let starts[7] = 0.205
+let targets[8] = vx + lsbv/2
+let settled[8] = level[2]
+let starts[8] = vx - lsbv/2
+let targets[9] = vx - lsbv/2
+let settled[9] = level[3]
+let starts[9] = vx + lsbv/2
 let k = 0
-while k < 8
+while k < 10
   let a = starts[k]
   let b = targets[k]
   alter @Vg[pwl] = [ 0 $&a 2u $&a 2.002u $&b 3u $&b ]
@@ -135,6 +140,7 @@ let residue = abs(strobed - settled)/(lsb_mv/1000)
 let vg_cross_mv = vx*1000
 let residue_lsb = max(residue[0], residue[1])
 let residue_window_lsb = max(residue[4], residue[5])
+let residue_track_lsb = max(residue[8], residue[9])
 let half_lsb_mv = min(strobed[2], -strobed[3])*1000
 let half_lsb_window_mv = min(strobed[6], -strobed[7])*1000
 let vg_left_lsb = max(abs(vgleft[0]), abs(vgleft[1]))
@@ -157,7 +163,7 @@ let tau_output_ns = 1e9/(2*pi*$corner)
 let transresistance_mohm = 10^($low/20)/1e6
 
 print tau_output_ns transresistance_mohm
-print vg_cross_mv lsb_mv residue_lsb half_lsb_mv residue_window_lsb half_lsb_window_mv vg_left_lsb vg_left_window_lsb wrong_decisions
+print vg_cross_mv lsb_mv residue_lsb half_lsb_mv residue_window_lsb residue_track_lsb half_lsb_window_mv vg_left_lsb vg_left_window_lsb wrong_decisions
 print starts targets strobed settled vgleft decision
 .endc
 .end
