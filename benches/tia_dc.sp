@@ -35,13 +35,14 @@ Ccmp cmp 0 10f
 
 .options method=gear reltol=1e-4
 .control
-save v(outp) v(outn) v(sb) v(da) v(db) v(vbp) v(vbpc) v(vbnc) v(xtia.cm) i(Vma) i(Vmb) i(Vtia) i(Vbias)
+save v(outp) v(outn) v(xtia.stagep) v(xtia.stagen) v(sb) v(da) v(db) v(vbp) v(vbpc) v(vbnc) v(xtia.cm) i(Vma) i(Vmb) i(Vtia) i(Vbias)
 dc Vg 0.0 0.25 0.0005
 let diff = v(outp) - v(outn)
 let ia = i(Vma)
 let ib = i(Vmb)
 let gm = deriv(ia)
-let cm = (v(outp) + v(outn))/2
+let cm = (v(xtia.stagep) + v(xtia.stagen))/2
+let latchcm = (v(outp) + v(outn))/2
 meas dc vcross when diff=0 cross=1
 meas dc iacross find ia at=vcross
 meas dc gmcross find gm at=vcross
@@ -61,6 +62,9 @@ meas dc cmlo find cm at=0.005
 meas dc cmhi find cm at=0.205
 meas dc cmmax max cm from=0.005 to=0.205
 meas dc cmmin min cm from=0.005 to=0.205
+meas dc latchcmcross find latchcm at=vcross
+meas dc latchcmmax max latchcm from=0.005 to=0.205
+meas dc latchcmmin min latchcm from=0.005 to=0.205
 let vg_cross_mv = vcross*1000
 let ia_ua = iacross*1e6
 let gmr = gmcross*sbcross/ibcross
@@ -78,7 +82,10 @@ let cm_lo_v = cmlo
 let cm_hi_v = cmhi
 let cm_min_v = cmmin
 let cm_max_v = cmmax
-print vg_cross_mv ia_ua gmr cm_v da_v db_v vbp_v vbpc_v vbnc_v idd_tia_ua idd_bias_ua diff_lo_mv diff_hi_mv cm_lo_v cm_hi_v cm_min_v cm_max_v
+let latch_cm_v = latchcmcross
+let latch_cm_min_v = latchcmmin
+let latch_cm_max_v = latchcmmax
+print vg_cross_mv ia_ua gmr cm_v da_v db_v vbp_v vbpc_v vbnc_v idd_tia_ua idd_bias_ua diff_lo_mv diff_hi_mv cm_lo_v cm_hi_v cm_min_v cm_max_v latch_cm_v latch_cm_min_v latch_cm_max_v
 wrdata tia_dc.txt diff cm v(da) v(db) ia ib v(vbp) v(vbpc) v(vbnc)
 
 * HEADROOM AT THE DECISION POINT
@@ -87,7 +94,8 @@ op
 let src_margin_mv = (abs(@n.xtia.xsources.xmpa.nsg13_lv_pmos[vds]) - @n.xtia.xsources.xmpa.nsg13_lv_pmos[vdss])*1000
 let cascode_margin_mv = (abs(@n.xtia.xmca.nsg13_lv_pmos[vds]) - @n.xtia.xmca.nsg13_lv_pmos[vdss])*1000
 let core_margin_mv = (@n.xcore.xma.nsg13_lv_nmos[vds] - @n.xcore.xma.nsg13_lv_nmos[vdss])*1000
-let load_margin_mv = (v(outn) - @n.xtia.xloads.xmla1.nsg13_lv_nmos[vdss] - @n.xtia.xloads.xmla2.nsg13_lv_nmos[vds])*1000
-print src_margin_mv cascode_margin_mv core_margin_mv load_margin_mv
+let load_margin_mv = (v(xtia.stagen) - @n.xtia.xloads.xmla1.nsg13_lv_nmos[vdss] - @n.xtia.xloads.xmla2.nsg13_lv_nmos[vds])*1000
+let buffer_tail_margin_mv = (abs(@n.xtia.xmbt.nsg13_lv_pmos[vds]) - @n.xtia.xmbt.nsg13_lv_pmos[vdss])*1000
+print src_margin_mv cascode_margin_mv core_margin_mv load_margin_mv buffer_tail_margin_mv
 .endc
 .end

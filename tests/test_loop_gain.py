@@ -132,13 +132,13 @@ def test_copy_splits_the_named_terminals_only():
     netlist = (ROOT / "design/enkib_tia.spice").read_text()
     copy = stability.broken_copy(netlist, stability.LOOPS[:1], "enkib_tia_cm")
     assert copy.startswith(".subckt enkib_tia_cm vdd vss da db vbp vbpc vbnc outp outn cm cm_loop\n")
-    assert "XLOADS outn outp cm_loop vss enkib_tia_loads" in copy
+    assert "XLOADS stagen stagep cm_loop vss enkib_tia_loads" in copy
     assert "XMKP3 clampp2 vbnc cm vss" in copy
     assert copy.rstrip().endswith(".ends enkib_tia_cm")
 
 
 def test_copy_fails_when_the_terminal_holds_another_net():
-    netlist = (ROOT / "design/enkib_tia.spice").read_text().replace("XLOADS outn outp cm vss", "XLOADS outn outp vbnc vss")
+    netlist = (ROOT / "design/enkib_tia.spice").read_text().replace("XLOADS stagen stagep cm vss", "XLOADS stagen stagep vbnc vss")
     with pytest.raises(measure.MeasureError, match="not cm"):
         stability.broken_copy(netlist, stability.LOOPS[:1], "enkib_tia_cm")
 
