@@ -39,8 +39,8 @@ XMBT buftail vbp vdd vdd sg13_lv_pmos w=5u l=9u ng=1 as=1.7p ad=1.7p ps=10.68u p
 XMBP outn stagep buftail vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMBN outp stagen buftail vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * loads long enough to put the latch input near 0.3 V
-XMBLP outp outp vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBLN outn outn vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBLP outp outp vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMBLN outn outn vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * WIRE LOADS
 XCWSP stagep vss cparasitic c=5f
