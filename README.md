@@ -72,9 +72,10 @@ VG, lock and the four outputs of `powerup` at typical, window shift 0, from the 
 Rows that are measured and not met, and checks left out with their reason, stand in `signoff/pending`, which CI
 prints: the stretch bound of gm·R, the TIA's recovery budget, and the chip density rules that the controller's flow
 leaves out of its violations. The TIA's own transient bench misses
-its recovery budget from a saturated start. Its measured cause is the clamp's transresistance on the latch input, one
-pole of 211 ns at slow (doc/notes/tia-recovery.md). It costs a wrong bit-5 trial and a three-code tracking cycle at
-typical, but every locked row is met with it.
+its recovery budget from a saturated start 16 LSB away, with 0.52 LSB left at the strobe at slow and 0.76 LSB at fast,
+1.08 V. A buffer keeps the latch input off the clamp, so one tracking step leaves less than 0.01 LSB of the last
+decision and the loop tracks two codes at every window shift at typical. What is left after a large step comes from
+the bias (doc/notes/tia-recovery.md).
 
 ## Drawn cells
 
