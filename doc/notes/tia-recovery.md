@@ -124,7 +124,9 @@ the weak-inversion core. "Before" is the comparator without the buffer, run with
 | `vg_left_lsb`, from 16 LSB | 0.23 | 0.96 | 0.04 | 0.04 | |
 | wrong latch decisions of 10 | 6 | 4 | 3 | 2 | 0 |
 
-Every decision from 16 LSB and from the tracking step is now right. The four wrong decisions at slow and the two at
+At typical (`--corner typical`) the same bench gives `residue_lsb` 0.80 before and 0.68 after, `residue_track_lsb`
+0.102 and 0.032, and 6 and 4 wrong decisions of 10. Every decision from 16 LSB and from the tracking step is now
+right at all three corners. The four wrong decisions at slow and the two at
 fast all come from the ends of the window.
 
 The tracking step separates memory from the rest. Memory reads low after a start below the crossing and high after
@@ -191,7 +193,8 @@ not found, so another change to the buffer can bring the failure back.
   `idd_tia_ua`), 0.33 uA over its 20 uA budget. The bias is unchanged at 6.90 uA.
 - Stability at slow (`python3 -m enkib.stability --corner slow`): the `cm` loop's margin rose from 52.5 to 69.3
   degrees now that the latch no longer loads the clamp, and the `bias` loop's fell from 73.5 to 66.2 degrees. The
-  buffer closes no loop of its own.
+  worst loop is now `bias` at every corner: 64.7 degrees at typical and 66.2 at fast (`--corner typical` and
+  `--corner fast`, not run before the change). The buffer closes no loop of its own.
 - Headroom at slow: the buffer's tail keeps 44 mV of saturation margin (`buffer_tail_margin_mv`), 183 mV at typical.
 - Offset: the pair (6 um2 a device) and its loads (18 um2) give about 0.9 mV each by the kit's constants, about
   1.1 mV of sigma at the buffer input with the loads divided by the gain. This is a hand estimate, not a run. On
