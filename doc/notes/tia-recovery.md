@@ -174,6 +174,10 @@ held by ideal sources at their settled values, run on an earlier cut of the buff
   cause to be the cascodes leaving saturation while one side of the first stage sits clamped near 0.6 V, and the
   drain swing reaching VG through the core's gate-drain capacitance. This is a guess from the waveforms.
 
+- A scratch copy of the bias with XMRP and XMPD twice as wide, which doubles the current of the `vbp` diode and
+  costs about 6 uA, gave `residue_lsb` 0.69 at fast and 0.43 at slow, with VG left 3.8 LSB at slow behind the
+  larger gate of XMRP. A faster `vbp` bought with current does not reach the budget.
+
 Both causes sit in the bias and the first stage's large-signal range, not at the latch, and the buffer removes
 neither. The next step is a bias whose `vbp` follows VG within a few tens of nanoseconds, or a load gate that is
 not charged through the clamp.
