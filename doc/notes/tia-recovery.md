@@ -126,8 +126,7 @@ the weak-inversion core. "Before" is the comparator without the buffer, run with
 
 At typical (`--corner typical`) the same bench gives `residue_lsb` 0.80 before and 0.68 after, `residue_track_lsb`
 0.102 and 0.032, and 6 and 4 wrong decisions of 10. Every decision from 16 LSB and from the tracking step is now
-right at all three corners. The four wrong decisions at slow and the two at
-fast all come from the ends of the window.
+right at all three corners, and the remaining wrong decisions all come from the ends of the window.
 
 The tracking step separates memory from the rest. Memory reads low after a start below the crossing and high after
 a start above it, so it is half the difference of the two errors. What the two errors share is an offset of the
@@ -173,7 +172,6 @@ held by ideal sources at their settled values, run on an earlier cut of the buff
   `db` rose by 100 to 140 mV and came back over about 700 ns, and `vbpc` swung between 134 and 176 mV. We take the
   cause to be the cascodes leaving saturation while one side of the first stage sits clamped near 0.6 V, and the
   drain swing reaching VG through the core's gate-drain capacitance. This is a guess from the waveforms.
-
 - A scratch copy of the bias with XMRP and XMPD twice as wide, which doubles the current of the `vbp` diode and
   costs about 6 uA, gave `residue_lsb` 0.69 at fast and 0.43 at slow, with VG left 3.8 LSB at slow behind the
   larger gate of XMRP. A faster `vbp` bought with current does not reach the budget.
