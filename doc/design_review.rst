@@ -273,3 +273,12 @@ itself.
        step taken out (``vg_switch_pull_lsb``). ``scripts/datasheet.py`` shows a configuration without a run as "not
        run yet".
      - each listed statement corrected in place; the datasheet and README table regenerated from the clean-clone run
+   * - 35
+     - The TIA's output held the last decision (first review, findings 15 and 19): the clamp's 1 MOhm a side on the
+       latch input made one pole of 211 ns at slow, and tracking visited three codes at typical, window shift 0.5,
+       with 0.70% ripple.
+     - major
+     - A PMOS pair with diode loads, on a 1.2 uA tail from ``vbp``, between the clamp and the latch, so the clamp no
+       longer carries the latch's capacitance. The output pole fell to 98 ns at slow. Supply rose by 1.25 uA.
+     - ``tia_recovery`` (one tracking step, ``residue_track_lsb``; the saturated start stays pending); ``powerup``
+       ``tracking_codes`` and ripple at every shift; the stability bench
