@@ -23,7 +23,7 @@ xbias vddc 0 vgc vbp vbpc vbnc enkib_bias
 * started near the answer, as in the outputs bench, because Newton diverges in the self-biased cascodes
 .nodeset v(xout.vpm)={vdd-0.38} v(xout.vpc)={vdd-0.46} v(xout.pa0)={vdd-0.1} v(xout.pa1)={vdd-0.1}
 .nodeset v(xout.nq0)={vdd-0.1} v(xout.nq1)={vdd-0.1}
-.nodeset v(xout.vgn)=0.29 v(xout.vcn)=0.35 v(xout.na0)=0.14 v(xout.ns0)=0.15 v(xout.ns1)=0.15
+.nodeset v(xout.vgn)=0.41 v(xout.vcn)=0.38 v(xout.na0)=0.2 v(xout.ns0)=0.2 v(xout.ns1)=0.2
 .options reltol=1e-4
 vsupply vdd 0 {vdd}
 vgate gate 0 0.15
@@ -42,7 +42,7 @@ vsrc1 isrc1 0 {vdd/2}
 * DECISION POINT
 * Each sample finds its own crossing, so the core's and the comparator's offsets move VG and I_A together and
 * drop out of the ratio. The ratio keeps the replica's mismatch against MA.
-dc vcore 0.05 0.30 0.5m
+dc vcore 0 0.25 0.5m
 let decision = v(outp) - v(outn)
 meas dc vg_cross when decision=0 cross=1
 set vg_cross = "$&vg_cross"

@@ -25,7 +25,7 @@ xbias vddc 0 vgc vbp vbpc vbnc enkib_bias
 * trips the rppd body check, so every operating point starts near the answer
 .nodeset v(xout.vpm)={vdd-0.38} v(xout.vpc)={vdd-0.46} v(xout.pa0)={vdd-0.1} v(xout.pa1)={vdd-0.1}
 .nodeset v(xout.nq0)={vdd-0.1} v(xout.nq1)={vdd-0.1}
-.nodeset v(xout.vgn)=0.29 v(xout.vcn)=0.35 v(xout.na0)=0.14 v(xout.ns0)=0.15 v(xout.ns1)=0.15
+.nodeset v(xout.vgn)=0.41 v(xout.vcn)=0.38 v(xout.na0)=0.2 v(xout.ns0)=0.2 v(xout.ns1)=0.2
 .options reltol=1e-4
 vsupply vdd 0 {vdd}
 vgate gate 0 0.15
@@ -47,7 +47,7 @@ rsrc1 isrc1 dsrc1 100
 
 .control
 * DECISION POINT
-dc vcore 0.05 0.30 0.5m
+dc vcore 0 0.25 0.5m
 let decision = v(outp) - v(outn)
 meas dc vg_cross when decision=0 cross=1
 meas dc ia_cross find i(vma) when decision=0 cross=1

@@ -91,7 +91,7 @@ HSRC0 hsrc0 0 VSRC0 1
 HSRC1 hsrc1 0 VSRC1 1
 .nodeset v(xout.vpm)={{vdd-0.38}} v(xout.vpc)={{vdd-0.46}} v(xout.pa0)={{vdd-0.1}} v(xout.pa1)={{vdd-0.1}}
 .nodeset v(xout.nq0)={{vdd-0.1}} v(xout.nq1)={{vdd-0.1}}
-.nodeset v(xout.vgn)=0.29 v(xout.vcn)=0.35 v(xout.na0)=0.14 v(xout.ns0)=0.15 v(xout.ns1)=0.15
+.nodeset v(xout.vgn)=0.41 v(xout.vcn)=0.38 v(xout.na0)=0.2 v(xout.ns0)=0.2 v(xout.ns1)=0.2
 .options reltol=1e-4
 .control
 op
