@@ -92,7 +92,8 @@ XRDAC setpoint dac 0 rppd w=7u l=112u b=0
 XFILTER dac vg 0 enkib_filter
 
 * BLOCKS
-XCORE vg da db sb 0 enkib_core
+XCORE vg da db sb 0 vdd enkib_core
+XWELLS sb 0 vdd enkib_core_wells
 XTIA vdd 0 da db vbp vbpc vbnc outp outn cm_cm cm_cm_loop enkib_tia_cm
 XBIAS vdd 0 vg vbp vbpc vbnc bias_rep bias_rep_loop enkib_bias_amp
 XLATCH vdd 0 outp outn clk cmp enkib_latch
@@ -122,8 +123,8 @@ RSRC1 drain isrc1 100
 * The self-biased references diverge from an all-zero start, so their nets start near the answer.
 .nodeset v(source_ref_vpm)={{vdd-0.38}} v(source_ref_vpm_return)={{vdd-0.38}} v(xout.vpc)={{vdd-0.46}}
 .nodeset v(xout.pa0)={{vdd-0.1}} v(xout.pa1)={{vdd-0.1}} v(xout.nq0)={{vdd-0.1}} v(xout.nq1)={{vdd-0.1}}
-.nodeset v(sink_ref_vgn)=0.29 v(sink_ref_vgn_return)=0.29 v(xout.vcn)=0.35 v(xout.na0)=0.14
-.nodeset v(xout.ns0)=0.15 v(xout.ns1)=0.15
+.nodeset v(sink_ref_vgn)=0.41 v(sink_ref_vgn_return)=0.41 v(xout.vcn)=0.38 v(xout.na0)=0.2
+.nodeset v(xout.ns0)=0.2 v(xout.ns1)=0.2
 .nodeset v(da)={{vdd-0.4}} v(db)={{vdd-0.4}} v(outp)=0.38 v(outn)=0.38 v(sb)=0.05
 .nodeset v(vbp)={{vdd-0.57}} v(vbpc)={{vdd-0.8}} v(vbnc)=0.81
 
