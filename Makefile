@@ -4,7 +4,7 @@ LIBERTY  := $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELLS := $(KIT)/spice/sg13g2_stdcell.spice
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cosim ctrl logic flow gds rules picture sim decks test signoff crossings review dnl spread mismatch datasheet clean
+.PHONY: all cosim ctrl logic flow gds rules picture sim decks test signoff crossings review dnl spread spread-budget mismatch datasheet clean
 
 all: cosim ctrl gds
 
@@ -89,6 +89,11 @@ dnl:
 # OUTPUT SPREAD OVER MISMATCH AT SLOW, OUTSIDE CI
 spread:
 	$(PYTHON) scripts/spread.py --jobs 2
+
+# SHARE OF EACH REFERENCE STAGE IN THE OUTPUT SPREAD, OUTSIDE CI
+spread-budget:
+	$(PYTHON) scripts/spread_budget.py --corner typical
+	$(PYTHON) scripts/spread_budget.py --corner slow
 
 # GM*R OVER 200 MISMATCH SAMPLES AT SLOW, OUTSIDE CI
 mismatch: all

@@ -116,7 +116,8 @@ Icarus and `make flow` takes it through the stock OpenROAD flow; `signoff run` c
 bench at the crossings of the specification's ranges (slow and cold with the low resistor, fast and hot at 1.08 V with
 the high resistor) and `crossover` over every supply and temperature with the passives against the transistors,
 `make review` runs the whole-circuit cases of the design review, `make dnl` sweeps the window's source
-resistance, and `make spread` runs the outputs over 100 mismatch samples at slow. `make datasheet` writes the
+resistance, `make spread` runs the outputs over 100 mismatch samples at slow, and `make spread-budget` gives each
+reference stage's share of the output spread, with mismatch on one group of devices at a time. `make datasheet` writes the
 generated parts of `doc/datasheet.md` and the results table above from `build/signoff` of the last `make test`
 (`make datasheet COMMIT=...` stamps the commit that made the run).
 
@@ -151,7 +152,7 @@ DNL of the DAC against the source resistance of both window references, with mis
 | `benches/` | plain ngspice decks: `dac.sp`, `dac_dnl.sp`, `outputs.sp`, `latch.sp`, `tia_recovery.sp`, `tia_dc.sp`, and `window.spice` with the DAC window; the controller's Icarus testbenches `enkib_ctrl_tb.sv` and `enkib_ctrl_reset_tb.sv` with the reference model `enkib_ctrl_model.sv` |
 | `flow/` | configuration, constraints and timing script of the controller's stock OpenROAD flow (`scripts/flow.py`) |
 | `enkib/` | command benches (`crossover`, `powerup`, `supply`, `stability`, `core`, `logic`, and `review` for the review's whole-circuit cases) and the measurement code `measure.py` |
-| `scripts/` | controller synthesis (`synth_ctrl.ys`), its SPICE netlist writer, the power-up and layout plots, the crossings and review runs, the DNL sweep, the output spread, the deck runner (`decks.py`), the controller's flow (`flow.py`), the datasheet writer (`datasheet.py`) and its curves (`curves.py`) |
+| `scripts/` | controller synthesis (`synth_ctrl.ys`), its SPICE netlist writer, the power-up and layout plots, the crossings and review runs, the DNL sweep, the output spread and its stage budget, the deck runner (`decks.py`), the controller's flow (`flow.py`), the datasheet writer (`datasheet.py`) and its curves (`curves.py`) |
 | `tests/` | tests of the measurement code and the rule check, test cases under `tests/cases/`, planted faults under `tests/faults/` |
 | `signoff/` | `enkib.toml`, `enkib_core.toml` for the drawn cells, the locked limits files and `pending` |
 | `doc/` | datasheet, design review table and design notes |
