@@ -7,3 +7,8 @@ The sourcing and sinking references are self-biased cascodes: the replica's curr
 - `.nodeset` on the internal nodes of the block, near the typical solution (the PMOS nodes written against `{vdd}`), made every operating point of `benches/outputs.sp` converge directly while the bench held only the core besides the outputs. The first VG of the outputs is set to 0.15 V, in the middle of the window, for the same reason.
 
 The current core, comparator and bias in the same deck still need gmin stepping, with or without nodesets on their port nets. The results do not depend on the route. The nodesets on the port nets of those blocks took away the vmax warnings that their resistors printed while the direct solve failed (`python3 -m enkib.sim benches/outputs.sp --corner slow --vdd 1.08`: 30 warnings before, none after).
+
+With the sink cascodes on a bias of their own and XRN gone, the nodesets moved to the new operating point (vgn
+0.41 V, vcn 0.38 V, mains' drains 0.2 V) in the outputs, spread, stability and model decks. Every operating point of
+`benches/outputs.sp` at typical, slow and fast, at 1.08 V, at typical 105 C and at ff, 1.08 V, 105 C, res wcs
+converged (2026-12-24).

@@ -7,3 +7,46 @@ The sinking mirrors take their gate vgn from a reference branch whose cascode XM
 - 4/2 um mains (W/L = 2, moderate inversion) with XRN at 55 um (about 29 kOhm) put the mains near 0.16 V at typical and 0.21 V at fast, and kept XMNC0 conducting. Doubling the output cascodes to 200/2 um took the knee from 231 to 215 mV at typical 1.2 V and from 257 to 251 mV at fast 1.08 V.
 
 The outputs bench now gives compliance_pct = 0.28, 0.29 and 0.27 % at typical, slow and fast, all at 1.08 V, and 0.39 % at typical 1.2 V. The sink knee is 206 mV at typical 1.08 V, 215 mV at typical 1.2 V, 193 mV at slow and 251 mV at fast 1.08 V (`headroom_snk0_mv` of `benches/outputs.sp`). At ff 105 C, XMNC0 still runs with about 40 mV, which costs about 2 % of mirror ratio against the sourcing side.
+
+## Cascode bias of its own
+
+With XRN between vcn and vgn, one resistor set both the sink cascodes' gate and the room left to XMNC0, and no value
+served both at fast. At ff, 1.08 V, 105 C XMNC0 kept 37 mV, the reference mains sat 33 mV below the sink mains, and
+the sinks carried 3.3 % more than 2 I_A (the larger references of the spread note). XRN is gone. vcn now comes from a
+quarter PMOS unit (0.1 I_A) into a diode of two 1.5/8 um NMOS in series, and XMNC0 is sized for the sink cascodes'
+current density, so the reference mains and the sink mains sit at the same drain voltage under one gate vcn. The
+mains are two 4/8 um devices in series (W/L = 1/4), in strong inversion, which lifts vgn to about 0.41 V and leaves
+XMNC0 room at every corner.
+
+Operating points from a probe copy of `benches/outputs.sp` with the reference nodes printed, run with
+`python3 -m enkib.sim` at each point on 2026-12-24:
+
+| Point | vgn (V) | vcn (V) | reference mains' drain (V) | sink mains' drain (V) | vgn less reference drain (mV) |
+|---|---|---|---|---|---|
+| typical, 1.2 V | 0.410 | 0.383 | 0.201 | 0.206 | 209 |
+| slow (ss, 1.08 V, 0 C) | 0.427 | 0.408 | 0.175 | 0.177 | 253 |
+| fast (ff, 1.32 V, 105 C) | 0.422 | 0.373 | 0.273 | 0.280 | 150 |
+| ff, 1.08 V, 105 C | 0.422 | 0.372 | 0.272 | 0.276 | 150 |
+| typical, 1.2 V, 105 C | 0.440 | 0.395 | 0.265 | 0.270 | 175 |
+| ff, 1.08 V, 105 C, res wcs | 0.388 | 0.343 | 0.254 | 0.259 | 134 |
+
+XMNC0 needs about 4 U_T, 130 mV at 105 C, and has at least 134 mV. The two drains are within 8 mV of each other.
+
+## Headroom against the budget
+
+The sink knee, where the current has fallen 1 % from its mid-rail value (`headroom_snk0_mv`), is 257 mV at typical
+1.08 V and 332 mV at ff, 1.08 V, 105 C, against the budget of 0.22 and 0.3 V across main and cascode. The compliance
+row itself is met, because the drain 0.4 V from the rail is still above the knee (figures in the spread budget note).
+The strong-inversion mains have a soft knee, and they need about 0.2 V at typical and 0.27 V at fast to be saturated.
+
+Two other settings were run with the same probe and not kept:
+
+- Mains of two 8/8 um devices (W/L = 1/2) with the same vcn bias put the knee at 206 mV at typical 1.08 V and 274 mV
+  at fast 1.08 V, within the budget, and compliance_pct fell to 0.12 %. vgn fell to 0.307 V at fast 1.08 V, though,
+  which left XMNC0 50 mV and the two drains 19 mV apart.
+- A wider vcn diode (2.2/8 um where 1.5/8 um was meant, with 0.2 I_A) lowered the mains' drains by about 35 mV. The
+  mains left saturation, the knee rose to 351 mV at typical 1.08 V and compliance_pct rose to 0.72 %.
+
+So the mains' drain voltage cannot fall much below its present value without the mains leaving saturation, and a
+lower-overdrive main that meets the knee budget leaves XMNC0 too little room at fast. We kept the saturated pair and
+list the knee budget as missed.

@@ -55,14 +55,55 @@ The sinks' spread fell by about half and the sources' by about a third, but no o
 
 `output_ratio` misses at fast, before and after the change (2.60 % and 3.30 %), and only the sinks are off. A probe of the operating point (a copy of the outputs deck with the reference nodes printed, `python3 -m enkib.sim build/probe/outputs_probe.sp --corner fast`) shows the cause. At fast the sink mains' gate vgn is 193 mV, and the reference cascode XMNC0 is left with 37 mV from vgn to na0, so it is not saturated. The reference mains then sit at 156 mV of drain voltage against 189 mV under the sink cascodes, and the sink units carry more than the reference. At typical the gap is 9 mV (129 against 138 mV). The replica drain is not the cause, since the sources are within 0.7 % at every corner.
 
-XRN at 9 um in place of 14 um gave XMNC0 52 mV and still left 24 mV between the drains at fast, so it was not kept. With moderate-inversion mains near 0.19 V of gate at ff 105 C, one self-biased cascode cannot saturate both the cascode and its mains. A separate bias for the sink cascodes' gate, or mains at a higher gate voltage, is the fix we expect; neither was tried.
-
-## Planted fault
-
-`tests/faults/sink_unit_missing.patch` leaves out one unit of `isnk1`. On a scratch copy of the worktree it gave `ratio_error_pct` = 18.29 % at typical, 18.33 % at slow and 16.99 % at fast (`signoff sim signoff/enkib.toml outputs --corner typical`, and so on), so `output_ratio` catches it at every corner. At fast the unfaulted design misses the row as well.
+XRN at 9 um in place of 14 um gave XMNC0 52 mV and still left 24 mV between the drains at fast, so it was not kept. With moderate-inversion mains near 0.19 V of gate at ff 105 C, one self-biased cascode cannot saturate both the cascode and its mains. A separate bias for the sink cascodes' gate, or mains at a higher gate voltage, is the fix we expect. Both are now
+in the design (the headroom note).
 
 ## Loops and supply after the change
 
 `signoff sim signoff/enkib.toml stability --corner slow` (2026-12-24) gives 90.3 deg of phase margin on the sourcing reference's loop and 94.3 deg on the sinking one (unity gain at 6.28 and 4.94 MHz), and the row's worst loop is still the TIA's common mode at 55.4 deg.
 
 `signoff sim signoff/enkib.toml supply --corner typical` (2026-12-24) gives `idd_ua` = 44.35 uA against the limit of 90 uA, with the larger reference branches in it. The supply bench was not run on the first cut in this series, so the change in supply current is not measured here. By the outputs bench's `reference_ua` it is about 12 uA.
+
+## Back toward 8 uA with the weak-inversion core
+
+The core's unit device is now 100/2 um, and the references were cut back to 1.7 I_A: a replica XMR of 0.8 I_A at MA's
+L, two 40/2 um PMOS units each for XMP0 and the hop XMP1, sink mains of two 4/8 um devices in series, and a sink
+cascode bias of its own at 0.1 I_A in place of XRN. The stage budget of the spread is in its own note.
+
+Runs on 2026-12-24 (`signoff sim signoff/enkib.toml outputs --schematic --corner typical,slow,fast`; the last two
+rows from a probe copy of the outputs deck, `python3 -m enkib.sim ... --corner typical --temp 105` and `--corner fast
+--vdd 1.08 --res wcs`):
+
+| Point | I_A (uA) | ratio_isnk0 | ratio_isrc0 | ratio_error_pct | compliance_pct | reference_ua |
+|---|---|---|---|---|---|---|
+| typical | 4.874 | 1.0059 | 1.0011 | 0.593 | 0.337 at 1.08 V | 8.34 |
+| slow | 4.011 | 1.0044 | 1.0011 | 0.443 | 0.359 | 6.86 |
+| fast | 6.861 | 1.0060 | 1.0013 | 0.604 | 0.401 at 1.08 V | 11.75 |
+| typical, 105 C | 6.141 | 1.0054 | 1.0012 | 0.542 | | 10.49 |
+| ff, 1.08 V, 105 C, res wcs | 5.551 | 1.0010 | 0.9982 | 0.178 | 0.367 | 9.48 |
+
+Each output pair is equal without mismatch, so isnk1 and isrc1 read as isnk0 and isrc0. `output_ratio` and the
+compliance row are met at every point. The spread over 40 samples (`signoff sim signoff/enkib.toml output_spread
+--schematic --corner slow,typical --samples 40`) is 1.88, 1.93, 1.68 and 1.72 % at slow and 1.70, 1.74, 1.52 and
+1.55 % at typical for isnk0, isnk1, isrc0 and isrc1. The budget puts the expected figure at 1.54 and 1.45 % at slow.
+
+`signoff sim` cannot extract the drawn core at this commit ("the port vdd has no label on a drawn shape of the top
+cell"), so every figure here is on the schematic core.
+
+## Planted fault
+
+`tests/faults/sink_unit_missing.patch` leaves out the fifth stacked unit of `isnk1` (XMS1E1 over XMS1E2). On a scratch
+copy of the worktree with the patch applied, `signoff sim signoff/enkib.toml outputs --schematic --corner
+typical,slow,fast` (2026-12-24) gave `ratio_isnk1` = 0.808 and `ratio_error_pct` = 19.16 % at typical, 19.25 % at slow
+and 19.10 % at fast, so `output_ratio` catches it at every corner, and the unfaulted design meets the row at each.
+
+## Loops and supply
+
+`python3 -m enkib.stability --corner slow` and `--corner fast` (2026-12-24) give 89.7 and 89.7 deg on the sourcing
+reference's loop (unity gain at 1.89 and 2.08 MHz) and 86.5 and 86.4 deg on the sinking one (0.75 and 0.67 MHz). The
+worst loop of the bench is the TIA's common mode at 52.5 deg (slow) and 57.1 deg (fast).
+
+`python3 -m enkib.supply --corner typical` (2026-12-24) gives `idd_ua` = 35.69 uA, against 44.35 uA before the core
+and the references changed. `python3 -m enkib.powerup --corner typical` (window shift 0, same day) gives ready and
+lock at 40.0 us, enable at 27.0 us, ripple 0.294 %, `gmr_error_pct` -0.022 % and outputs of 9.82 uA (sinks) and
+9.77 uA (sources).
