@@ -42,23 +42,23 @@ XCF vgf vss cap_cmim w=63.2u l=63.2u
 * REPLICA
 * four of MA's 20 um fingers at its L, so 0.8 I_A
 * MA's current moves by about 0.05 % per mV of its drain voltage, so the replica drain is left on vpc, which XRP
-* places within 10 mV of the core's drains as the comparator holds them, rather than cascoded to a fixed level
+* places within 6 mV of the core's drains as the comparator holds them, rather than cascoded to a fixed level
 XMR vpc vgf vss vss sg13_lv_nmos w=80u l=2u ng=4 as=19.4p ad=17.6p ps=90u pd=80u
 
 * SOURCING REFERENCE
 * two units as in the outputs, so five output units give 2 I_A from the replica's 0.8 I_A
-* 10 um fingers in weak inversion keep the diode voltage low, and L = 2 um buys area against the PMOS VT spread
-XMP0A pa0 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMP0B pa0 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* 10 um fingers keep the diode voltage low, and L = 4 um buys gate area against the PMOS VT spread at no current
+XMP0A pa0 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMP0B pa0 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMPC0 vpm vpc pa0 vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=17.2p ad=15.2p ps=94.96u pd=83.2u
-* about 17 kOhm, 66 mV at typical
-XRP vpm vpc vss rppd w=0.5u l=33u b=0
+* about 8.8 kOhm, 34 mV at typical
+XRP vpm vpc vss rppd w=0.5u l=17u b=0
 
 * SINKING REFERENCE
 * The hop copies the replica's 0.8 I_A into a cascoded diode. XMNC0 runs at the sink cascodes' current density, so
 * with a common gate vcn the reference mains and the sink mains sit at the same drain voltage.
-XMP1A pa1 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMP1B pa1 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMP1A pa1 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMP1B pa1 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMPC1 vgn vpc pa1 vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=17.2p ad=15.2p ps=94.96u pd=83.2u
 * Each main is two 4/8 um devices in series (W/L = 1/4, 64 um2). In strong inversion vgn stays 130 mV or more above
 * the mains' drains at ff 105 C, where XMNC0 needs about 4 U_T, and a gm/I near 8 /V keeps their share of the spread
@@ -72,7 +72,7 @@ XMN0B2 ma0 vgn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * SINK CASCODE BIAS
 * A quarter PMOS unit, 0.1 I_A, into a diode of two 1.5/8 um devices in series. vcn less a cascode's VGS puts the
 * mains' drains at 0.18 V (slow) to 0.28 V (fast). Only the drain voltage depends on it, so this branch need not match.
-XMPB vcn vpm vdd vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMPB vcn vpm vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMNB1 vcn vcn mb vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNB2 mb vcn vss vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
@@ -105,19 +105,19 @@ XMSC1 isnk1 vcn ns1 vss sg13_lv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u p
 
 * SOURCE 0
 * five units per output for 2 I_A
-XMQ0A nq0 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMQ0B nq0 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMQ0C nq0 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMQ0D nq0 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMQ0E nq0 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ0A nq0 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ0B nq0 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ0C nq0 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ0D nq0 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ0E nq0 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMQC0 isrc0 vpc nq0 vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
 * SOURCE 1
-XMQ1A nq1 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMQ1B nq1 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMQ1C nq1 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMQ1D nq1 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMQ1E nq1 vpm vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ1A nq1 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ1B nq1 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ1C nq1 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ1D nq1 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMQ1E nq1 vpm vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMQC1 isrc1 vpc nq1 vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
 * WIRE LOADS

@@ -23,23 +23,23 @@ Operating points from a probe copy of `benches/outputs.sp` with the reference no
 
 | Point | vgn (V) | vcn (V) | reference mains' drain (V) | sink mains' drain (V) | vgn less reference drain (mV) |
 |---|---|---|---|---|---|
-| typical, 1.2 V | 0.410 | 0.383 | 0.201 | 0.206 | 209 |
-| slow (ss, 1.08 V, 0 C) | 0.427 | 0.408 | 0.175 | 0.177 | 253 |
-| fast (ff, 1.32 V, 105 C) | 0.422 | 0.373 | 0.273 | 0.280 | 150 |
-| ff, 1.08 V, 105 C | 0.422 | 0.372 | 0.272 | 0.276 | 150 |
-| typical, 1.2 V, 105 C | 0.440 | 0.395 | 0.265 | 0.270 | 175 |
-| ff, 1.08 V, 105 C, res wcs | 0.388 | 0.343 | 0.254 | 0.259 | 134 |
+| typical, 1.2 V | 0.410 | 0.384 | 0.202 | 0.207 | 208 |
+| slow (ss, 1.08 V, 0 C) | 0.427 | 0.409 | 0.175 | 0.178 | 252 |
+| fast (ff, 1.32 V, 105 C) | 0.422 | 0.374 | 0.273 | 0.281 | 149 |
+| ff, 1.08 V, 105 C | 0.422 | 0.373 | 0.273 | 0.277 | 149 |
+| typical, 1.2 V, 105 C | 0.440 | 0.397 | 0.266 | 0.271 | 174 |
+| ff, 1.08 V, 105 C, res wcs | 0.388 | 0.344 | 0.255 | 0.260 | 133 |
 
-XMNC0 needs about 4 U_T, 130 mV at 105 C, and has at least 134 mV. The two drains are within 8 mV of each other.
+XMNC0 needs about 4 U_T, 130 mV at 105 C, and has at least 133 mV. The two drains are within 8 mV of each other.
 
 ## Headroom against the budget
 
-The sink knee, where the current has fallen 1 % from its mid-rail value (`headroom_snk0_mv`), is 257 mV at typical
+The sink knee, where the current has fallen 1 % from its mid-rail value (`headroom_snk0_mv`), is 256 mV at typical
 1.08 V and 332 mV at ff, 1.08 V, 105 C, against the budget of 0.22 and 0.3 V across main and cascode. The compliance
 row itself is met, because the drain 0.4 V from the rail is still above the knee (figures in the spread budget note).
 The strong-inversion mains have a soft knee, and they need about 0.2 V at typical and 0.27 V at fast to be saturated.
 
-Two other settings were run with the same probe and not kept:
+Two other settings were run with the same probe, before the PMOS units went to L = 4 um, and not kept:
 
 - Mains of two 8/8 um devices (W/L = 1/2) with the same vcn bias put the knee at 206 mV at typical 1.08 V and 274 mV
   at fast 1.08 V, within the budget, and compliance_pct fell to 0.12 %. vgn fell to 0.307 V at fast 1.08 V, though,

@@ -1,22 +1,22 @@
 # Stage budget of the output spread
 
 Each output copies I_A through a chain of mirrors, and every pair in the chain adds its own VT mismatch to the ratio
-of the output to 2 I_A. The sources see the replica XMR against MA, the sourcing reference XMP0 against the source
-units, and nothing else of note. The sinks see XMR and XMP0 as well, then the PMOS hop XMP1 against XMP0 and the sink
-reference mains XMN0 against the sink units. The core's and the comparator's offsets move VG and I_A together, so
-they drop out of the ratio. MA's own mismatch does not, because the consumer sees it.
+of the output to 2 I_A. The sources see the replica XMR against MA and the sourcing reference XMP0 against the source
+units. The sinks see XMR and XMP0 as well, then the PMOS hop XMP1 against XMP0 and the sink reference mains XMN0
+against the sink units. The core's and the comparator's offsets move VG and I_A together, so they drop out of the
+ratio. MA's own mismatch does not, because the consumer sees it.
 
 | Device | Size | Gate area (um2) | Current |
 |---|---|---|---|
 | MA (core) | 100/2 um, 5 fingers | 200 | I_A |
 | XMR (replica) | 80/2 um, 4 fingers | 160 | 0.8 I_A |
-| XMP0, XMP1 (PMOS reference, hop) | two 40/2 um units each | 160 | 0.8 I_A |
-| XMQ (each source) | five 40/2 um units | 400 | 2 I_A |
+| XMP0, XMP1 (PMOS reference, hop) | two 40/4 um units each | 320 | 0.8 I_A |
+| XMQ (each source) | five 40/4 um units | 800 | 2 I_A |
 | XMN0 (sink reference mains) | two stacks of 4/8 over 4/8 um | 128 | 0.8 I_A |
 | XMS (each sink) | five stacks of 4/8 over 4/8 um | 320 | 2 I_A |
 | XMPB, XMNB (sink cascode bias) | quarter unit, 1.5/8 over 1.5/8 um | | 0.1 I_A |
 
-The reference branches draw 1.7 I_A, 8.3 uA at typical (`reference_ua` of `benches/outputs.sp`), against 16.1 uA
+The reference branches draw 1.7 I_A, 8.35 uA at typical (`reference_ua` of `benches/outputs.sp`), against 16.1 uA
 before the core moved toward weak inversion.
 
 ## Budget from the kit's constants
@@ -32,13 +32,18 @@ are left out.
 |---|---|---|---|---|---|---|
 | MA | 0.276 | 29.4 | 0.81 | 32.7 | 0.90 | all |
 | XMR | 0.308 | 29.4 | 0.91 | 32.7 | 1.01 | all |
-| XMP0 | 0.174 | 22.7 | 0.39 | 25.3 | 0.44 | all |
-| XMP1 | 0.174 | 22.7 | 0.39 | 25.3 | 0.44 | sinks |
+| XMP0 | 0.123 | 18.5 | 0.23 | 20.8 | 0.26 | all |
+| XMP1 | 0.123 | 18.6 | 0.23 | 20.8 | 0.26 | sinks |
 | XMN0 | 0.345 | 8.3 | 0.29 | 9.7 | 0.34 | sinks |
 | XMS | 0.218 | 8.3 | 0.18 | 9.7 | 0.21 | sinks |
-| XMQ | 0.110 | 22.7 | 0.25 | 25.3 | 0.28 | sources |
-| sinks, root sum of squares | | | 1.38 | | 1.54 | |
-| sources, root sum of squares | | | 1.30 | | 1.45 | |
+| XMQ | 0.078 | 18.5 | 0.14 | 20.8 | 0.16 | sources |
+| sinks, root sum of squares | | | 1.30 | | 1.45 | |
+| sources, root sum of squares | | | 1.25 | | 1.39 | |
+
+The PMOS units were at L = 2 um before, with half the gate area and a gm/I of 22.7 /V at typical. XMP0 and XMP1 then
+gave 0.38 to 0.39 % each at typical and 0.42 to 0.44 % at slow (the run below, on the design with L = 2 um units), and
+the sinks' root sum of squares was 1.39 and 1.54 %. L = 4 um took about 0.06 percentage points off the sinks at no
+current.
 
 ## Check with one group at a time
 
@@ -50,40 +55,31 @@ sigma over mean of each ratio in percent (`python3 scripts/spread_budget.py --co
 
 | Group | isnk0 typical | isnk1 typical | isrc0 typical | isrc1 typical | isnk0 slow | isnk1 slow | isrc0 slow | isrc1 slow |
 |---|---|---|---|---|---|---|---|---|
-| MA | 0.859 | 0.859 | 0.864 | 0.864 | 0.955 | 0.955 | 0.960 | 0.960 |
-| XMR | 0.864 | 0.864 | 0.867 | 0.867 | 0.954 | 0.954 | 0.957 | 0.957 |
-| XMP0 | 0.380 | 0.380 | 0.381 | 0.381 | 0.422 | 0.422 | 0.423 | 0.423 |
-| XMP1 | 0.392 | 0.392 | 0 | 0 | 0.435 | 0.435 | 0 | 0 |
-| XMN0 | 0.285 | 0.285 | 0 | 0 | 0.329 | 0.329 | 0 | 0 |
-| XMS | 0.175 | 0.192 | 0 | 0 | 0.201 | 0.222 | 0 | 0 |
-| XMQ | 0 | 0 | 0.219 | 0.221 | 0 | 0 | 0.244 | 0.245 |
-| rest | 0.149 | 0.150 | 0.146 | 0.146 | 0.186 | 0.187 | 0.180 | 0.180 |
-| root sum of squares | 1.385 | 1.387 | 1.308 | 1.309 | 1.541 | 1.544 | 1.452 | 1.453 |
-| every device at once | 1.698 | 1.739 | 1.516 | 1.551 | 1.884 | 1.933 | 1.684 | 1.723 |
+| MA | 0.878 | 0.878 | 0.882 | 0.882 | 0.978 | 0.978 | 0.983 | 0.983 |
+| XMR | 0.874 | 0.874 | 0.877 | 0.877 | 0.966 | 0.966 | 0.969 | 0.969 |
+| XMP0 | 0.214 | 0.214 | 0.214 | 0.214 | 0.238 | 0.238 | 0.239 | 0.239 |
+| XMP1 | 0.222 | 0.222 | 0 | 0 | 0.247 | 0.247 | 0 | 0 |
+| XMN0 | 0.286 | 0.286 | 0 | 0 | 0.329 | 0.329 | 0 | 0 |
+| XMS | 0.175 | 0.193 | 0 | 0 | 0.201 | 0.222 | 0 | 0 |
+| XMQ | 0 | 0 | 0.124 | 0.125 | 0 | 0 | 0.138 | 0.139 |
+| rest | 0.169 | 0.169 | 0.162 | 0.162 | 0.209 | 0.210 | 0.199 | 0.199 |
+| root sum of squares | 1.331 | 1.333 | 1.278 | 1.279 | 1.483 | 1.486 | 1.421 | 1.421 |
+| every device at once | 1.597 | 1.630 | 1.469 | 1.493 | 1.778 | 1.817 | 1.635 | 1.664 |
 
-Each group lands within about 13 % of its share by hand, and the root sum of squares within 0.01 percentage points
-of the budget.
-The run with every device at once uses the same seeds 1 to 40 as `signoff sim signoff/enkib.toml output_spread
---schematic --samples 40` and gives exactly its figures. It lies 16 to 25 % above the budget, which is a property of
-that draw. Other draws of 40 samples at typical gave 1.26, 1.25, 1.15 and 1.08 % (seeds 41 to 80) and 1.34, 1.40,
-1.31 and 1.38 % (seeds 81 to 120), both from a scratch copy of the same script, and `signoff sim ... --seed 2` gave
-1.12, 1.06, 0.94 and 0.91 % at typical and 1.24, 1.17, 1.03 and 1.01 % at slow.
+Each group lands within about 15 % of its share by hand, and the root sum of squares within 0.04 percentage points of
+the budget. The run with every device at once uses the same seeds 1 to 40 as `signoff sim signoff/enkib.toml
+output_spread --schematic --samples 40` and gives exactly its figures. It lies 15 to 22 % above the budget, which is a
+property of that draw: `signoff sim ... --seed 2` gave 1.02, 0.95, 0.87 and 0.86 % at typical and 1.14, 1.05, 0.96
+and 0.95 % at slow, 14 to 35 % below it. A sigma from 40 samples is itself uncertain by about 11 %.
 
 ## What the 1 % rows would need
 
 MA and the replica together give 1.22 % at typical and 1.35 % at slow, so no change after the replica can bring an
 output within 1 %. MA's own 0.81 to 0.90 % leaves 0.59 % at typical and 0.43 % at slow for everything else, less than
 the replica's share alone. A replica with a share of 0.4 % at slow would need about six times its area, and with it
-about 4 I_A (20 uA at typical) more reference current, because it must run at MA's L and current density to copy I_A over the corners.
-The reference budget cannot pay that, so we added no current for the spread.
+about 4 I_A (20 uA at typical) more reference current, because it must run at MA's L and current density to copy I_A
+over the corners. The reference budget cannot pay that, so we added no current for the spread.
 
-Once the offsets work averages MA's own mismatch, the sinks are left with about 1.25 % at slow by the table above.
-These further steps are estimates, not runs:
-
-- A replica of 320 um2 (1.6 I_A, about 3.9 uA more at typical) takes its share at slow to about 0.71 %, and the sinks
-  to about 1.03 %.
-- PMOS units at L = 4 um double the gate area of XMP0, XMP1 and the sources for no current. At the same gm/I that takes
-  their shares down by a factor of 1.4, and the sinks to about 0.93 % at slow. The sources' knee sits 145 mV from the rail at
-  typical, well inside the 0.4 V of the compliance row, so they have room for the higher gate voltage.
-
-Until then the four `output_spread_*` rows stay pending with this budget.
+Once the offsets work averages MA's own mismatch, the budget leaves 1.14 % for the sinks and 1.05 % for the sources at
+slow. A replica of 320 um2 (1.6 I_A, about 3.9 uA more at typical) would then take them to about 0.89 and 0.77 %.
+That step is an estimate and was not run. Until then the four `output_spread_*` rows stay pending with this budget.
