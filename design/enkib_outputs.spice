@@ -70,11 +70,12 @@ XMN0B1 na0 vgn ma0 vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XMN0B2 ma0 vgn vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * SINK CASCODE BIAS
-* A quarter PMOS unit, 0.1 I_A, into a diode of two 1.5/8 um devices in series. vcn less a cascode's VGS puts the
-* mains' drains at 0.18 V (slow) to 0.28 V (fast). Only the drain voltage depends on it, so this branch need not match.
-XMPB vcn vpm vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMNB1 vcn vcn mb vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNB2 mb vcn vss vss sg13_lv_nmos w=1.5u l=8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* Half a PMOS unit, 0.2 I_A, into a diode of two 3/8 um devices in series. vcn less a cascode's VGS puts the mains'
+* drains at 0.17 V (slow) to 0.28 V (fast). Only the drain voltage depends on it, so this branch need not match. At
+* 0.1 I_A vcn charged the cascode gates so slowly after enable that the sinks overshot by 12 %.
+XMPB vcn vpm vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=5.3p ad=3.8p ps=31.06u pd=20.76u
+XMNB1 vcn vcn mb vss sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNB2 mb vcn vss vss sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * SINK 0
 * five stacked units per output for 2 I_A

@@ -12,8 +12,8 @@ The outputs bench now gives compliance_pct = 0.28, 0.29 and 0.27 % at typical, s
 
 With XRN between vcn and vgn, one resistor set both the sink cascodes' gate and the room left to XMNC0, and no value
 served both at fast. At ff, 1.08 V, 105 C XMNC0 kept 37 mV, the reference mains sat 33 mV below the sink mains, and
-the sinks carried 3.3 % more than 2 I_A (the larger references of the spread note). XRN is gone. vcn now comes from a
-quarter PMOS unit (0.1 I_A) into a diode of two 1.5/8 um NMOS in series, and XMNC0 is sized for the sink cascodes'
+the sinks carried 3.3 % more than 2 I_A (the larger references of the spread note). XRN is gone. vcn now comes from
+half a PMOS unit (0.2 I_A) into a diode of two 3/8 um NMOS in series, and XMNC0 is sized for the sink cascodes'
 current density, so the reference mains and the sink mains sit at the same drain voltage under one gate vcn. The
 mains are two 4/8 um devices in series (W/L = 1/4), in strong inversion, which lifts vgn to about 0.41 V and leaves
 XMNC0 room at every corner.
@@ -23,19 +23,30 @@ Operating points from a probe copy of `benches/outputs.sp` with the reference no
 
 | Point | vgn (V) | vcn (V) | reference mains' drain (V) | sink mains' drain (V) | vgn less reference drain (mV) |
 |---|---|---|---|---|---|
-| typical, 1.2 V | 0.410 | 0.384 | 0.202 | 0.207 | 208 |
-| slow (ss, 1.08 V, 0 C) | 0.427 | 0.409 | 0.175 | 0.178 | 252 |
-| fast (ff, 1.32 V, 105 C) | 0.422 | 0.374 | 0.273 | 0.281 | 149 |
-| ff, 1.08 V, 105 C | 0.422 | 0.373 | 0.273 | 0.277 | 149 |
-| typical, 1.2 V, 105 C | 0.440 | 0.397 | 0.266 | 0.271 | 174 |
-| ff, 1.08 V, 105 C, res wcs | 0.388 | 0.344 | 0.255 | 0.260 | 133 |
+| typical, 1.2 V | 0.411 | 0.377 | 0.195 | 0.200 | 215 |
+| slow (ss, 1.08 V, 0 C) | 0.428 | 0.399 | 0.167 | 0.169 | 261 |
+| fast (ff, 1.32 V, 105 C) | 0.423 | 0.370 | 0.270 | 0.278 | 152 |
+| ff, 1.08 V, 105 C | 0.422 | 0.369 | 0.270 | 0.274 | 153 |
+| typical, 1.2 V, 105 C | 0.441 | 0.390 | 0.260 | 0.266 | 181 |
+| ff, 1.08 V, 105 C, res wcs | 0.389 | 0.341 | 0.252 | 0.257 | 137 |
 
-XMNC0 needs about 4 U_T, 130 mV at 105 C, and has at least 133 mV. The two drains are within 8 mV of each other.
+XMNC0 needs about 4 U_T, 130 mV at 105 C, and has at least 137 mV. The two drains are within 8 mV of each other.
+
+## Bias current and the start
+
+With a quarter unit (0.1 I_A) in the vcn branch, `python3 -m enkib.powerup --corner typical` (2026-12-24) gave a
+`peak_ratio` of 1.122, all of it in the sinks: 11.0 uA at 31.7 us against 9.83 uA final, with `enable` at 27.0 us. A
+copy of that run's deck with the outputs' nodes saved showed the cause. vcn charges the gates of the three NMOS
+cascodes (960 um2 of gate) from 0.1 I_A and reached only 0.17 V 4 us after `enable`, while vgn was already up. The
+reference mains sat at 0.04 V of drain, in triode, so the reference loop drove vgn to 0.45 V, and when vcn arrived the
+sinks ran on that high vgn until it came back down. The same copy with half a unit (0.2 I_A) and a diode twice as wide
+gave no overshoot (sink peak 9.85 uA at the end of the 45 us run). The branch now runs at 0.2 I_A, which costs about
+0.5 uA at typical.
 
 ## Headroom against the budget
 
-The sink knee, where the current has fallen 1 % from its mid-rail value (`headroom_snk0_mv`), is 256 mV at typical
-1.08 V and 332 mV at ff, 1.08 V, 105 C, against the budget of 0.22 and 0.3 V across main and cascode. The compliance
+The sink knee, where the current has fallen 1 % from its mid-rail value (`headroom_snk0_mv`), is 264 mV at typical
+1.08 V and 333 mV at ff, 1.08 V, 105 C, against the budget of 0.22 and 0.3 V across main and cascode. The compliance
 row itself is met, because the drain 0.4 V from the rail is still above the knee (figures in the spread budget note).
 The strong-inversion mains have a soft knee, and they need about 0.2 V at typical and 0.27 V at fast to be saturated.
 

@@ -66,9 +66,9 @@ in the design (the headroom note).
 
 ## Back toward 8 uA with the weak-inversion core
 
-The core's unit device is now 100/2 um, and the references were cut back to 1.7 I_A: a replica XMR of 0.8 I_A at MA's
+The core's unit device is now 100/2 um, and the references were cut back to 1.8 I_A: a replica XMR of 0.8 I_A at MA's
 L, two 40/4 um PMOS units each for XMP0 and the hop XMP1 (every PMOS unit went from L = 1 to 4 um), sink mains of two
-4/8 um devices in series, and a sink cascode bias of its own at 0.1 I_A in place of XRN. XRP is 17 um (about 8.8 kOhm)
+4/8 um devices in series, and a sink cascode bias of its own at 0.2 I_A in place of XRN. XRP is 17 um (about 8.8 kOhm)
 for the higher PMOS gate voltage, which keeps the replica drain within 6 mV of the core's drains. The stage budget of
 the spread is in its own note.
 
@@ -78,15 +78,15 @@ typical --at temp=105`; the last row from a probe copy of the outputs deck, `pyt
 
 | Point | I_A (uA) | ratio_isnk0 | ratio_isrc0 | ratio_error_pct | compliance_pct at 1.08 V | reference_ua |
 |---|---|---|---|---|---|---|
-| typical | 4.874 | 1.0067 | 1.0017 | 0.674 | 0.331 | 8.35 |
-| slow | 4.011 | 1.0054 | 1.0019 | 0.541 | 0.351 | 6.87 |
-| fast | 6.861 | 1.0062 | 1.0013 | 0.615 | 0.395 | 11.75 |
-| typical, 105 C | 6.141 | 1.0059 | 1.0015 | 0.588 | 0.406 | 10.50 |
-| ff, 1.08 V, 105 C, res wcs | 5.551 | 1.0015 | 0.9986 | 0.153 | 0.360 | 9.49 |
+| typical | 4.874 | 1.0075 | 1.0017 | 0.747 | 0.389 | 8.88 |
+| slow | 4.011 | 1.0062 | 1.0019 | 0.615 | 0.450 | 7.32 |
+| fast | 6.861 | 1.0064 | 1.0013 | 0.644 | 0.413 | 12.49 |
+| typical, 105 C | 6.141 | 1.0063 | 1.0015 | 0.630 | 0.445 | 11.17 |
+| ff, 1.08 V, 105 C, res wcs | 5.551 | 1.0017 | 0.9986 | 0.171 | 0.380 | 10.08 |
 
 Each output pair is equal without mismatch, so isnk1 and isrc1 read as isnk0 and isrc0. `output_ratio` and the
 compliance row are met at every point. The spread over 40 samples (`signoff sim signoff/enkib.toml output_spread
---schematic --corner slow,typical --samples 40`) is 1.78, 1.82, 1.64 and 1.66 % at slow and 1.60, 1.63, 1.47 and
+--schematic --corner slow,typical --samples 40`) is 1.77, 1.81, 1.64 and 1.66 % at slow and 1.59, 1.63, 1.47 and
 1.49 % at typical for isnk0, isnk1, isrc0 and isrc1, against 1.45 and 1.39 % at slow by the budget.
 
 `signoff sim` cannot extract the drawn core at this commit ("the port vdd has no label on a drawn shape of the top
@@ -96,17 +96,16 @@ cell"), so every figure here is on the schematic core.
 
 `tests/faults/sink_unit_missing.patch` leaves out the fifth stacked unit of `isnk1` (XMS1E1 over XMS1E2). On a scratch
 copy of the worktree with the patch applied, `signoff sim signoff/enkib.toml outputs --schematic --corner
-typical,slow,fast` (2026-12-24) gave `ratio_error_pct` = 19.10 % at typical, 19.18 % at slow and 19.10 % at fast, so
+typical,slow,fast` (2026-12-24) gave `ratio_error_pct` = 18.97 % at typical, 19.00 % at slow and 19.04 % at fast, so
 `output_ratio` catches it at every corner, and the unfaulted design meets the row at each.
 
 ## Loops, supply and power-up
 
 `python3 -m enkib.stability --corner slow` and `--corner fast` (2026-12-24) give 89.6 and 89.5 deg on the sourcing
-reference's loop (unity gain at 0.75 and 0.82 MHz) and 86.6 and 86.5 deg on the sinking one (0.76 and 0.67 MHz). The
+reference's loop (unity gain at 0.73 and 0.80 MHz) and 86.4 and 86.4 deg on the sinking one (0.72 and 0.67 MHz). The
 worst loop of the bench is the TIA's common mode at 52.5 deg (slow) and 57.1 deg (fast).
 
-`python3 -m enkib.supply --corner typical` (2026-12-24) gives `idd_ua` = 35.70 uA, against 44.35 uA before the core
+`python3 -m enkib.supply --corner typical` (2026-12-24) gives `idd_ua` = 36.24 uA, against 44.35 uA before the core
 and the references changed. `python3 -m enkib.powerup --corner typical` (window shift 0, same day) gives ready and
-lock at 40.0 us, enable at 27.0 us, ripple 0.249 %, `gmr_error_pct` -0.022 % and outputs of 9.83 uA (sinks) and
-9.78 uA (sources). The peak output over its final mean is 1.122, where the same run with L = 2 um PMOS units gave
-1.039. We have not looked into which output peaks or why.
+lock at 40.0 us, enable at 27.0 us, ripple 0.247 %, `gmr_error_pct` -0.022 %, a peak output of 1.001 times its final
+mean, and outputs of 9.84 uA (sinks) and 9.78 uA (sources).

@@ -14,9 +14,9 @@ ratio. MA's own mismatch does not, because the consumer sees it.
 | XMQ (each source) | five 40/4 um units | 800 | 2 I_A |
 | XMN0 (sink reference mains) | two stacks of 4/8 over 4/8 um | 128 | 0.8 I_A |
 | XMS (each sink) | five stacks of 4/8 over 4/8 um | 320 | 2 I_A |
-| XMPB, XMNB (sink cascode bias) | quarter unit, 1.5/8 over 1.5/8 um | | 0.1 I_A |
+| XMPB, XMNB (sink cascode bias) | half unit, 3/8 over 3/8 um | | 0.2 I_A |
 
-The reference branches draw 1.7 I_A, 8.35 uA at typical (`reference_ua` of `benches/outputs.sp`), against 16.1 uA
+The reference branches draw 1.8 I_A, 8.88 uA at typical (`reference_ua` of `benches/outputs.sp`), against 16.1 uA
 before the core moved toward weak inversion.
 
 ## Budget from the kit's constants
@@ -41,7 +41,7 @@ are left out.
 | sources, root sum of squares | | | 1.25 | | 1.39 | |
 
 The PMOS units were at L = 2 um before, with half the gate area and a gm/I of 22.7 /V at typical. XMP0 and XMP1 then
-gave 0.38 to 0.39 % each at typical and 0.42 to 0.44 % at slow (the run below, on the design with L = 2 um units), and
+gave 0.38 to 0.39 % each at typical and 0.42 to 0.44 % at slow (the same script on the design with L = 2 um units), and
 the sinks' root sum of squares was 1.39 and 1.54 %. L = 4 um took about 0.06 percentage points off the sinks at no
 current.
 
@@ -55,22 +55,22 @@ sigma over mean of each ratio in percent (`python3 scripts/spread_budget.py --co
 
 | Group | isnk0 typical | isnk1 typical | isrc0 typical | isrc1 typical | isnk0 slow | isnk1 slow | isrc0 slow | isrc1 slow |
 |---|---|---|---|---|---|---|---|---|
-| MA | 0.878 | 0.878 | 0.882 | 0.882 | 0.978 | 0.978 | 0.983 | 0.983 |
-| XMR | 0.874 | 0.874 | 0.877 | 0.877 | 0.966 | 0.966 | 0.969 | 0.969 |
+| MA | 0.877 | 0.877 | 0.882 | 0.882 | 0.976 | 0.976 | 0.983 | 0.983 |
+| XMR | 0.874 | 0.874 | 0.877 | 0.877 | 0.965 | 0.965 | 0.969 | 0.969 |
 | XMP0 | 0.214 | 0.214 | 0.214 | 0.214 | 0.238 | 0.238 | 0.239 | 0.239 |
 | XMP1 | 0.222 | 0.222 | 0 | 0 | 0.247 | 0.247 | 0 | 0 |
-| XMN0 | 0.286 | 0.286 | 0 | 0 | 0.329 | 0.329 | 0 | 0 |
-| XMS | 0.175 | 0.193 | 0 | 0 | 0.201 | 0.222 | 0 | 0 |
+| XMN0 | 0.280 | 0.280 | 0 | 0 | 0.320 | 0.320 | 0 | 0 |
+| XMS | 0.172 | 0.189 | 0 | 0 | 0.196 | 0.215 | 0 | 0 |
 | XMQ | 0 | 0 | 0.124 | 0.125 | 0 | 0 | 0.138 | 0.139 |
-| rest | 0.169 | 0.169 | 0.162 | 0.162 | 0.209 | 0.210 | 0.199 | 0.199 |
-| root sum of squares | 1.331 | 1.333 | 1.278 | 1.279 | 1.483 | 1.486 | 1.421 | 1.421 |
-| every device at once | 1.597 | 1.630 | 1.469 | 1.493 | 1.778 | 1.817 | 1.635 | 1.664 |
+| rest | 0.170 | 0.171 | 0.162 | 0.162 | 0.211 | 0.212 | 0.199 | 0.199 |
+| root sum of squares | 1.328 | 1.331 | 1.278 | 1.278 | 1.479 | 1.482 | 1.421 | 1.421 |
+| every device at once | 1.594 | 1.626 | 1.469 | 1.493 | 1.773 | 1.810 | 1.635 | 1.664 |
 
 Each group lands within about 15 % of its share by hand, and the root sum of squares within 0.04 percentage points of
 the budget. The run with every device at once uses the same seeds 1 to 40 as `signoff sim signoff/enkib.toml
 output_spread --schematic --samples 40` and gives exactly its figures. It lies 15 to 22 % above the budget, which is a
-property of that draw: `signoff sim ... --seed 2` gave 1.02, 0.95, 0.87 and 0.86 % at typical and 1.14, 1.05, 0.96
-and 0.95 % at slow, 14 to 35 % below it. A sigma from 40 samples is itself uncertain by about 11 %.
+property of that draw: `signoff sim ... --seed 2` gave 1.02, 0.95, 0.87 and 0.86 % at typical and 1.13, 1.05, 0.97
+and 0.95 % at slow, 23 to 33 % below it. A sigma from 40 samples is itself uncertain by about 11 %.
 
 ## What the 1 % rows would need
 

@@ -97,7 +97,7 @@ When the core moved into isolated p-wells it gained a vdd port for the wells' ri
 junctions beside it. This bench was left with the old instance and stopped with 'Too few parameters for subcircuit
 type "enkib_core"' at every corner. Its core now has the vdd port and the wells, as in the other benches. With the
 outputs' own sink cascode bias, `python3 -m enkib.stability --corner slow` and `--corner fast` (2026-12-24) gave 52.5
-and 57.1 deg for `cm`, 73.5 and 69.9 deg for `bias`, 89.6 and 89.5 deg for the sourcing reference and 86.6 and 86.5
+and 57.1 deg for `cm`, 73.5 and 69.9 deg for `bias`, 89.6 and 89.5 deg for the sourcing reference and 86.4 and 86.4
 deg for the sinking one.
 
 ## Checks of the bench
