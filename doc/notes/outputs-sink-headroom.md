@@ -47,12 +47,13 @@ gave no overshoot (sink peak 9.85 uA at the end of the 45 us run). The branch no
 
 The sink knee, where the current has fallen 1 % from its mid-rail value (`headroom_snk0_mv`), is 264 mV at typical
 1.08 V and 333 mV at ff, 1.08 V, 105 C, against the budget of 0.22 and 0.3 V across main and cascode. The compliance
-row itself is met, because the drain 0.4 V from the rail is still above the knee (figures in the spread budget note).
-The strong-inversion mains have a soft knee, and they need about 0.2 V at typical and 0.27 V at fast to be saturated.
+row itself is met, because the drain 0.4 V from the rail is still above the knee (figures in the spread note).
+The strong-inversion mains have a soft knee, and by the second trial below they need about 0.2 V at typical and 0.27 V at fast to stay
+saturated.
 
 Two other settings were run with the same probe, before the PMOS units went to L = 4 um, and not kept:
 
-- Mains of two 8/8 um devices (W/L = 1/2) with the same vcn bias put the knee at 206 mV at typical 1.08 V and 274 mV
+- Mains of two 8/8 um devices (W/L = 1/2) with the vcn bias of that time (one 1.5/8 um diode at 0.2 I_A) put the knee at 206 mV at typical 1.08 V and 274 mV
   at fast 1.08 V, within the budget, and compliance_pct fell to 0.12 %. vgn fell to 0.307 V at fast 1.08 V, though,
   which left XMNC0 50 mV and the two drains 19 mV apart.
 - A wider vcn diode (2.2/8 um where 1.5/8 um was meant, with 0.2 I_A) lowered the mains' drains by about 35 mV. The
