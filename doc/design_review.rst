@@ -282,3 +282,21 @@ itself.
        longer carries the latch's capacitance. The output pole fell to 98 ns at slow. Supply rose by 1.25 uA.
      - ``tia_recovery`` (one tracking step, ``residue_track_lsb``; the saturated start stays pending); ``powerup``
        ``tracking_codes`` and ripple at every shift; the stability bench
+   * - 36
+     - The sink mains sat at the edge of saturation at every corner. No value of XRN could put both the sink cascode
+       and the reference mains in saturation, so the sinks read +1.65% at typical and +3.30% at fast against 2 I_A.
+     - major
+     - The sink cascodes take their gate from a bias of their own (half a PMOS unit at 0.2 I_A into a long diode),
+       XRN is dropped, and each main is two 4/8 um devices in series. Reference and sink drains now sit within 8 mV;
+       ``output_ratio`` reads at most 0.75% (typical). The plan's knee budget is missed (264 mV at typical, 333 mV at
+       fast), while the compliance row holds.
+     - ``output_ratio`` at every corner, at typical 105 C and at ff, 1.08 V, 105 C with res wcs; compliance; the
+       planted ``sink_unit_missing`` (caught at about 19% at every corner)
+   * - 37
+     - The outputs' spread over mismatch is beyond the chain at any reference current the supply can pay, and the
+       fourfold replica had doubled the reference branches to 16 uA.
+     - major
+     - The stage budget stands in the outputs spread budget note and is checked by ``make spread-budget``, one group
+       at a time. The reference branches are back to 8.9 uA at typical and the PMOS units are at L = 4 um, paid in
+       area. MA and the replica alone give 1.35% at slow, so the rows stay pending for the offsets work.
+     - ``output_spread_*`` (pending, with the budget); ``supply_current``
