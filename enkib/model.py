@@ -269,39 +269,34 @@ def degenerated_current(device, vg, resistance, ratio=WIDTH_RATIO, body_on_sourc
 
 # PREDICTIVE FIT: N AND M FROM THE SOURCE SWEEP, I_SPEC AND V_T0 FROM MA
 
-def slope_from_sources(grid, low, high):
-    """n = -(dI/dV_S)/(dI/dV_G) of MB with its source held, median over low <= VG <= high and every V_S of the grid.
+def transconductance_ratio(grid, low, high, what):
+    """-(dI/dV_S)/(dI/dV_G) of a device with its source held, median over low <= VG <= high and every V_S of the grid.
 
     grid holds vg, source (both one-dimensional) and current_b, one row a source voltage.
     """
     vg, source, current = _grid(grid)
     inside = (vg >= low) & (vg <= high)
     if inside.sum() < 3:
-        raise MeasureError(f"fewer than three points of the source sweep between {low:.4g} and {high:.4g} V")
+        raise MeasureError(f"fewer than three points of {what} between {low:.4g} and {high:.4g} V")
     log = np.log(current)
     gate_slope = np.gradient(log, vg, axis=1, edge_order=2)[:, inside]
     source_slope = np.gradient(log, source, axis=0, edge_order=2)[:, inside]
     if np.any(gate_slope <= 0) or np.any(source_slope >= 0):
-        raise MeasureError("MB's current does not rise with VG and fall with V_S in the source sweep")
-    slope = float(np.median(-source_slope / gate_slope))
+        raise MeasureError(f"the current of {what} does not rise with VG and fall with V_S")
+    return float(np.median(-source_slope / gate_slope))
+
+
+def slope_from_sources(grid, low, high):
+    """n of MB with its body on vss."""
+    slope = transconductance_ratio(grid, low, high, "the source sweep")
     if not 0.8 < slope < 3:
         raise MeasureError(f"the source sweep gives a slope factor of {slope:.3g}, outside 0.8 to 3")
     return slope
 
 
 def source_gain_from_sources(grid, low, high):
-    """1 + sigma = -(dI/dV_S)/(dI/dV_G) of a unit device with its body on its source, median over low <= VG <= high
-    and every V_S of the grid."""
-    vg, source, current = _grid(grid)
-    inside = (vg >= low) & (vg <= high)
-    if inside.sum() < 3:
-        raise MeasureError(f"fewer than three points of the well's source sweep between {low:.4g} and {high:.4g} V")
-    log = np.log(current)
-    gate_slope = np.gradient(log, vg, axis=1, edge_order=2)[:, inside]
-    source_slope = np.gradient(log, source, axis=0, edge_order=2)[:, inside]
-    if np.any(gate_slope <= 0) or np.any(source_slope >= 0):
-        raise MeasureError("the well device's current does not rise with VG and fall with V_S")
-    gain = float(np.median(-source_slope / gate_slope))
+    """1 + sigma of a unit device with its body on its source."""
+    gain = transconductance_ratio(grid, low, high, "the well's source sweep")
     if not 0.9 < gain < 1.2:
         raise MeasureError(f"the well's source sweep gives a source gain of {gain:.4g}, outside 0.9 to 1.2")
     return gain
