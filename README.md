@@ -74,8 +74,9 @@ VG, lock and the four outputs of `powerup` at typical, window shift 0, from the 
 <!-- END GENERATED results -->
 
 Rows that are measured and not met, and checks left out with their reason, stand in `signoff/pending`, which CI
-prints: the stretch bound of gm·R, the TIA's recovery budget, and the chip density rules that the controller's flow
-leaves out of its violations. The TIA's own transient bench misses
+prints: the TIA's recovery budget, the spread of the outputs over mismatch, the isolated wells' junctions that
+extraction leaves out, the ready time aimed at, the parts not built yet, and the chip density rules that the
+controller's flow leaves out of its violations. The TIA's own transient bench misses
 its recovery budget from a saturated start 16 LSB away, with 0.52 LSB left at the strobe at slow and 0.76 LSB at fast,
 1.08 V. A buffer keeps the latch input off the clamp, so one tracking step leaves less than 0.01 LSB of the last
 decision and the loop tracks two codes at every window shift at typical. What is left after a large step comes from
