@@ -9,8 +9,9 @@ references.
 
 The core is a beta-multiplier pair without its PMOS mirror loop. A unit NMOS (MA) and four copies of it (MB) with an
 rppd resistor R in their common source share one gate voltage VG. Where both carry the same current, gm·R of MA is set
-by the width ratio K = 4 and the inversion level alone (1.0 in square law, ln 4 in weak inversion, both divided by the
-slope factor). A loop finds that point:
+by the width ratio K = 4 and the inversion level alone. Each unit device (W 100 um, L 2 um) sits in an isolated p-well
+of its own with MB's body on its source, so the slope factor drops out and gm·R tends to 1.0 in square law and ln 4 in
+weak inversion. The crossing lies near an inversion coefficient of 0.11 at typical. A loop finds that point:
 
 - A folded-cascode transresistance stage, whose bottom devices are the core pair, turns the difference of the two
   currents into a voltage, and a clocked latch decides its sign on the falling edge of `clk`.
