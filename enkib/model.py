@@ -98,6 +98,17 @@ class Device:
         return Device(temp_c=self.temp_c if temp_c is None else temp_c, **fields)
 
 
+def bisect(function, low, high, iterations, rising=True):
+    """The root of function between low and high by bisection; rising says whether it increases through the root."""
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        if (function(middle) > 0) == rising:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
 # CROSSING OF MA AND MB = K MA WITH R IN ITS SOURCE
 
 def _source_gap(device, resistance, ratio, vg, body_on_source=False):
@@ -113,13 +124,7 @@ def crossing(device, resistance, ratio=WIDTH_RATIO, low=-0.5, high=3.0, body_on_
 
     if not gap(low) < 0 < gap(high):
         raise MeasureError(f"no crossing of the model between {low} and {high} V")
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        if gap(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return bisect(gap, low, high, 200)
 
 
 def gmr_at_crossing(device, resistance, ratio=WIDTH_RATIO, body_on_source=False):
@@ -174,15 +179,10 @@ def factor_for_inversion(device, resistance, inversion, ratio=WIDTH_RATIO, body_
     """Factor on I_spec that puts the crossing at the given inversion coefficient, R held."""
     if not 0 < inversion < 100:
         raise MeasureError(f"an inversion coefficient of {inversion!r} is outside the model's range")
-    low, high = math.log(1e-4), math.log(1e4)
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        reached = gmr_at_crossing(device.scaled(math.exp(middle)), resistance, ratio, body_on_source)["inversion"]
-        if reached > inversion:
-            low = middle
-        else:
-            high = middle
-    return math.exp(0.5 * (low + high))
+    def excess(log_factor):
+        return gmr_at_crossing(device.scaled(math.exp(log_factor)), resistance, ratio, body_on_source)["inversion"] - inversion
+
+    return math.exp(bisect(excess, math.log(1e-4), math.log(1e4), 60, rising=False))
 
 
 def drift_at_inversion(cold, cold_resistance, hot, hot_resistance, inversion, ratio=WIDTH_RATIO,
@@ -414,14 +414,7 @@ def collocate(vg, current_a, gm_a, current_b, source_b, temp_c, ratio=WIDTH_RATI
         def excess(v):
             return float(np.log(interpolation(v)) - np.log(interpolation(v - source))) - target
 
-        low, high = -60.0, 400.0
-        for _ in range(200):
-            middle = 0.5 * (low + high)
-            if excess(middle) > 0:
-                low = middle
-            else:
-                high = middle
-        pinch = 0.5 * (low + high)
+        pinch = bisect(excess, -60.0, 400.0, 200, rising=False)
         specific = current_a / float(interpolation(pinch))
         moved = specific * float(interpolation_slope(pinch)) / (thermal * gm_a)
         return Device(moved, specific, vg - moved * thermal * pinch, temp_c)
@@ -437,14 +430,7 @@ def collocate(vg, current_a, gm_a, current_b, source_b, temp_c, ratio=WIDTH_RATI
     low, high = 0.5, source_b / thermal / target * (1 - 1e-9)
     if not (high > low and disagreement(low) * disagreement(high) < 0):
         raise MeasureError("no slope factor above 0.5 agrees with both MA's gm and MB's shift")
-    rising = disagreement(high) > 0
-    for _ in range(100):
-        middle = 0.5 * (low + high)
-        if (disagreement(middle) > 0) == rising:
-            high = middle
-        else:
-            low = middle
-    return solved(0.5 * (low + high))
+    return solved(bisect(disagreement, low, high, 100, rising=disagreement(high) > 0))
 
 
 def fit_at_crossing(sweep, temp_c, ratio=WIDTH_RATIO, span=2e-3, iterations=50, body_on_source=False):
