@@ -104,8 +104,7 @@ def margin_table(found):
     for name in EXTREMES:
         if f"margin_{name}" not in found:
             continue
-        values = dict(line.split(" = ", 1) for line in found[f"margin_{name}"] or [])
-        lines.append(f"| {name} | " + " | ".join(values.get(figure, "FAILED") for figure in MARGIN_FIGURES) + " |")
+        lines.append(f"| {name} | " + " | ".join(cells(found[f"margin_{name}"], MARGIN_FIGURES)) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -120,6 +119,12 @@ def run(job):
     return name, f"## {name}\n{' '.join(command[1:])}\n{state}\n" + "\n".join(figures[-40:]) + "\n", figures if done.returncode == 0 else None
 
 
+def cells(figures, names):
+    """The printed value of each named figure of one run; a run that failed, or a figure it did not print, is FAILED."""
+    values = dict(line.split(" = ", 1) for line in figures or [])
+    return [values.get(name, "FAILED") for name in names]
+
+
 def grid_table(found):
     """The transistors-against-passives points as a markdown table; a point that failed shows its figures as FAILED."""
     lines = ["| Pairing | vdd (V) | temp (C) | " + " | ".join(f"`{figure}`" for figure in GRID_FIGURES) + " |",
@@ -127,9 +132,7 @@ def grid_table(found):
     for pairing, supply, temperature, name in grid_points():
         if name not in found:
             continue
-        values = dict(line.split(" = ", 1) for line in found[name] or [])
-        cells = [values.get(figure, "FAILED") for figure in GRID_FIGURES]
-        lines.append(f"| {pairing} | {supply:g} | {temperature} | " + " | ".join(cells) + " |")
+        lines.append(f"| {pairing} | {supply:g} | {temperature} | " + " | ".join(cells(found[name], GRID_FIGURES)) + " |")
     return "\n".join(lines) + "\n"
 
 
