@@ -59,6 +59,13 @@ The drift from 27 to 105 C splits as follows (same runs):
 | slow | −0.873% | −0.041% | −0.176% | +0.053% | +0.035% | −0.256% | −1.271% | 0.109 | 0.145 |
 | fast | −0.874% | −0.041% | −0.253% | +0.053% | +0.034% | −0.182% | −1.292% | 0.110 | 0.149 |
 
+Two failures of the local extraction were met on the way (same bench, 2026-12-24). At typical, it settled on n of
+0.006 with MB's body on its source. It solved n by a fixed-point iteration, and the device's own n is an unstable
+fixed point of that map, so the iteration ran to the root near zero. n is now found by bisection between 0.5 and the
+n at which MB's shift would equal the ratio's logarithm. At slow, the extraction started at the middle of the sweep,
+105 mV from the crossing, and put the model's crossing at 267.5 mV, outside the sweep. It now starts at the sweep's
+own crossing of I_A and I_B, as the predictive fit does.
+
 The n term, −1.22% on the old core, is gone, as the model predicted for MB's body on its source. The old prediction
 of −0.98% at an inversion coefficient of 0.10 left out the source gain, which adds −0.18 to −0.26%. What remains is
 mostly U_T, which a lower inversion level would shrink further (`gmr_drift_ic005_pct` −0.82% at typical). The tables
