@@ -234,6 +234,31 @@ def ripple_pct(time, signal, start, stop):
     return float((part.max() - part.min()) / abs(mean) * 100)
 
 
+def line_pct(time, signal, start, stop, frequency):
+    """Peak to peak of one spectral line over the mean, in percent, within start..stop.
+
+    The window must hold a whole number of periods of the line, so that no other line leaks into it. The signal is
+    resampled evenly first, because the simulator's time steps are not.
+    """
+    if frequency <= 0:
+        raise MeasureError("a spectral line needs a positive frequency")
+    periods = (stop - start) * frequency
+    if periods < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"{start:.6g} to {stop:.6g} s holds {periods:.6g} periods of {frequency:.6g} Hz, not a whole number")
+    mean = time_mean(time, signal, start, stop)
+    if mean == 0:
+        raise MeasureError("the mean is zero, so the line is undefined")
+    part_time, part = window(time, signal, start, stop)
+    if part_time[0] > start + 1e-12 or part_time[-1] < stop - 1e-12:
+        raise MeasureError(f"the signal does not span {start:.6g} to {stop:.6g} s")
+    samples = int(round(periods)) * 64
+    even = start + (stop - start) * np.arange(samples) / samples
+    values = np.interp(even, part_time, part)
+    phase = 2 * np.pi * frequency * (even - start)
+    amplitude = 2 * abs(np.mean(values * np.exp(-1j * phase)))
+    return float(2 * amplitude / abs(mean) * 100)
+
+
 def worst(figures):
     """The name and value of the largest figure of {name: value}."""
     if not figures:

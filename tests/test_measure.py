@@ -156,6 +156,32 @@ def test_ripple_of_a_known_square_wave():
     assert measure.ripple_pct(time, signal, 0, 20e-6) == pytest.approx(2.0, rel=1e-2)
 
 
+def test_line_of_a_known_sum_of_tones():
+    time = np.linspace(0, 20e-6, 4001)
+    rotation = 0.004 * np.sin(2 * np.pi * 100e3 * time + 0.3)
+    chop = 0.010 * np.sin(2 * np.pi * 500e3 * time)
+    signal = 10e-6 * (1 + rotation + chop)
+    assert measure.line_pct(time, signal, 0, 20e-6, 100e3) == pytest.approx(0.8, rel=1e-3)
+    assert measure.line_pct(time, signal, 0, 20e-6, 500e3) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_line_of_a_steady_signal_is_zero():
+    time = np.linspace(0, 20e-6, 2001)
+    assert measure.line_pct(time, np.full_like(time, 10e-6), 0, 20e-6, 100e3) == pytest.approx(0, abs=1e-9)
+
+
+def test_line_needs_whole_periods():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(measure.MeasureError, match="whole number"):
+        measure.line_pct(time, np.full_like(time, 10e-6), 0, 15e-6, 100e3)
+
+
+def test_line_of_a_short_run_fails():
+    time = np.linspace(0, 12e-6, 1201)
+    with pytest.raises(measure.MeasureError, match="span"):
+        measure.line_pct(time, np.full_like(time, 10e-6), 0, 20e-6, 100e3)
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_output_in_both_orders(order):
     time = np.linspace(0, 20e-6, 2001)
