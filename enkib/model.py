@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from enkib import tracking
 from enkib.measure import MeasureError, crossing as sign_change
 
 BOLTZMANN = 1.380649e-23
@@ -493,3 +494,56 @@ def loop_spread(device, resistance, vg, lsb, tau, strobe, offset_sigma, noise_si
     terms = {name: abs(gmr_slope * shift) / gmr * 100 for name, shift in shifts.items()}
     terms["gmr"] = sum(terms.values())
     return terms
+
+
+# OFFSETS UNDER CHOPPING AND ROTATION
+
+UNITS = tracking.UNITS
+
+
+def assignment_offsets(vt_shifts, gmr):
+    """Shift of the decision point in VG with each unit device in A's place, from the units' VT shifts.
+
+    With unit k as A and the other four as B, A moves by its own shift and B by the mean of the others', seen through
+    R with the weight beta = 1 / (1 + gm R) of B's degenerated transconductance against A's, so the point moves by
+    (dVT_k - beta * mean of the others) / (1 - beta). The five shifts add up to five times the mean VT shift, which
+    moves every unit alike and leaves gm*R where it was.
+    """
+    shifts = np.asarray(vt_shifts, float)
+    if shifts.shape != (UNITS,) or not np.all(np.isfinite(shifts)):
+        raise MeasureError(f"rotation needs {UNITS} finite VT shifts")
+    if not gmr > 0:
+        raise MeasureError(f"gm*R of {gmr!r} gives no weight for B")
+    beta = 1 / (1 + gmr)
+    others = (shifts.sum() - shifts) / (UNITS - 1)
+    return (shifts - beta * others) / (1 - beta)
+
+
+def decision_points(crossing, assignments, chopped, unchopped=0.0):
+    """The ten decision points in the controller's order: both chop phases with unit 0 in A's place, then unit 1, and
+    so on. The chopped offset changes sign with the phase, the unchopped one does not."""
+    points = []
+    for shift in assignments:
+        points += [crossing + shift + unchopped + chopped, crossing + shift + unchopped - chopped]
+    return np.array(points)
+
+
+def averaged_sigma(vt_sigma, chopped_sigma, unchopped_sigma, gmr, lsb, samples=400, decisions=600, seed=1):
+    """Sigma of the decision point over mismatch, in V: the mean of the ten states, as a DC bench takes it, and the
+    mean code of the tracking loop, whose crossing is drawn evenly between two codes.
+
+    The loop's figure also holds what a bang-bang loop leaves of the rotation and its quantisation.
+    """
+    if min(vt_sigma, chopped_sigma, unchopped_sigma) < 0 or lsb <= 0:
+        raise MeasureError("the offsets' sigmas must not be negative and the LSB must be positive")
+    generator = np.random.default_rng(seed)
+    middle = (tracking.TOP + 1) // 2
+    states, loop = [], []
+    for _ in range(samples):
+        assignments = assignment_offsets(generator.normal(0, vt_sigma, UNITS), gmr)
+        assignments -= assignments.mean()
+        crossing = (middle + generator.uniform(0, 1)) * lsb
+        points = decision_points(crossing, assignments, generator.normal(0, chopped_sigma), generator.normal(0, unchopped_sigma))
+        states.append(points.mean() - crossing)
+        loop.append(tracking.mean_code(points / lsb, middle, decisions) * lsb - crossing)
+    return {"states": float(np.std(states)), "loop": float(np.std(loop))}

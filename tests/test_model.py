@@ -301,3 +301,45 @@ def test_reverse_term_cancels_at_zero_drain_voltage():
     device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP)
     assert device.current(0.2, source=0.05, drain=0.05) == pytest.approx(0.0, abs=1e-18)
     assert device.current(0.2, drain=1.0) == pytest.approx(device.current(0.2), rel=1e-9)
+
+
+# OFFSETS UNDER CHOPPING AND ROTATION
+
+def test_a_common_vt_shift_moves_every_assignment_alike():
+    assert model.assignment_offsets(np.full(5, 2e-3), 1.3) == pytest.approx(np.full(5, 2e-3))
+
+
+@pytest.mark.parametrize("unit", [0, 3])
+def test_one_shifted_unit_moves_its_own_assignment_most(unit):
+    shifts = np.zeros(5)
+    shifts[unit] = 1e-3
+    beta = 1 / (1 + 1.3)
+    offsets = model.assignment_offsets(shifts, 1.3)
+    assert offsets[unit] == pytest.approx(1e-3 / (1 - beta))
+    assert np.delete(offsets, unit) == pytest.approx(np.full(4, -beta * 0.25e-3 / (1 - beta)))
+    assert offsets.mean() == pytest.approx(0.2e-3)
+
+
+@pytest.mark.parametrize("shifts, gmr", [(np.zeros(4), 1.3), (np.zeros(5), 0.0), (np.array([0, 0, np.nan, 0, 0]), 1.3)])
+def test_garbled_rotation_inputs_fail(shifts, gmr):
+    with pytest.raises(MeasureError):
+        model.assignment_offsets(shifts, gmr)
+
+
+def test_the_mean_of_the_states_keeps_only_the_unchopped_offset():
+    lsb = 0.39e-3
+    chopped = model.averaged_sigma(0.3e-3, 0.2e-3, 0.0, 1.3, lsb, samples=100, decisions=200)
+    assert chopped["states"] == pytest.approx(0, abs=1e-12)
+    unchopped = model.averaged_sigma(0.0, 0.0, 0.1e-3, 1.3, lsb, samples=400, decisions=200)
+    assert unchopped["states"] == pytest.approx(0.1e-3, rel=0.15)
+
+
+def test_the_loop_without_offsets_is_left_with_its_quantisation():
+    lsb = 0.39e-3
+    quiet = model.averaged_sigma(0.0, 0.0, 0.0, 1.3, lsb, samples=400, decisions=200)
+    assert quiet["loop"] == pytest.approx(lsb / math.sqrt(12), rel=0.15)
+
+
+def test_negative_sigma_fails():
+    with pytest.raises(MeasureError):
+        model.averaged_sigma(-1e-3, 0.0, 0.0, 1.3, 0.39e-3)
