@@ -1,4 +1,4 @@
-// Self-checking testbench of the controller against its reference model and a settling comparator.
+// Self-checking testbench of the controller against its reference model and a chopped, rotated comparator.
 `timescale 1ns / 1ps
 module enkib_ctrl_tb;
 
@@ -7,7 +7,10 @@ module enkib_ctrl_tb;
   localparam integer TOP = 511;
   localparam integer SEARCH_CYCLES = 15;    // two synchroniser edges, twelve search cycles, then the result
   localparam integer SETTLE_CYCLES = 16;    // decisions after enable, or after leaving an end, before lock may rise
-  localparam integer FIRST_REVERSAL = 2;    // tracking decisions from an exact search result to its first reversal
+  localparam integer FIRST_REVERSAL = 4;    // tracking decisions from an exact search result until both codes reversed
+  localparam integer SYNC_CYCLES = 2;       // cycles after the release with chop and rotate still held
+  localparam integer DEVICES = 5;
+  localparam integer PATTERN = 2 * DEVICES; // cycles of the chop and rotate pattern
   localparam integer NEAR = 2;              // LSB from the crossing beyond which lock must be low
   localparam integer NOISE_SEED = 12345;
   localparam integer MESSAGES = 40;
@@ -19,17 +22,23 @@ module enkib_ctrl_tb;
   logic [8:0] code, model_code;
   logic       lock, model_lock;
   logic       enable, model_enable;
+  logic       chop, model_chop;
+  logic [4:0] rotate, model_rotate;
 
-  enkib_ctrl dut (.clk, .rst_n, .cmp, .code, .lock, .enable);
-  enkib_ctrl_model model (.clk, .rst_n, .cmp, .code(model_code), .lock(model_lock), .enable(model_enable));
+  enkib_ctrl dut (.clk, .rst_n, .cmp, .code, .lock, .enable, .chop, .rotate);
+  enkib_ctrl_model model (.clk, .rst_n, .cmp, .code(model_code), .lock(model_lock), .enable(model_enable),
+                          .chop(model_chop), .rotate(model_rotate));
 
   always #(PERIOD / 2.0) clk = ~clk;
 
   // COMPARATOR
   // VG follows the code with the filter's time constant, and the latch compares it with the crossing on the falling
-  // edge, 500 ns after the code changed. sigma adds seeded Gaussian noise in LSB.
+  // edge, 500 ns after the code changed. sigma adds seeded Gaussian noise in LSB. The comparator's own offset changes
+  // sign with chop, each unit device in A's place adds its own, and chop = 1 inverts the decision.
   real    crossing = 300.5;
   real    sigma = 0.0;
+  real    chop_offset = 0.0;
+  real    device_offset [0:DEVICES-1] = '{0.0, 0.0, 0.0, 0.0, 0.0};
   real    vg = TOP;
   real    decay;
   integer seed = NOISE_SEED;
@@ -48,16 +57,20 @@ module enkib_ctrl_tb;
   integer     case_planned;
   string      case_name;
   integer     cycle_index = 0;  // cycles since the last release
+  integer     live = 0;         // cycles since the release, 0 while reset is held
   logic [8:0] pre_code;
-  logic       pre_cmp;
+  logic       pre_above;
+  logic       previous_chop;
+  integer     pattern_seen [0:PATTERN-1];  // chop phase and device of the last ten cycles
 
   task automatic check(input logic ok, input string what);
     checks = checks + 1;
     if (ok !== 1'b1) begin
       failures = failures + 1;
       if (messages < MESSAGES)
-        $display("FAIL %s: %s at cycle %0d (code %0d lock %b enable %b, model %0d %b %b, crossing %.2f)", case_name,
-                 what, cycle_index, code, lock, enable, model_code, model_lock, model_enable, crossing);
+        $display("FAIL %s: %s at cycle %0d (code %0d lock %b enable %b chop %b rotate %b, model %0d %b %b %b %b, crossing %.2f)",
+                 case_name, what, cycle_index, code, lock, enable, chop, rotate, model_code, model_lock, model_enable,
+                 model_chop, model_rotate, crossing);
       messages = messages + 1;
     end
   endtask
@@ -90,34 +103,82 @@ module enkib_ctrl_tb;
     return $rtoi($floor(x));
   endfunction
 
+  // Index of the one-hot rotate, or -1.
+  function automatic integer device_of(input logic [4:0] value);
+    integer index;
+    device_of = -1;
+    if ($countones(value) == 1 && !$isunknown(value))
+      for (index = 0; index < DEVICES; index = index + 1)
+        if (value[index]) device_of = index;
+  endfunction
+
+  // Each of the ten pairs of chop phase and device once in the last ten cycles.
+  function automatic logic pattern_complete;
+    integer index;
+    integer count [0:PATTERN-1];
+    for (index = 0; index < PATTERN; index = index + 1) count[index] = 0;
+    for (index = 0; index < PATTERN; index = index + 1)
+      if (pattern_seen[index] >= 0) count[pattern_seen[index]] = count[pattern_seen[index]] + 1;
+    pattern_complete = 1'b1;
+    for (index = 0; index < PATTERN; index = index + 1)
+      if (count[index] != 1) pattern_complete = 1'b0;
+  endfunction
+
+  always @(negedge rst_n) live = 0;
+
   // ONE CLOCK CYCLE
   // Ends just after the falling edge: the outputs are compared with the model, then the latch decides.
   task automatic cycle;
+    integer device;
+    real    offset;
     @(posedge clk);
-    pre_code = code;
-    pre_cmp  = cmp;
+    pre_code  = code;
+    pre_above = cmp ^ previous_chop;
     vg = pre_code + (vg - pre_code) * decay;
     @(negedge clk);
     vg = code + (vg - code) * decay;
     cycle_index = cycle_index + 1;
+    live = rst_n === 1'b1 ? live + 1 : 0;
     check(code === model_code, "code differs from the model");
     check(lock === model_lock, "lock differs from the model");
     check(enable === model_enable, "enable differs from the model");
-    cmp = (vg + (sigma > 0.0 ? sigma * gaussian() : 0.0)) > crossing;
+    check(chop === model_chop, "chop differs from the model");
+    check(rotate === model_rotate, "rotate differs from the model");
+
+    // CHOP AND ROTATION
+    device = device_of(rotate);
+    check(device >= 0, "rotate is not one-hot");
+    if (live <= SYNC_CYCLES)
+      check(chop === 1'b0 && rotate === 5'b00001, "chop or rotate moved before the release");
+    else
+      check(chop === !previous_chop, "chop did not alternate");
+    pattern_seen[cycle_index % PATTERN] = live > SYNC_CYCLES && device >= 0 ? 2 * device + chop : -1;
+    check(live < SYNC_CYCLES + PATTERN || pattern_complete(), "a device or a chop phase missing from ten cycles");
+    previous_chop = chop;
+
+    // LATCH
+    offset = (chop ? -chop_offset : chop_offset) + (device >= 0 ? device_offset[device] : 0.0);
+    cmp = ((vg + offset + (sigma > 0.0 ? sigma * gaussian() : 0.0)) > crossing) ^ chop;
   endtask
 
-  localparam integer CYCLE_CHECKS = 3;
+  localparam integer CYCLE_CHECKS = 8;
 
   // RESET
   // Asserted 100 ns and released 150 ns after a falling edge, away from both clock edges.
-  localparam integer RESET_CHECKS = 3;
+  localparam integer RESET_CHECKS = 5;
+
+  task automatic check_reset(input string when);
+    check(code === 9'd511, {"code is not 511 ", when});
+    check(lock === 1'b0, {"lock is not low ", when});
+    check(enable === 1'b0, {"enable is not low ", when});
+    check(chop === 1'b0, {"chop is not low ", when});
+    check(rotate === 5'b00001, {"rotate is not on device 0 ", when});
+  endtask
 
   task automatic reset_and_release(input integer held_cycles);
     #100 rst_n = 1'b0;
     #1;
-    check(code === 9'd511, "code is not 511 right after reset");
-    check(lock === 1'b0, "lock is not low right after reset");
-    check(enable === 1'b0, "enable is not low right after reset");
+    check_reset("right after reset");
     repeat (held_cycles) cycle();
     #150 rst_n = 1'b1;
     cycle_index = 0;
@@ -159,10 +220,10 @@ module enkib_ctrl_tb;
     finish_case();
   endtask
 
-  // Crossing moves while tracking.
+  // Crossing moves while tracking. Each code steps on every second decision, so a step of 30 LSB takes 60 cycles.
   task automatic moving_crossing;
     integer index;
-    start_case("moving crossing", reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + 10 + 80 + 40 + 40) + 80 + 1 + 40 + 2);
+    start_case("moving crossing", reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + 10 + 80 + 70 + 40) + 80 + 1 + 40 + 2);
     crossing = 300.5;
     sigma    = 0.0;
     reset_and_release(3);
@@ -177,7 +238,7 @@ module enkib_ctrl_tb;
 
     // STEP OF 30 LSB DOWN
     crossing = crossing - 30.0;
-    repeat (40) cycle();
+    repeat (70) cycle();
     check(code === search_result(crossing) || code === search_result(crossing) + 1, "code after a 30 LSB step");
 
     // FAST RAMP DOWN, 1 LSB IN 2 CYCLES
@@ -195,7 +256,8 @@ module enkib_ctrl_tb;
   task automatic reset_cases;
     integer held;
     start_case("reset during tracking", reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + SETTLE_CYCLES + 10) + 2
-                                        + reset_planned(5) + 5 * 3 + CYCLE_CHECKS * (SEARCH_CYCLES + SETTLE_CYCLES + 10) + 3);
+                                        + RESET_CHECKS + 5 * (CYCLE_CHECKS + RESET_CHECKS)
+                                        + CYCLE_CHECKS * (SEARCH_CYCLES + SETTLE_CYCLES + 10) + 3);
     crossing = 150.5;
     sigma    = 0.0;
     reset_and_release(3);
@@ -205,14 +267,10 @@ module enkib_ctrl_tb;
 
     #100 rst_n = 1'b0;
     #1;
-    check(code === 9'd511, "code is not 511 right after reset");
-    check(lock === 1'b0, "lock is not low right after reset");
-    check(enable === 1'b0, "enable is not low right after reset");
+    check_reset("right after reset");
     for (held = 0; held < 5; held = held + 1) begin
       cycle();
-      check(code === 9'd511, "code is not 511 while reset is held");
-      check(lock === 1'b0, "lock is not low while reset is held");
-      check(enable === 1'b0, "enable is not low while reset is held");
+      check_reset("while reset is held");
     end
     #150 rst_n = 1'b1;
     cycle_index = 0;
@@ -234,13 +292,11 @@ module enkib_ctrl_tb;
     check(code === 9'd77, "search result after a reset in the search");
     finish_case();
 
-    start_case("short reset pulse", 3 + CYCLE_CHECKS * (SEARCH_CYCLES + 10) + 1);
+    start_case("short reset pulse", RESET_CHECKS + CYCLE_CHECKS * (SEARCH_CYCLES + 10) + 1);
     crossing = 400.5;
     #100 rst_n = 1'b0;
     #1;
-    check(code === 9'd511, "code is not 511 after a short reset");
-    check(lock === 1'b0, "lock is not low after a short reset");
-    check(enable === 1'b0, "enable is not low after a short reset");
+    check_reset("after a short reset");
     #199 rst_n = 1'b1;
     cycle_index = 0;
     repeat (SEARCH_CYCLES + 10) cycle();
@@ -248,12 +304,15 @@ module enkib_ctrl_tb;
     finish_case();
   endtask
 
-  // lock falls on the fourth outward decision in a row at an end and rises again once tracking leaves it.
+  // lock falls on the fourth outward decision in a row at an end and rises again once tracking leaves it. Both codes
+  // climb back at one LSB in two cycles and must reverse before the wait starts again.
+  localparam integer LEAVE_CYCLES = 20;
   task automatic end_case(input string name, input real beside_crossing, input real beyond, input real back);
     integer run;
     logic   at_end;
-    start_case(name, reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + SETTLE_CYCLES + 8) + 1 + CYCLE_CHECKS * 12 + 4 + 1
-                     + CYCLE_CHECKS * 10 + 2 + (CYCLE_CHECKS + 1) * SETTLE_CYCLES + CYCLE_CHECKS * 14 + 3);
+    logic   dropped;
+    start_case(name, reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + SETTLE_CYCLES + 8) + 1 + (CYCLE_CHECKS + 1) * 12 + 2
+                     + CYCLE_CHECKS * 10 + 2 + (CYCLE_CHECKS + 1) * SETTLE_CYCLES + CYCLE_CHECKS * LEAVE_CYCLES + 3);
     crossing = beside_crossing;
     sigma    = 0.0;
     reset_and_release(3);
@@ -263,13 +322,18 @@ module enkib_ctrl_tb;
     // OUTWARD DECISIONS
     crossing = beyond;
     run      = 0;
+    dropped  = 1'b0;
     repeat (12) begin
       cycle();
-      at_end = (pre_code == 0 && pre_cmp) || (pre_code == TOP && !pre_cmp);
+      at_end = (pre_code == 0 && pre_above) || (pre_code == TOP && !pre_above);
       run    = at_end ? run + 1 : 0;
-      if (run >= 1 && run <= 3) check(lock === 1'b1, "lock fell before the fourth outward decision");
-      if (run == 4) check(lock === 1'b0, "lock did not fall at the fourth outward decision");
+      if (run == 4) dropped = 1'b1;
+      if (dropped)
+        check(run != 4 || lock === 1'b0, "lock did not fall at the fourth outward decision");
+      else
+        check(run == 0 || lock === 1'b1, "lock fell before the fourth outward decision");
     end
+    check(dropped, "no four outward decisions in a row");
     check(enable === 1'b1, "enable fell with lock");
     repeat (10) cycle();
     check(lock === 1'b0, "lock rose again at the end");
@@ -282,7 +346,7 @@ module enkib_ctrl_tb;
       cycle();
       check(lock === 1'b0, "lock rose again before the outputs caught up");
     end
-    repeat (14) cycle();
+    repeat (LEAVE_CYCLES) cycle();
     check(lock === 1'b1, "lock did not rise again after leaving the end");
     check(enable === 1'b1, "enable after leaving the end");
     check(code === search_result(back) || code === search_result(back) + 1, "code after leaving the end");
@@ -359,14 +423,70 @@ module enkib_ctrl_tb;
     finish_case();
   endtask
 
+  // Mean code against the offset-free crossing with a chop offset and the five device offsets, or the end code when
+  // the window holds no crossing.
+  localparam real    CHOP_TOLERANCE = 0.5;    // LSB, chop offset alone
+  localparam real    DEVICE_TOLERANCE = 1.0;  // LSB, with device offsets as well
+  localparam integer OFFSET_TRACK = 300;
+  localparam integer MEAN_CYCLES = 100;
+
+  // Device offsets in LSB, each set summing to zero.
+  task automatic set_devices(input integer set);
+    case (set)
+      1:       device_offset = '{2.0, -2.0, 1.0, -0.5, -0.5};
+      2:       device_offset = '{-1.5, 1.8, -2.0, 0.9, 0.8};
+      3:       device_offset = '{1.5, 1.5, -1.0, -1.0, -1.0};
+      default: device_offset = '{0.0, 0.0, 0.0, 0.0, 0.0};
+    endcase
+  endtask
+
+  task automatic offset_case(input real x, input real chop_lsb, input integer set);
+    real    sum;
+    real    mean;
+    real    tolerance;
+    logic   in_range;
+    set_devices(set);
+    tolerance = set != 0 ? DEVICE_TOLERANCE : CHOP_TOLERANCE;
+    in_range  = x >= 0.0 && x < TOP;
+    start_case($sformatf("crossing at %.2f, chop offset %.2f, device offsets %.2f %.2f %.2f %.2f %.2f", x, chop_lsb,
+                         device_offset[0], device_offset[1], device_offset[2], device_offset[3], device_offset[4]),
+               reset_planned(3) + CYCLE_CHECKS * (SEARCH_CYCLES + OFFSET_TRACK) + 3);
+    crossing    = x;
+    sigma       = 0.0;
+    chop_offset = chop_lsb;
+    reset_and_release(3);
+    repeat (SEARCH_CYCLES + OFFSET_TRACK - MEAN_CYCLES) cycle();
+    sum = 0.0;
+    repeat (MEAN_CYCLES) begin
+      cycle();
+      sum = sum + code;
+    end
+    mean = sum / MEAN_CYCLES;
+    if (in_range) begin
+      $display("%s: mean code %.3f, %.3f LSB from the crossing", case_name, mean, mean - x);
+      check(mean - x <= tolerance && x - mean <= tolerance, "mean code away from the offset-free crossing");
+    end else begin
+      $display("%s: mean code %.3f", case_name, mean);
+      check(mean == (x < 0.0 ? 0.0 : TOP), "code off the end with no crossing in the window");
+    end
+    check(lock === in_range, "lock after tracking with offsets");
+    check(enable === in_range, "enable after tracking with offsets");
+    chop_offset = 0.0;
+    set_devices(0);
+    finish_case();
+  endtask
+
   // SEQUENCE
-  localparam integer CASES = 515 + 14 + 1 + 3 + 2 + 2 + 3 + 3;
+  localparam integer CASES = 515 + 14 + 1 + 3 + 2 + 2 + 3 + 3 + 13;
 
   initial begin : run
     integer position;
     integer level;
     integer levels [0:6];
     decay = $exp(-PERIOD / 2.0 / TAU);
+    previous_chop = 1'b0;
+    for (position = 0; position < PATTERN; position = position + 1) pattern_seen[position] = -1;
+
     levels = '{256, 128, 384, 64, 192, 320, 448};
     @(negedge clk);
 
@@ -392,13 +512,28 @@ module enkib_ctrl_tb;
     near_end_case(510.75);
 
     // REVIEW SEQUENCES
-    far_crossing("crossing beyond 511 for 60 cycles, then at 250", 600.0, 60, 250.0, 300);
-    far_crossing("crossing beyond 511 through the search, then at 250", 600.0, SEARCH_CYCLES - 1, 250.0, 300);
-    far_crossing("crossing below 0 for 60 cycles, then at 250", -100.0, 60, 250.0, 300);
+    far_crossing("crossing beyond 511 for 60 cycles, then at 250", 600.0, 60, 250.0, 600);
+    far_crossing("crossing beyond 511 through the search, then at 250", 600.0, SEARCH_CYCLES - 1, 250.0, 600);
+    far_crossing("crossing below 0 for 60 cycles, then at 250", -100.0, 60, 250.0, 600);
 
     noisy_crossing(200.5, 0.5, 3000, 4);
     noisy_crossing(0.3, 0.5, 1000, 4);
     noisy_crossing(510.7, 0.5, 1000, 4);
+
+    // OFFSETS
+    offset_case(250.6, 3.0, 0);
+    offset_case(250.6, -3.0, 0);
+    offset_case(8.3, 2.5, 0);
+    offset_case(503.4, -2.2, 0);
+    offset_case(131.7, 1.3, 0);
+    offset_case(377.2, -0.6, 0);
+    offset_case(250.6, 3.0, 1);
+    offset_case(9.8, -2.0, 2);
+    offset_case(501.3, 1.6, 3);
+    offset_case(131.7, 0.0, 1);
+    offset_case(377.2, -0.6, 2);
+    offset_case(560.5, 3.0, 1);
+    offset_case(-40.5, -3.0, 2);
 
     if (cases != CASES) begin
       $display("FAIL %0d cases ran where %0d were planned", cases, CASES);

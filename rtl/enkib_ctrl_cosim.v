@@ -1,8 +1,8 @@
 // Vector wrapper of the controller for ngspice's d_cosim, which reorders separate ports.
 `timescale 1ns / 1ps
 module enkib_ctrl_cosim (
-  input  wire [2:0] inputs,   // {cmp, rst_n, clk}
-  output wire [10:0] outputs  // {enable, lock, code}
+  input  wire [2:0]  inputs,   // {cmp, rst_n, clk}
+  output wire [16:0] outputs   // {rotate, chop, enable, lock, code}
 );
 
   enkib_ctrl controller (
@@ -11,7 +11,9 @@ module enkib_ctrl_cosim (
     .cmp    (inputs[2]),
     .code   (outputs[8:0]),
     .lock   (outputs[9]),
-    .enable (outputs[10])
+    .enable (outputs[10]),
+    .chop   (outputs[11]),
+    .rotate (outputs[16:12])
   );
 
   // Under d_cosim every flip-flop starts at 0 and an asynchronous reset acts only on an edge, so the synchroniser
