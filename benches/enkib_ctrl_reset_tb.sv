@@ -16,8 +16,10 @@ module enkib_ctrl_reset_tb;
   logic [8:0] code;
   logic       lock;
   logic       enable;
+  logic       chop;
+  logic [4:0] rotate;
 
-  enkib_ctrl dut (.clk, .rst_n, .cmp, .code, .lock, .enable);
+  enkib_ctrl dut (.clk, .rst_n, .cmp, .code, .lock, .enable, .chop, .rotate);
 
   always #(PERIOD / 2.0) clk = ~clk;
 
@@ -29,8 +31,11 @@ module enkib_ctrl_reset_tb;
     if ($isunknown(code))   unknown = unknown + 1;
     if ($isunknown(lock))   unknown = unknown + 1;
     if ($isunknown(enable)) unknown = unknown + 1;
-    if ($isunknown({code, lock, enable}) && unknown <= 12)
-      $display("unknown output at %0t ns: code %b lock %b enable %b", $time / 1000, code, lock, enable);
+    if ($isunknown(chop))   unknown = unknown + 1;
+    if ($isunknown(rotate)) unknown = unknown + 1;
+    if ($isunknown({code, lock, enable, chop, rotate}) && unknown <= 20)
+      $display("unknown output at %0t ns: code %b lock %b enable %b chop %b rotate %b", $time / 1000, code, lock, enable,
+               chop, rotate);
   endtask
 
   initial begin : run
@@ -51,17 +56,17 @@ module enkib_ctrl_reset_tb;
       end
 
       // RELEASE, SEARCH AND TRACKING
-      // The comparator sees only the code, so an unknown code gives an unknown decision.
+      // The comparator sees only the code and the chop, so an unknown output gives an unknown decision.
       #250 rst_n = 1'b1;
       repeat (RUN_CYCLES) begin
         @(negedge clk);
         sample();
-        cmp = code > CROSSING;
+        cmp = (code > CROSSING) ^ chop;
       end
     end
 
     // A sample that was not taken counts as unknown.
-    if (samples != SAMPLES) unknown = unknown + 3 * (SAMPLES > samples ? SAMPLES - samples : samples - SAMPLES);
+    if (samples != SAMPLES) unknown = unknown + 5 * (SAMPLES > samples ? SAMPLES - samples : samples - SAMPLES);
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown);
     $finish;
