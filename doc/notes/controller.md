@@ -1,97 +1,202 @@
-# Controller benches and flow
+# Controller
 
-The controller (`rtl/enkib_ctrl.sv`) has two benches of its own, both command benches with no corners. `logic`
-(`python3 -m enkib.logic`, or `make logic`) compiles and runs two Icarus testbenches and prints `failures` and
-`unknown_outputs`. `flow` (`python3 scripts/flow.py`, or `make flow`) takes the same RTL file through the stock
-OpenROAD flow on sg13g2_stdcell and times the routed block at the slow and the fast corner. Both work in
-`$SIGNOFF_DIR`, or in `build/logic` and `build/flow` when run alone, and exit non-zero when a tool fails or a figure
-is missing.
+The controller (`rtl/enkib_ctrl.sv`) searches for the crossing with a binary search, then tracks it one LSB a
+decision. It also drives the comparator's chopper and the rotation of the five unit devices, so that the offsets of
+the comparator and of the core cancel in the mean of the tracked code.
+
+## Chopping and rotation
+
+`chop` toggles on every rising edge from the release of reset. While it is 1 the TIA's source pair, load pair and the
+latch's inputs are swapped, so `cmp` is inverted and the comparator's offset appears with the opposite sign. The
+controller takes every decision as `cmp ^ chop`, with the `chop` of the cycle in which the latch decided. The latch
+decides on the falling edge and the decision is taken on the next rising edge, so that is the registered `chop`
+before it toggles.
+
+`rotate` is one-hot and starts on device 0. It moves to the next device (k to k + 1 mod 5) on every edge at which
+`chop` goes from 1 to 0, so the pattern repeats every ten cycles and every device sees both chop phases.
+
+We keep one tracked code for each chop phase. `code` shows the code of the present phase, and each decision moves only
+the code of the phase in which it was made, down when VG lies above the crossing and up otherwise, saturating at 0 and
+511. Each code therefore settles about its own threshold, one at the crossing plus the comparator's offset and the
+other at the crossing minus it, and the DAC alternates between the two. The outputs' gate filter of about 1.5 us takes
+their mean, in which the comparator's offset cancels. Both codes run under the rotation, so each sees all five devices
+and averages their offsets as a bang-bang loop does.
+
+A single tracked code does not cancel an offset that alternates. With the threshold at c0 + o on one decision and at
+c0 - o on the next, every code between them is stable (up, down, up, down), which leaves a dead band of ±o. Taking a
+step only after two phases agree has the same dead band. A Python study of the bang-bang loop (1500 random cases,
+comparator offset sigma 0.7 LSB, device offsets sigma 0.8 LSB) gave these sigmas of the mean code against the
+offset-free crossing:
+
+| Tracking | Sigma of the mean code (LSB) |
+|---|---|
+| one tracked code | 0.38 |
+| one tracked code a chop phase | 0.20, independent of the comparator's offset |
+| one tracked code a chop phase and device | 0.09, with tracking ten times slower |
+
+We took one code a chop phase. Each code steps on every second decision, so tracking slews at one LSB in two cycles,
+half the rate of a single code. A step of 30 LSB takes 60 cycles, and the climb from code 511 to a crossing at 250
+about 520.
+
+The search is unchanged. Bit 8 is set first, the trials of bits 8, 7 and 6 take two cycles and the others one, twelve
+cycles in all. `chop` and `rotate` already run during the search, and every trial decision is restored by `chop`. When
+the search ends both codes load its result.
+
+## Lock and enable
+
+A reversal is a step of a code in the opposite direction to that code's previous step. A decision that would take a
+code below 0 or above 511 is outward. It leaves the code where it is and clears that code's memory of its last step,
+so the first step back from an end is not a reversal.
+
+`enable` rises once both codes have reversed at least once since the search, and falls only at reset, so a search that
+finds no crossing leaves the outputs off until tracking reaches one. A counter of `SETTLE_CYCLES` = 16 decisions
+starts at the same decision, and `lock` first rises at a later reversal of either code once it has run out, which is at
+least 17 decisions after `enable`. Four outward decisions in a row, of either code, drop `lock`, clear both reversal
+flags and reload the counter. Tracking that leaves the end then needs both reversals and the wait again before `lock`
+rises. The margin that the wait gives over the outputs' settling is in the note on lock and ready.
+
+Note that a crossing closer to an end than the comparator's offset holds one code at that end. That code makes no
+step and never reverses, so `enable` stays low, and the decisions alternate between outward and inward so `lock` is
+not dropped either. The crossing lies near code 313 at typical (VG 127.1 mV), far from both ends.
+
+## Ports and registers
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `clk` | in | 1 MHz. Outputs change on the rising edge |
+| `rst_n` | in | asynchronous assertion, release through a two-stage synchroniser |
+| `cmp` | in | 1 when VG lies above the crossing, inverted while `chop` is 1 |
+| `code[8:0]` | out | DAC code, the tracked code of the present chop phase. 511 through reset |
+| `lock` | out | outputs valid |
+| `enable` | out | outputs on |
+| `chop` | out | 1 swaps the TIA's source and load pairs and the latch's inputs. 0 through reset |
+| `rotate[4:0]` | out | one-hot, `rotate[k]` puts unit device k in A's place. 5'b00001 through reset |
+
+The d_cosim wrapper (`rtl/enkib_ctrl_cosim.v`) takes `{cmp, rst_n, clk}` and gives
+`{rotate, chop, enable, lock, code}`, 17 bits with `code` in bits 8 to 0, `lock` in 9, `enable` in 10, `chop` in 11
+and `rotate` in 16 to 12.
+
+| Register | Bits | Reset | Purpose |
+|---|---|---|---|
+| `reset_sync` | 2 | 0 | reset synchroniser |
+| `chop` | 1 | 0 | chop phase |
+| `rotate` | 5 | 00001 | device in A's place |
+| `track[0]`, `track[1]` | 2 x 9 | 511 | tracked code of chop phase 0 and 1, both loaded by the search |
+| `started`, `searching`, `settling`, `trial_bit` | 1, 1, 1, 4 | 0, 1, 0, 8 | search sequence |
+| `moved`, `last_down` | 2 x 1 each | 0 | last step of each code since the search or an outward decision |
+| `reversed` | 2 x 1 | 0 | each code has reversed since the search or an end |
+| `outward` | 3 | 0 | outward decisions in a row |
+| `counting`, `settle` | 1, 5 | 0, 16 | wait before lock |
+| `lock`, `enable` | 1, 1 | 0 | outputs |
+
+That is 50 flip-flops, against 31 before chopping and rotation.
 
 ## Self-checking bench
 
 `benches/enkib_ctrl_tb.sv` runs the RTL beside a reference model, `benches/enkib_ctrl_model.sv`, which was written
 from the described behaviour rather than from the RTL. The model keeps a phase (held, search, tracking), a table of how
-long each trial dwells (two cycles for bits 8, 7 and 6, one for the rest), the direction of the last tracking step and
-the length of the run of outward decisions at an end. Both get the same `cmp`.
+long each trial dwells (two cycles for bits 8, 7 and 6, one for the rest), the chop phase and device as integers, and
+for each chop phase its code, the direction of its last step and whether it has reversed, with the length of the run
+of outward decisions at an end. Both get the same `cmp`.
 
 The comparator model lets VG follow the code with a time constant of 100 ns, the largest the filter may have, and
-decides on the falling edge, 500 ns after the code changed, with `cmp` = 1 when VG lies above the crossing. A crossing
-given in LSB sits between codes, so the search must end on the largest code not above it. Gaussian noise can be added
-to VG from a fixed seed (12345).
+decides on the falling edge, 500 ns after the code changed, that VG lies above the crossing. A chop offset is added to
+VG with its sign flipped while `chop` is 1, and the offset of the device that `rotate` puts in A's place is added as
+well. The decision is then inverted while `chop` is 1 and given as `cmp`. A crossing given in LSB sits between codes,
+so the search must end on the largest code not above it. Gaussian noise can be added to VG from a fixed seed (12345).
 
-Every cycle, at the falling edge, `code`, `lock` and `enable` are compared with the model, which gives three checks a
-cycle. The cases add checks of their own, listed below. Each case states how many checks it will run, and any check
-that did not run counts as a failure, as does a case that did not run. A bench that hangs prints no failure count, so
-`logic` fails.
+Every cycle, at the falling edge, `code`, `lock`, `enable`, `chop` and `rotate` are compared with the model. Three
+more checks a cycle do not use the model: `rotate` is one-hot, `chop` has toggled since the last cycle (or both are
+still at their reset values during the two synchroniser cycles after a release), and once ten cycles have passed since
+the release the last ten cycles held each of the ten pairs of chop phase and device exactly once. That gives eight
+checks a cycle. The cases add checks of their own, listed below. Each case states how many checks it will run, and any
+check that did not run counts as a failure, as does a case that did not run. A bench that hangs prints no failure
+count, so `logic` fails.
 
 | Case | Crossings | Cycles each | Own checks |
 |---|---|---|---|
-| every crossing | -0.5 to 511.5 in steps of 1 LSB, -40.5 and 560.5 (515) | 42 | search result with enable low, enable from the first reversal with lock low for the wait, lock and enable after 24 tracking cycles (both low outside the window), tracking code |
+| every crossing | -0.5 to 511.5 in steps of 1 LSB, -40.5 and 560.5 (515) | 42 | search result with enable low, enable from the reversal of both codes with lock low for the wait, lock and enable after 24 tracking cycles (both low outside the window), tracking code |
 | two-cycle trial levels | 0.9 LSB below and 1.1 LSB above 64, 128, 192, 256, 320, 384 and 448 (14) | 42 | as above |
-| moving crossing | from 300.5, up 20 LSB at 1 LSB in 4 cycles, a step of 30 LSB down, down 20 LSB at 1 LSB in 2 cycles | 188 | code within 2 LSB on the slow ramp and 3 on the fast one, code after the step, lock and enable |
-| reset while tracking | 150.5 | 58 | outputs 1 ns after the reset edge and at every cycle while it is held, search result after the release |
+| moving crossing | from 300.5, up 20 LSB at 1 LSB in 4 cycles, a step of 30 LSB down, down 20 LSB at 1 LSB in 2 cycles | 218 | code within 2 LSB on the slow ramp and 3 on the fast one, code 70 cycles after the step, lock and enable |
+| reset while tracking | 150.5 | 90 | outputs 1 ns after the reset edge and at every cycle while it is held, search result after the release |
 | reset during the search | 77.5 | 25 | search result after the second release |
 | reset shorter than a cycle | 400.5 | 25 | outputs 1 ns after the reset edge, tracking code |
-| both ends | 0.5 then -3 then 5.5, and 510.5 then 514 then 505.5 | 68 | lock high through three outward decisions and low at the fourth, enable high throughout, lock low for 16 cycles after leaving the end and high 30 cycles after |
-| beside an end | 0.25 and 510.75 | 64 | lock high on every one of the last 40 cycles |
-| crossing far away first | above 511 for 60 cycles from the release, then 250; above 511 through the search only, then 250; below 0 for 60 cycles, then 250 | 363, 317, 363 | lock low on every cycle on which the code lies more than 2 LSB from the crossing, enable low until the code has reached it, lock, enable and code at the end |
+| both ends | 0.5 then -3 then 5.5, and 510.5 then 514 then 505.5 | 100 | lock high until the fourth outward decision in a row and low at it, enable high throughout, lock low for 16 cycles after leaving the end and high 36 cycles after |
+| beside an end | 0.25 and 510.75 | 80 | lock high on every one of the last 40 cycles |
+| crossing far away first | above 511 for 60 cycles from the release, then 250; above 511 through the search only, then 250; below 0 for 60 cycles, then 250 | 663, 617, 663 | lock low on every cycle on which the code lies more than 2 LSB from the crossing, enable low until the code has reached it, lock, enable and code at the end |
 | comparator noise, sigma 0.5 LSB | 200.5, 0.3 and 510.7 | 3000, 1000, 1000 tracking cycles | code within 4 LSB of the crossing on every cycle |
+| offsets | 13 cases, in the table below | 318 | mean code over the last 100 cycles within 0.5 LSB of the crossing with a chop offset alone and within 1 LSB with device offsets as well, or at the end code with no crossing in the window; lock and enable at the end |
 
 The first of the far-away cases is the review's sequence in which the window reference is still low when reset is
 released (row 14 of the design review). The second moves the crossing as the search ends, so that no decision is taken at
 the end code and only the rule "after the search" keeps `lock` low.
 
-`make logic` (2026-12-24, with the rules of the section on lock and enable) gave `failures = 0` over 543 cases and
-108,660 checks. Under noise the code stayed within 2 LSB of the crossing in all three cases. With the crossing
-at 0.3 LSB, `lock` fell once in 1000 cycles after four outward decisions in a row at code 0 and rose again after the
-code left it, as the rule allows.
+The offset cases use three sets of device offsets, each summing to zero: A = (2, -2, 1, -0.5, -0.5),
+B = (-1.5, 1.8, -2, 0.9, 0.8) and C = (1.5, 1.5, -1, -1, -1) LSB for devices 0 to 4. The tolerances of 0.5 and 1 LSB
+were set before the first run. With no offset at all the mean code of a crossing at x is the integer part of x plus
+0.5, so the quantisation alone can give up to 0.5 LSB.
 
-Hand-made variants of the RTL were run through the same bench in a scratch folder, outside the tree, before `enable`
-moved to the first reversal: trials of bit 6
-or bit 7 in one cycle (21,707 and 23,509 failures), no two-cycle trials (23,545), `lock` raised without a reversal
-(2,314), `lock` dropped at the third or the fifth outward decision (25 and 5), `enable` cleared with `lock` (57), the
-end not clearing the reversal memory (13), reset to code 0 (3,272), the search's polarity inverted (27,751) and a
-one-stage synchroniser (24,091).
+| Crossing (LSB) | Chop offset (LSB) | Device offsets | Mean code | Error (LSB) |
+|---|---|---|---|---|
+| 250.6 | 3.0 | none | 250.500 | -0.100 |
+| 250.6 | -3.0 | none | 250.500 | -0.100 |
+| 8.3 | 2.5 | none | 8.000 | -0.300 |
+| 503.4 | -2.2 | none | 503.500 | 0.100 |
+| 131.7 | 1.3 | none | 132.000 | 0.300 |
+| 377.2 | -0.6 | none | 377.000 | -0.200 |
+| 250.6 | 3.0 | A | 251.100 | 0.500 |
+| 9.8 | -2.0 | B | 9.400 | -0.400 |
+| 501.3 | 1.6 | C | 501.200 | -0.100 |
+| 131.7 | 0 | A | 132.100 | 0.400 |
+| 377.2 | -0.6 | B | 376.400 | -0.800 |
+| 560.5 | 3.0 | A | 511 | no crossing |
+| -40.5 | -3.0 | B | 0 | no crossing |
 
-## Lock and enable
+`make logic` (2026-12-24) gave `failures = 0` over 556 cases and 298,286 checks, and `unknown_outputs = 0`. Under
+noise the code stayed within 3 LSB of the crossing at 200.5 and within 2 LSB at both ends. With the crossing at
+0.3 LSB, `lock` fell once in 1000 cycles after four outward decisions in a row at code 0 and rose again after the code
+left it, as the rule allows.
 
-`enable` rises at the first reversal of tracking after the search and falls only at reset, so a search that finds no
-crossing leaves the outputs off until tracking reaches one. A counter of `SETTLE_CYCLES` = 16 decisions starts at that
-reversal, and `lock` first rises at a later reversal once it has run out, which is at least 17 decisions after
-`enable`. When lock drops at a window end the counter is reloaded and stopped, and it starts again at the first
-reversal after the end. The margin that this gives over the outputs' settling is in the note on lock and ready.
+Variants of the RTL were run through the same bench in scratch copies of the tree (2026-12-24).
 
-The model holds the same rules. Each crossing of the first case checks that `enable` is low when the search ends,
-that it rises at the first reversal and that `lock` stays low for the wait after it, and that neither rises for a
-crossing outside the window. The end cases check that `lock` stays low for 16 decisions after tracking leaves the
-end, and the far-crossing cases check that `enable` stays low until the code reaches the crossing.
+| Variant | failures |
+|---|---|
+| decision restored with the next cycle's `chop` | 38,061 |
+| decision stepping the other phase's code | 26,338 |
+| rotation skipping device 4 | 51,448 |
+| rotation advancing as `chop` goes from 0 to 1 | 15,917 |
+| `chop` held for two cycles while device 0 is in A's place | 136,942 |
+| `enable` at the first reversal of either code | 1,729 |
+| an end that leaves the reversal flags set | 29 |
+| no two-cycle trials | 28,245 |
+| the reversal flags left out of the reset | 4,986 |
 
-`make logic` (2026-12-24) gave `failures = 0` over 543 cases and 108,660 checks, and `unknown_outputs = 0`. In
-scratch copies, the RTL with `enable` rising at the end of the search gave 3,969 failures, and the RTL without the
-reload at a window end gave 71.
+In the rotation variant the pattern check without the model failed as well as the comparison with it, and in the
+variant with `chop` held the alternation check did.
 
 ## Reset test
 
 `benches/enkib_ctrl_reset_tb.sv` is run four-state. Every input starts unknown, and the clock gives three rising
 edges before `rst_n` falls, 100 ns after a falling edge, with `cmp` unknown. The outputs are sampled 1 ns after the reset
 edge and at four falling edges while reset is held. Reset is then released, `cmp` follows the code against a crossing
-at 300.5, and the outputs are sampled at 200 falling edges, through the search, the first lock and tracking. This is
-done twice, so 410 samples of `code`, `lock` and `enable` are taken. Each unknown output counts once a sample, and a
-sample that was not taken counts as three.
+at 300.5, inverted while `chop` is 1, and the outputs are sampled at 200 falling edges, through the search, the first
+lock and tracking. This is done twice, so 410 samples of `code`, `lock`, `enable`, `chop` and `rotate` are taken. Each
+unknown output counts once a sample, and a sample that was not taken counts as five.
 
-`python3 -m enkib.logic` (2026-12-24) gave `unknown_outputs = 0`. A scratch variant with `last_down` and `enable` left
-out of the reset gave 21.
+`python3 -m enkib.logic` (2026-12-24) gave `unknown_outputs = 0`. Scratch variants with `chop` or `rotate` left out of
+the reset gave 820 and 410.
 
 Icarus, like Verilator under d_cosim, applies an asynchronous reset at an edge. The test therefore starts `rst_n`
 unknown and gives it a falling edge. In a scratch run with `rst_n` low from time 0 the outputs were unknown at 100 ns
 and reset after the first rising edge at 500 ns.
 
-## Planted fault
+## Planted faults
 
 `tests/faults/ctrl_top_wrap.patch` leaves the top code out of the end test, so tracking above code 511 wraps to code 0.
-On a patched copy of the tree `python3 -m enkib.logic` gave `failures = 3416`, and `signoff run --only faults` on a
-temporary configuration that held only this fault (2026-12-24) reported it caught by `spec:logic_bench`, 3416 against
-at most 0.
+`tests/faults/ctrl_chop_not_restored.patch` takes the decision from `cmp` without `^ chop`, so every decision made
+while `chop` is 1 is inverted. Both apply to the tree with `git apply --check`. On patched copies of the tree
+`python3 -m enkib.logic` (2026-12-24) gave `failures = 3119` and `failures = 34218`. In the second, the mean code of
+every offset case lay about 80 LSB from its crossing.
 
 ## Flow
 
@@ -137,32 +242,30 @@ Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and the coverage of A
 them as `chip_density_items` and leaves them out of `violations`. With `USE_FILL=1` the TopMetal items went and 13
 were left (a scratch run of the same configuration).
 
-Figures from `make flow` in `build/flow` (2026-12-24), with `enable` at the first reversal and the wait of 16
-decisions. The whole bench took 1 min 37 s on two cores.
+Figures from `python3 scripts/flow.py` in a scratch folder (2026-12-24), with chopping, rotation and the two
+tracked codes, beside those of the controller before them (`make flow` at the same date, with `enable` at the first
+reversal and the wait of 16 decisions). The whole bench took 2 min 0 s on two cores.
 
-| Figure | Slow | Fast | Reported |
-|---|---|---|---|
-| violations | | | 0 |
-| setup slack (ns) | 48.77 | 49.42 | 48.77 |
-| hold slack (ns) | 0.346 | 0.085 | 0.085 |
-| `cmp` setup, hold (ns) | 2.642, -0.152 | 1.146, -0.002 | 2.642, -0.002 |
-| `rst_n` setup, hold (ns) | 0.744, -0.402 | 0.370, -0.109 | 0.744, -0.109 |
-| clock to `code`, maximum and minimum (ns) | 1.130, 0.826 | 0.475, 0.347 | 1.130, 0.347 |
-| clock to `lock`, maximum and minimum (ns) | 0.832, 0.739 | 0.352, 0.313 | 0.832, 0.313 |
-| clock to `enable`, maximum and minimum (ns) | 0.814, 0.727 | 0.345, 0.309 | 0.814, 0.309 |
+| Figure | Before, slow | Before, fast | After, slow | After, fast |
+|---|---|---|---|---|
+| violations | 0 | | 0 | |
+| setup slack (ns) | 48.77 | 49.42 | 47.81 | 49.03 |
+| hold slack (ns) | 0.346 | 0.085 | 0.315 | 0.074 |
+| `cmp` setup, hold (ns) | 2.642, -0.152 | 1.146, -0.002 | 2.653, -0.121 | 1.138, 0.014 |
+| `rst_n` setup, hold (ns) | 0.744, -0.402 | 0.370, -0.109 | 0.725, -0.379 | 0.359, -0.096 |
+| clock to `code`, maximum and minimum (ns) | 1.130, 0.826 | 0.475, 0.347 | 2.088, 1.131 | 0.873, 0.476 |
+| clock to `lock`, maximum and minimum (ns) | 0.832, 0.739 | 0.352, 0.313 | 0.885, 0.783 | 0.374, 0.332 |
+| clock to `enable`, maximum and minimum (ns) | 0.814, 0.727 | 0.345, 0.309 | 0.842, 0.751 | 0.357, 0.320 |
 
-| Layout | Value |
-|---|---|
-| cells, fill left out | 263, of which 31 flip-flops |
-| cell area | 3728.6 um² |
-| core area | 11278.3 um² |
-| die area | 20236 um² |
+| Layout | Before | After |
+|---|---|---|
+| cells, fill left out | 263, of which 31 flip-flops | 426, of which 50 flip-flops |
+| cell area | 3728.6 um² | 6101.8 um² |
+| core area | 11278.3 um² | 18746.4 um² |
+| die area | 20236 um² | 29944.6 um² |
 
-Before this change (249 cells, 25 flip-flops) the same bench gave setup slack 48.77 ns and hold slack 0.094 ns, and
-`python3 scripts/flow.py` agreed with `signoff sim signoff/enkib.toml flow -j 2` to every digit printed.
-
-The setup slack is set by the outputs' 50 ns budget, against clock-to-output paths of about 1 ns. In the run before
-this change the worst hold slack at fast was a flip-flop feeding itself through one gate (`outward[2]`). In this run
-the flow's own minimum-delay report (`6_finish.rpt`, without the derate) names the removal check from the
-synchroniser's output to `started`, with 0.1 ns of clock uncertainty in its requirement. The path behind the derated
-0.085 ns was not printed.
+The worst slacks are therefore 47.81 ns of setup at slow and 0.074 ns of hold at fast. The setup slack is set by the
+outputs' 50 ns budget, against clock-to-output paths of about 2 ns. `code` now passes through the chop multiplexer
+after its flip-flops, which added about 1 ns at slow. `chop` and `rotate` are held to the same output delay as the
+other outputs, so they are inside the setup and hold slack, but `flow/timing.tcl` prints no clock-to-output figure of
+their own. The path behind the worst derated hold slack was not printed.
