@@ -23,9 +23,16 @@ The DAC window lies above the zero-current state, so every code gives a live cor
                                        +--------------------------------+
 ```
 
-The outputs stay off, each pulled to its consumer's rail, until the controller raises `enable` at the first reversal
-of tracking after the search, which is at least two decisions after the search ends. A search that finds no crossing
-sees no reversal, so the outputs stay off until tracking reaches one. Once on, they rise once to the locked current and
+The comparator is chopped and the unit devices are rotated. The controller swaps the comparator's inputs on every
+other decision (`chop`) and undoes the swap in its decision, and it gives A's place to each of the five unit devices in
+turn (`rotate`, one device for two decisions, so the pattern repeats every ten cycles). It keeps one tracked code for
+each chop phase, each moved only by the decisions of its own phase, so the DAC alternates between two codes that lie
+either side of the crossing by the comparator's offset. The output filter takes their mean, in which that offset
+cancels, and the rotation averages the offsets of the unit devices (note *Controller*).
+
+The outputs stay off, each pulled to its consumer's rail, until the controller raises `enable` once both tracked codes
+have reversed after the search, which is at least four decisions after the search ends. A search that finds no
+crossing sees no reversal, so the outputs stay off until tracking reaches one. Once on, they rise once to the locked current and
 stay on until the next reset, also while `lock` is low at an end code. `lock` first rises at a reversal at least 17
 decisions after `enable`, once the output filter and the loop have settled, so a high `lock` means that every output
 is within 1.5% of its final value. `powerup` shows at least 4.5 us between the outputs entering that band and the
@@ -142,9 +149,9 @@ generated parts of `doc/datasheet.md` and the results table above from `build/si
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, 0 to 105 C |
 | `vwin_hi`, `vwin_lo` | analog in | DAC window, 0.205 and 0.005 V. The ladder draws 11 to 24 uA that move with the code, so the reference must have an output resistance of 10 ohm at most (table below) |
 | `clk` | digital in | 1 MHz. The code changes on the rising edge and the latch decides on the falling edge |
-| `rst_n` | digital in | asynchronous assertion, synchronised release inside the controller, which starts the search. The window must be valid before `rst_n` rises. The code is held at 511 during reset, and the outputs are off from reset until the first reversal of tracking |
-| `lock` | digital out | outputs valid. Rises at a reversal of tracking at least 17 decisions after `enable`, and again after tracking leaves an end code, at a reversal at least 17 decisions after the first reversal there. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |
-| `code[8:0]` | digital out | DAC code, a process and temperature readout |
+| `rst_n` | digital in | asynchronous assertion, synchronised release inside the controller, which starts the search and the chopping and rotation. The window must be valid before `rst_n` rises. The code is held at 511 during reset, and the outputs are off from reset until both tracked codes have reversed |
+| `lock` | digital out | outputs valid. Rises at a reversal of tracking at least 17 decisions after `enable`, and again after tracking leaves an end code, at a reversal at least 17 decisions after both codes have reversed there. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |
+| `code[8:0]` | digital out | DAC code, the tracked code of the present chop phase. The mean of two cycles is a process and temperature readout |
 | `isnk0`, `isnk1`, `isrc0`, `isrc1` | analog out | about 10 uA each at typical, cascoded, for a consumer's diode. Held at the consumer's rail until `enable` rises |
 
 DNL of the DAC against the source resistance of both window references, with mismatch left out, from `make dnl`

@@ -238,8 +238,8 @@ same counts from each corner's own timing. A report that is missing or holds no 
 
 The flow's KLayout deck lists 15 items on the routed block, all density rules of the whole chip: global density of
 Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and the coverage of Activ and Metal1 to Metal5 in any
-800 um window. A block of 136 um cannot meet them alone, and they are met on the chip with its fill, so the bench prints
-them as `chip_density_items` and leaves them out of `violations`. With `USE_FILL=1` the TopMetal items went and 13
+800 um window. A block of 173 um on a side cannot meet them alone, and they are met on the chip with its fill, so
+the bench prints them as `chip_density_items` and leaves them out of `violations`. With `USE_FILL=1` the TopMetal items went and 13
 were left (a scratch run of the same configuration).
 
 Figures from `python3 scripts/flow.py` in a scratch folder (2026-12-24), with chopping, rotation and the two
