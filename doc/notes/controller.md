@@ -152,7 +152,7 @@ were set before the first run. With no offset at all the mean code of a crossing
 | 560.5 | 3.0 | A | 511 | no crossing |
 | -40.5 | -3.0 | B | 0 | no crossing |
 
-`make logic` (2026-12-24) gave `failures = 0` over 556 cases and 298,286 checks, and `unknown_outputs = 0`. Under
+`make logic` (2026-12-24) gave `failures = 0` over 556 cases and 298,303 checks, and `unknown_outputs = 0`. Under
 noise the code stayed within 3 LSB of the crossing at 200.5 and within 2 LSB at both ends. With the crossing at
 0.3 LSB, `lock` fell once in 1000 cycles after four outward decisions in a row at code 0 and rose again after the code
 left it, as the rule allows.
