@@ -93,20 +93,21 @@ That is 50 flip-flops, against 31 before chopping and rotation.
 
 ## Supply current
 
-The controller's own cells draw more than before, mostly because of the 19 added flip-flops, which are clocked on
-every cycle. The figures below come from scratch copies of the supply bench's controller deck (typical, 1.2 V,
-27 C, netlist from `make ctrl`, 2026-12-24). The old deck's `cmp` pattern toggles every cycle,
-which with chopping steps both codes the same way on every decision and drives them to an end. For the chopped
-controller `cmp` therefore toggles every two cycles, so each code reverses on each of its own decisions.
+The controller's own cells draw about twice the current they drew before. The figures below come from scratch copies
+of the supply bench's controller deck (typical, 1.2 V, 27 C, netlist from `make ctrl`, 2026-12-24). The old deck's
+`cmp` pattern toggles every cycle, which with chopping steps both codes the same way on every decision and drives them
+to an end. For the chopped controller `cmp` therefore toggles every two cycles, so each code reverses on each of its
+own decisions.
 
 | Controller | Reset held through the run, 5 to 15 us | Tracking, 20 to 30 us |
 |---|---|---|
 | before chopping, 31 flip-flops, `cmp` period 2 us | 0.79 uA | 1.11 uA |
 | chopped, 50 flip-flops, `cmp` period 4 us, buffers on `chop` and `rotate` as well | 1.05 uA | 2.29 uA |
 
-OpenSTA's power report, on the activity of a zero-delay gate-level Icarus run of the same pattern, put 99% of the
-chopped controller's power in its flip-flops, which holds no glitch power. Gating the clocks of the code of the idle chop phase and of the search registers once the search has
-ended would take some of the added current back. That is a guess from the cell counts and has not been tried.
+The added current was not split among the cells. As a guess, most of it goes to the 19 added flip-flops, which are
+clocked on every cycle, and to the logic behind `code`, which changes on every cycle as the two codes alternate.
+Gating the clocks of the idle chop phase's code and of the search registers after the search would take part of it
+back. That has not been tried.
 
 ## Self-checking bench
 
