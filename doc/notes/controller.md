@@ -55,9 +55,12 @@ least 17 decisions after `enable`. Four outward decisions in a row, of either co
 flags and reload the counter. Tracking that leaves the end then needs both reversals and the wait again before `lock`
 rises. The margin that the wait gives over the outputs' settling is in the note on lock and ready.
 
-Note that a crossing closer to an end than the comparator's offset holds one code at that end. That code makes no
-step and never reverses, so `enable` stays low, and the decisions alternate between outward and inward so `lock` is
-not dropped either. The crossing lies near code 313 at typical (VG 127.1 mV), far from both ends.
+Note that a crossing closer to an end than the comparator's offset holds one code at that end. That code makes no step
+and never reverses, so `enable` stays low, and the decisions alternate between outward and inward so `lock` is not
+dropped either. In a scratch copy of the logic bench (2026-12-24) a crossing at 1.5 LSB with a chop offset of 3 LSB
+left `enable` and `lock` low after 300 tracking cycles, with the mean code 0.75 LSB above the crossing, and a crossing
+at 509.5 LSB did the same with the mean 0.75 LSB below it. The crossing lies near code 313 at typical (VG 127.1 mV),
+far from both ends.
 
 ## Ports and registers
 
