@@ -34,9 +34,9 @@ offset-free crossing:
 | one tracked code a chop phase | 0.20, independent of the comparator's offset |
 | one tracked code a chop phase and device | 0.09, with tracking ten times slower |
 
-We took one code a chop phase. Each code steps on every second decision, so tracking slews at one LSB in two cycles,
-half the rate of a single code. A step of 30 LSB takes 60 cycles, and the climb from code 511 to a crossing at 250
-about 520.
+We took one code a chop phase. Each code takes every second decision, so tracking slews at one LSB in two cycles,
+half the rate of a single code. A step of 30 LSB takes 60 cycles, and the way down from code 511 to a crossing at 250
+about 520 cycles.
 
 The search is unchanged. Bit 8 is set first, the trials of bits 8, 7 and 6 take two cycles and the others one, twelve
 cycles in all. `chop` and `rotate` already run during the search, and every trial decision is restored by `chop`. When
