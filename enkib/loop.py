@@ -46,12 +46,12 @@ XCWRST rst 0 cparasitic c=10f
 * CONTROLLER
 ATODIGITAL [cmp rst clk] [digital_cmp digital_rst digital_clk] todigital
 .model todigital adc_bridge in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay=10p fall_delay=10p
-ACONTROLLER [digital_cmp digital_rst digital_clk] [digital_enable digital_lock digital_code8 digital_code7 digital_code6 digital_code5 digital_code4 digital_code3 digital_code2 digital_code1 digital_code0] controller
+ACONTROLLER [digital_cmp digital_rst digital_clk] [digital_rotate4 digital_rotate3 digital_rotate2 digital_rotate1 digital_rotate0 digital_chop digital_enable digital_lock digital_code8 digital_code7 digital_code6 digital_code5 digital_code4 digital_code3 digital_code2 digital_code1 digital_code0] controller
 .model controller d_cosim simulation="./enkib_ctrl_cosim.so"
-ATOANALOG [digital_code0 digital_code1 digital_code2 digital_code3 digital_code4 digital_code5 digital_code6 digital_code7 digital_code8 digital_lock digital_enable] [code0 code1 code2 code3 code4 code5 code6 code7 code8 lock enable] toanalog
+ATOANALOG [digital_code0 digital_code1 digital_code2 digital_code3 digital_code4 digital_code5 digital_code6 digital_code7 digital_code8 digital_lock digital_enable digital_chop digital_rotate0 digital_rotate1 digital_rotate2 digital_rotate3 digital_rotate4] [code0 code1 code2 code3 code4 code5 code6 code7 code8 lock enable chop rotate0 rotate1 rotate2 rotate3 rotate4] toanalog
 .model toanalog dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p
 
-* CODE AND ENABLE DRIVERS
+* CODE, ENABLE, CHOP AND ROTATION DRIVERS
 * The controller's output buffers, as the kit's cells. They sit on a supply of their own because the supply bench
 * counts them with the controller's own cells.
 VLOGIC logic_supply 0 pwl(0 0 {ramp} {{vdd}})
@@ -65,6 +65,12 @@ XDRIVE6 d6 code6 logic_supply 0 sg13g2_buf_1
 XDRIVE7 d7 code7 logic_supply 0 sg13g2_buf_1
 XDRIVE8 d8 code8 logic_supply 0 sg13g2_buf_1
 XDRIVEENABLE enable_in enable logic_supply 0 sg13g2_buf_1
+XDRIVECHOP chop_in chop logic_supply 0 sg13g2_buf_1
+XDRIVEROTATE0 rotate0_in rotate0 logic_supply 0 sg13g2_buf_1
+XDRIVEROTATE1 rotate1_in rotate1 logic_supply 0 sg13g2_buf_1
+XDRIVEROTATE2 rotate2_in rotate2 logic_supply 0 sg13g2_buf_1
+XDRIVEROTATE3 rotate3_in rotate3 logic_supply 0 sg13g2_buf_1
+XDRIVEROTATE4 rotate4_in rotate4 logic_supply 0 sg13g2_buf_1
 
 * THE IP
 XIP vdd 0 vwin_hi vwin_lo clk cmp enable_in d0 d1 d2 d3 d4 d5 d6 d7 d8 isnk0 isnk1 isrc0 isrc1 enkib_analog

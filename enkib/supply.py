@@ -24,11 +24,12 @@ VCLK clock 0 pulse(0 {{vdd}} 1u 0.2n 0.2n 499.8n 1u)
 RCLK clock clk 1k
 VRST reset 0 pwl(0 0 2.25u 0 2.252u {{vdd}})
 RRST reset rst_n 1k
-* The latch changes its decision on the falling edge, so the pattern toggles at 1.5 us, 2.5 us and so on.
-VCMP decision 0 pulse(0 {{vdd}} 1.5u 0.2n 0.2n 999.8n 2u)
+* The latch changes its decision on the falling edge. The pattern toggles every second cycle, at 1.5 us, 3.5 us and
+* so on, so that with chop undone each phase's code sees up and down in turn.
+VCMP decision 0 pulse(0 {{vdd}} 1.5u 0.2n 0.2n 1999.8n 4u)
 RCMP decision cmp 1k
 
-XCONTROLLER clk rst_n cmp code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 lock enable vdd 0 enkib_ctrl_cells
+XCONTROLLER clk rst_n cmp code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 lock enable chop rotate_4 rotate_3 rotate_2 rotate_1 rotate_0 vdd 0 enkib_ctrl_cells
 
 * OUTPUT BUFFERS AND DAC INPUTS
 {buffers}
@@ -45,7 +46,7 @@ def controller_current(context):
     cells = bench.ROOT / "build/ctrl/enkib_ctrl_cells.spice"
     if not cells.exists():
         raise measure.MeasureError(f"{cells} is missing: run make ctrl")
-    outputs = [f"code_{bit}" for bit in range(9)] + ["enable"]
+    outputs = [f"code_{bit}" for bit in range(9)] + ["enable", "chop"] + [f"rotate_{unit}" for unit in range(5)]
     buffers = "\n".join(f"XDRIVE_{net} drive_{net} {net} vdd 0 sg13g2_buf_1\nXCWDRIVE_{net} drive_{net} 0 cparasitic c=10f" for net in outputs)
     body = CONTROLLER.format(stdcells=loop.STDCELLS, cells=cells, buffers=buffers, stop=CONTROLLER_STOP)
     folder = context.run("controller", body)
