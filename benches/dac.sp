@@ -55,7 +55,7 @@ Xdac vdd 0 vwin_hi vwin_lo d0 d1 d2 d3 d4 d5 d6 d7 d8 dac enkib_dac
 Xfilter dac vg 0 enkib_filter
 Xcore vg da db sb 0 vdd enkib_core
 Xwells sb 0 vdd enkib_core_wells
-Xtia vdd 0 da db vbp vbpc vbnc outp outn enkib_tia
+Xtia vdd 0 da db vbp vbpc vbnc 0 outp outn enkib_tia
 Xbias vdd 0 vg vbp vbpc vbnc enkib_bias
 XCWVG vg 0 cparasitic c=40f
 

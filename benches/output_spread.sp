@@ -14,7 +14,7 @@ xcore vgc dacore dbcore sb 0 vddc enkib_core
 xwells sb 0 vddc enkib_core_wells
 vma da dacore 0
 vmb db dbcore 0
-xtia vddc 0 da db vbp vbpc vbnc outp outn enkib_tia
+xtia vddc 0 da db vbp vbpc vbnc 0 outp outn enkib_tia
 xbias vddc 0 vgc vbp vbpc vbnc enkib_bias
 .nodeset v(da)={vdd-0.4} v(db)={vdd-0.4} v(outp)=0.38 v(outn)=0.38 v(sb)=0.05
 .nodeset v(vbp)={vdd-0.57} v(vbpc)={vdd-0.8} v(vbnc)=0.81

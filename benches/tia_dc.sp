@@ -22,7 +22,9 @@ Vma da dacore 0
 Vmb db dbcore 0
 
 * COMPARATOR AND BIAS
-Xtia vddt 0 da db vbp vbpc vbnc outp outn enkib_tia
+* chop low for the first sweep, raised by alter for the second
+Vchop chop 0 0
+Xtia vddt 0 da db vbp vbpc vbnc chop outp outn enkib_tia
 Xbias vddb 0 vg vbp vbpc vbnc enkib_bias
 
 * LATCH, HELD IN RESET
@@ -35,7 +37,7 @@ Ccmp cmp 0 10f
 
 .options method=gear reltol=1e-4
 .control
-save v(outp) v(outn) v(xtia.stagep) v(xtia.stagen) v(sb) v(da) v(db) v(vbp) v(vbpc) v(vbnc) v(xtia.cm) i(Vma) i(Vmb) i(Vtia) i(Vbias)
+save v(vddt) v(outp) v(outn) v(xtia.stagep) v(xtia.stagen) v(sb) v(da) v(db) v(vbp) v(vbpc) v(vbnc) v(xtia.cm) i(Vma) i(Vmb) i(Vtia) i(Vbias)
 dc Vg 0.0 0.25 0.0005
 let diff = v(outp) - v(outn)
 let ia = i(Vma)
@@ -44,6 +46,7 @@ let gm = deriv(ia)
 let cm = (v(xtia.stagep) + v(xtia.stagen))/2
 let latchcm = (v(outp) + v(outn))/2
 meas dc vcross when diff=0 cross=1
+set crossing = "$&vcross"
 meas dc iacross find ia at=vcross
 meas dc gmcross find gm at=vcross
 meas dc sbcross find v(sb) at=vcross
@@ -96,6 +99,25 @@ let cascode_margin_mv = (abs(@n.xtia.xmca.nsg13_lv_pmos[vds]) - @n.xtia.xmca.nsg
 let core_margin_mv = (@n.xcore.xma.nsg13_lv_nmos[vds] - @n.xcore.xma.nsg13_lv_nmos[vdss])*1000
 let load_margin_mv = (v(xtia.stagen) - @n.xtia.xloads.xmla1.nsg13_lv_nmos[vdss] - @n.xtia.xloads.xmla2.nsg13_lv_nmos[vds])*1000
 let buffer_tail_margin_mv = (abs(@n.xtia.xmbt.nsg13_lv_pmos[vds]) - @n.xtia.xmbt.nsg13_lv_pmos[vdss])*1000
-print src_margin_mv cascode_margin_mv core_margin_mv load_margin_mv buffer_tail_margin_mv
+let source_switch_drop_mv = abs(@n.xtia.xmsaa.nsg13_lv_pmos[vds])*1000
+let stage_switch_drop_mv = abs(@n.xtia.xmsan.nsg13_lv_nmos[vds])*1000
+let leak_stage = abs(@n.xtia.xmsap.nsg13_lv_nmos[ids]) + abs(@n.xtia.xmsbn.nsg13_lv_nmos[ids])
+let leak_source = abs(@n.xtia.xmsab.nsg13_lv_pmos[ids]) + abs(@n.xtia.xmsba.nsg13_lv_pmos[ids])
+let switch_leak_na = max(leak_stage, leak_source)*1e9
+print src_margin_mv cascode_margin_mv core_margin_mv load_margin_mv buffer_tail_margin_mv source_switch_drop_mv stage_switch_drop_mv switch_leak_na
+
+* SECOND CHOP PHASE
+* Sources, loads and latch inputs swapped. Without mismatch the shift is the switches' own error.
+alter Vg dc = 0.17
+let high = v(vddt)
+alter Vchop dc = $&high
+dc Vg 0.0 0.25 0.0005
+let diff = v(outp) - v(outn)
+meas dc vcrosschop when diff=0 cross=1
+let vg_cross_chop_mv = vcrosschop*1000
+let vg_cross_plain_mv = $crossing*1000
+let chop_shift_lsb = (vcrosschop - $crossing)/0.3906e-3
+let vg_cross_mean_mv = (vcrosschop + $crossing)/2*1000
+print vg_cross_plain_mv vg_cross_chop_mv vg_cross_mean_mv chop_shift_lsb
 .endc
 .end

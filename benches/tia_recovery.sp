@@ -25,7 +25,7 @@ Vmb db dbcore 0
 Itest da db dc 0 ac 1
 
 * COMPARATOR AND BIAS
-Xtia vddt 0 da db vbp vbpc vbnc outp outn enkib_tia
+Xtia vddt 0 da db vbp vbpc vbnc chop outp outn enkib_tia
 Xbias vddb 0 vg vbp vbpc vbnc enkib_bias
 
 * LATCH, CLOCKED AS IN THE LOOP
@@ -33,6 +33,12 @@ Xbias vddb 0 vg vbp vbpc vbnc enkib_bias
 * value for the sweeps is high, so the latch is held in reset there.
 Vclock clks 0 pulse({vdd} 0 500n 2n 2n 498n 1u)
 Rclock clks clk 1k
+
+* CHOP, TOGGLED WITH EVERY RISING CLOCK EDGE
+* High for the sweeps, the ac run and the strobed cycle of every step but the last, which is
+* strobed low. The outputs are read as (outp - outn)(1 - 2 chop) and the decision as cmp ^ chop.
+Vchop chops 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.002u 0 2u 0 2.002u {vdd} 3u {vdd})
+Rchop chops chop 1k
 Vlatch vddl 0 {vdd}
 Xlatch vddl 0 outp outn clk cmp enkib_latch
 XCWP outp 0 cparasitic c=5f
@@ -44,7 +50,7 @@ XLOADP cmpb cmp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 * Without the smaller gmin the run stops with "timestep too small" on vg at ff, 105 C, 1.08 V with res wcs.
 .options method=gear reltol=1e-4 gmin=1e-14
 .control
-save v(outp) v(outn) v(vg) v(vbp) v(vbpc) v(vbnc) v(xtia.cm) v(cmp)
+save v(vddt) v(chop) v(outp) v(outn) v(vg) v(vbp) v(vbpc) v(vbnc) v(xtia.cm) v(cmp)
 
 * DECISION POINT OF THIS CORNER
 * The settled outputs one and half an LSB either side come from the fine sweep, which follows one
@@ -55,7 +61,10 @@ meas dc vcoarse when diff=0 cross=1
 let lo = vcoarse - 0.002
 let hi = vcoarse + 0.002
 dc Vg $&lo $&hi 0.00001
-let diff = v(outp) - v(outn)
+let polarity = 1 - 2*(v(chop)[0] gt 0.6)
+let diff = (v(outp) - v(outn))*polarity
+let vhigh = v(vddt)[0]
+set high = "$&vhigh"
 meas dc vcross when diff=0 cross=1
 let lsbv = 0.3906e-3
 let at0 = vcross + lsbv
@@ -77,12 +86,13 @@ set curplot = new
 set keep = $curplot
 let vx = $value
 let lsbv = 0.3906e-3
-let starts = vector(10)
-let targets = vector(10)
-let settled = vector(10)
-let strobed = vector(10)
-let vgleft = vector(10)
-let decision = vector(10)
+let starts = vector(12)
+let targets = vector(12)
+let settled = vector(12)
+let strobed = vector(12)
+let vgleft = vector(12)
+let decision = vector(12)
+let phase = vector(12)*0 + 1
 let shift = vector(4)
 let shift[0] = lsbv
 let shift[1] = -lsbv
@@ -114,23 +124,41 @@ let starts[8] = vx - lsbv/2
 let targets[9] = vx - lsbv/2
 let settled[9] = level[3]
 let starts[9] = vx + lsbv/2
+
+* CHOP ALONE, VG HELD AT THE CROSSING, STROBED IN EITHER PHASE
+* The low phase is compared with the high phase's sweep, which tia_dc finds the same to 1e-3 LSB.
+let starts[10] = vx
+let targets[10] = vx
+let settled[10] = 0
+let settled[11] = 0
+let starts[11] = vx
+let targets[11] = vx
+let phase[11] = 0
+
 let k = 0
-while k < 10
+while k < 12
   let a = starts[k]
   let b = targets[k]
   alter @Vg[pwl] = [ 0 $&a 2u $&a 2.002u $&b 3u $&b ]
+  if phase[k] > 0
+    alter @Vchop[pwl] = [ 0 $high 1u $high 1.002u 0 2u 0 2.002u $high 3u $high ]
+  else
+    alter @Vchop[pwl] = [ 0 0 1u 0 1.002u $high 2u $high 2.002u 0 3u 0 ]
+  end
   tran 1n 3u
-  let d = v(outp) - v(outn)
+  let d = (v(outp) - v(outn))*(1 - 2*(v(chop) gt 0.6))
   meas tran ds find d at=2.5u
   meas tran vgs find v(vg) at=2.5u
   meas tran decided find v(cmp) at=2.9u
+  meas tran chopped find v(chop) at=2.9u
   set value = "$&ds"
   set gate = "$&vgs"
   set bit = "$&decided"
+  set swapped = "$&chopped"
   setplot $keep
   let strobed[k] = $value
   let vgleft[k] = ($gate - b)/lsbv
-  let decision[k] = $bit
+  let decision[k] = abs(($bit gt 0.6) - ($swapped gt 0.6))
   let k = k + 1
 end
 
@@ -141,13 +169,14 @@ let vg_cross_mv = vx*1000
 let residue_lsb = max(residue[0], residue[1])
 let residue_window_lsb = max(residue[4], residue[5])
 let residue_track_lsb = max(residue[8], residue[9])
+let chop_residue_lsb = max(residue[10], residue[11])
 let half_lsb_mv = min(strobed[2], -strobed[3])*1000
 let half_lsb_window_mv = min(strobed[6], -strobed[7])*1000
 let vg_left_lsb = max(abs(vgleft[0]), abs(vgleft[1]))
 let vg_left_window_lsb = max(abs(vgleft[4]), abs(vgleft[5]))
 let expected = targets gt vx
-let wrong = abs((decision gt 0.6) - expected)
-let wrong_decisions = mean(wrong)*length(wrong)
+let wrong = abs(decision - expected)
+let wrong_decisions = (mean(wrong)*length(wrong) - wrong[10] - wrong[11])
 * OUTPUT TIME CONSTANT AT THE DECISION POINT
 * The clock is high, so the latch is in reset as it is from each code change until the strobe.
 alter Vg dc = $&vx
@@ -163,7 +192,7 @@ let tau_output_ns = 1e9/(2*pi*$corner)
 let transresistance_mohm = 10^($low/20)/1e6
 
 print tau_output_ns transresistance_mohm
-print vg_cross_mv lsb_mv residue_lsb half_lsb_mv residue_window_lsb residue_track_lsb half_lsb_window_mv vg_left_lsb vg_left_window_lsb wrong_decisions
-print starts targets strobed settled vgleft decision
+print vg_cross_mv lsb_mv residue_lsb half_lsb_mv residue_window_lsb residue_track_lsb chop_residue_lsb half_lsb_window_mv vg_left_lsb vg_left_window_lsb wrong_decisions
+print starts targets strobed settled vgleft phase decision
 .endc
 .end

@@ -1,5 +1,5 @@
 * enkib_analog
-.subckt enkib_analog vdd vss vwin_hi vwin_lo clk cmp enable d0 d1 d2 d3 d4 d5 d6 d7 d8 isnk0 isnk1 isrc0 isrc1
+.subckt enkib_analog vdd vss vwin_hi vwin_lo clk cmp enable chop d0 d1 d2 d3 d4 d5 d6 d7 d8 isnk0 isnk1 isrc0 isrc1
 
 * SEARCH PATH
 XDAC vdd vss vwin_hi vwin_lo d0 d1 d2 d3 d4 d5 d6 d7 d8 dac enkib_dac
@@ -8,7 +8,7 @@ XFILTER dac vg vss enkib_filter
 * COMPARATOR
 XCORE vg da db sb vss vdd enkib_core
 XWELLS sb vss vdd enkib_core_wells
-XTIA vdd vss da db vbp vbpc vbnc outp outn enkib_tia
+XTIA vdd vss da db vbp vbpc vbnc chop outp outn enkib_tia
 XBIAS vdd vss vg vbp vbpc vbnc enkib_bias
 XLATCH vdd vss outp outn clk cmp enkib_latch
 

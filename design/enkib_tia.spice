@@ -1,13 +1,38 @@
 * enkib_tia
-.subckt enkib_tia vdd vss da db vbp vbpc vbnc outp outn
+.subckt enkib_tia vdd vss da db vbp vbpc vbnc chop outp outn
+
+* CHOP COMPLEMENT
+XMIN chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIP chopb chop vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SOURCES, 2 I_A EACH
-XSOURCES vdd vbp da db enkib_tia_sources
+XSOURCES vdd vbp srca srcb enkib_tia_sources
+
+* SOURCE SWAP
+* PMOS, because da and db sit near vdd - 0.4 V. The fast corner leaves the sources only 66 mV of
+* saturation margin, so 4/0.13 keeps the drop at 2 I_A to a few mV; the series resistance matters
+* no more than that on a current source's drain. Every node sees one switch open as another closes,
+* on opposite gates, so their channel and overlap charge cancel but for mismatch.
+XMSAA srca chop da vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSBB srcb chop db vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSAB srca chopb db vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSBA srcb chopb da vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CASCODES
 * each well is tied to its own source, so the gate drive carries no body effect and tracks the replica
-XMCA stagen vbpc da da sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMCB stagep vbpc db db sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMCA casa vbpc da da sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMCB casb vbpc db db sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* STAGE SWAP
+* The cascode drains, not the loads, are crossed, so loads, clamp, buffer and latch all follow the
+* swap and their offsets are chopped; the output inverts with chop. A switch in series with the
+* loads cascoded them and raised the transresistance. Here it sits on a cascode's drain, where its
+* resistance does nothing, so it is sized for charge: what it leaves on the clamp's megohm must be
+* gone by the strobe. NMOS, as the stage nodes sit near 0.3 V.
+XMSAN casa chopb stagen vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSBP casb chopb stagep vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSAP casa chop stagep vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSBN casb chop stagen vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * LOAD
 XLOADS stagen stagep cm vss enkib_tia_loads
@@ -48,6 +73,12 @@ XCWSN stagen vss cparasitic c=5f
 XCWPT buftail vss cparasitic c=3f
 XCWP outp vss cparasitic c=3f
 XCWN outn vss cparasitic c=3f
+XCWSA srca vss cparasitic c=2f
+XCWSB srcb vss cparasitic c=2f
+XCWCA casa vss cparasitic c=2f
+XCWCB casb vss cparasitic c=2f
+XCWCH chop vss cparasitic c=3f
+XCWCHB chopb vss cparasitic c=3f
 XCWCM cm vss cparasitic c=20f
 XCWKP1 clampp1 vss cparasitic c=1f
 XCWKP2 clampp2 vss cparasitic c=1f

@@ -18,7 +18,7 @@ XCORE vg core_a core_b sb 0 vdd enkib_core
 XWELLS sb 0 vdd enkib_core_wells
 VSENSE_A da core_a 0
 VSENSE_B db core_b 0
-XTIA vdd 0 da db vbp vbpc vbnc outp outn enkib_tia
+XTIA vdd 0 da db vbp vbpc vbnc 0 outp outn enkib_tia
 XBIAS vdd 0 vg vbp vbpc vbnc enkib_bias
 XLATCH vdd 0 outp outn clk cmp enkib_latch
 * The wells' junction diodes can stall the first operating point at slow, so the comparator starts near its answer

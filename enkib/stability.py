@@ -94,7 +94,7 @@ XFILTER dac vg 0 enkib_filter
 * BLOCKS
 XCORE vg da db sb 0 vdd enkib_core
 XWELLS sb 0 vdd enkib_core_wells
-XTIA vdd 0 da db vbp vbpc vbnc outp outn cm_cm cm_cm_loop enkib_tia_cm
+XTIA vdd 0 da db vbp vbpc vbnc 0 outp outn cm_cm cm_cm_loop enkib_tia_cm
 XBIAS vdd 0 vg vbp vbpc vbnc bias_rep bias_rep_loop enkib_bias_amp
 XLATCH vdd 0 outp outn clk cmp enkib_latch
 XOUT vdd 0 vg vdd isnk0 isnk1 isrc0 isrc1 source_ref_vpm source_ref_vpm_return sink_ref_vgn sink_ref_vgn_return enkib_outputs_ref

@@ -131,7 +131,7 @@ def test_reads_back_complex_values(tmp_path):
 def test_copy_splits_the_named_terminals_only():
     netlist = (ROOT / "design/enkib_tia.spice").read_text()
     copy = stability.broken_copy(netlist, stability.LOOPS[:1], "enkib_tia_cm")
-    assert copy.startswith(".subckt enkib_tia_cm vdd vss da db vbp vbpc vbnc outp outn cm cm_loop\n")
+    assert copy.startswith(".subckt enkib_tia_cm vdd vss da db vbp vbpc vbnc chop outp outn cm cm_loop\n")
     assert "XLOADS stagen stagep cm_loop vss enkib_tia_loads" in copy
     assert "XMKP3 clampp2 vbnc cm vss" in copy
     assert copy.rstrip().endswith(".ends enkib_tia_cm")
