@@ -101,13 +101,13 @@ let load_margin_mv = (v(xtia.stagen) - @n.xtia.xloads.xmla1.nsg13_lv_nmos[vdss] 
 let buffer_tail_margin_mv = (abs(@n.xtia.xmbt.nsg13_lv_pmos[vds]) - @n.xtia.xmbt.nsg13_lv_pmos[vdss])*1000
 let source_switch_drop_mv = abs(@n.xtia.xmsaa.nsg13_lv_pmos[vds])*1000
 let stage_switch_drop_mv = abs(@n.xtia.xmsan.nsg13_lv_nmos[vds])*1000
-let leak_stage = abs(@n.xtia.xmsap.nsg13_lv_nmos[ids]) + abs(@n.xtia.xmsbn.nsg13_lv_nmos[ids])
 let leak_source = abs(@n.xtia.xmsab.nsg13_lv_pmos[ids]) + abs(@n.xtia.xmsba.nsg13_lv_pmos[ids])
-let switch_leak_na = max(leak_stage, leak_source)*1e9
+let leak_stage = abs(@n.xtia.xmsap.nsg13_lv_nmos[ids]) + abs(@n.xtia.xmsbn.nsg13_lv_nmos[ids]) + abs(@n.xtia.xmtap.nsg13_lv_pmos[ids]) + abs(@n.xtia.xmtbn.nsg13_lv_pmos[ids])
+let switch_leak_na = max(leak_source, leak_stage)*1e9
 print src_margin_mv cascode_margin_mv core_margin_mv load_margin_mv buffer_tail_margin_mv source_switch_drop_mv stage_switch_drop_mv switch_leak_na
 
 * SECOND CHOP PHASE
-* Sources, loads and latch inputs swapped. Without mismatch the shift is the switches' own error.
+* Sources and stage nodes crossed. Without mismatch the shift is the switches' own error.
 alter Vg dc = 0.17
 let high = v(vddt)
 alter Vchop dc = $&high
