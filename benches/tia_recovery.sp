@@ -176,7 +176,8 @@ let vg_left_lsb = max(abs(vgleft[0]), abs(vgleft[1]))
 let vg_left_window_lsb = max(abs(vgleft[4]), abs(vgleft[5]))
 let expected = targets gt vx
 let wrong = abs(decision - expected)
-let wrong_decisions = (mean(wrong)*length(wrong) - wrong[10] - wrong[11])
+* the two cases at the crossing have no right answer
+let wrong_decisions = mean(wrong)*length(wrong) - wrong[10] - wrong[11]
 * OUTPUT TIME CONSTANT AT THE DECISION POINT
 * The clock is high, so the latch is in reset as it is from each code change until the strobe.
 alter Vg dc = $&vx

@@ -2,7 +2,7 @@
 .subckt enkib_tia vdd vss da db vbp vbpc vbnc chop outp outn
 
 * CHOP PHASES
-* The source switches make before they break, by the delay of a slow chain (about 15 ns at slow).
+* The source switches make before they break, by the delay of a slow chain (16 ns at slow).
 * When both were open for an instant, the core pulled da and db down and kicked VG by 10 LSB.
 XMD1N chopb chop vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMD1P chopb chop vdd vdd sg13_lv_pmos w=0.6u l=4u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
