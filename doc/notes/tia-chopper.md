@@ -73,6 +73,21 @@ The leakage is the channel current of the open switches at the decision point (`
 of an open switch sit within a few millivolts, against 10 nA for half an LSB. Junction leakage is not in it. The
 resistance moves the decision by at most 0.006 LSB (ff, 1.08 V, 105 C), and the two phases agree to 0.0013 LSB.
 
+`benches/tia_chop.sp` holds the switches' error to two rows of our own in `signoff/enkib.toml`. It finds the
+crossing in both phases on a 10 uV sweep (`chop_error_lsb`, the difference), then holds VG at each phase's crossing,
+toggles `chop` at 1 and 2 us and reads the outputs at the strobe 500 ns later, in either phase
+(`chop_residue_lsb`). Both rows allow 0.02 LSB. Runs: `python3 -m enkib.sim benches/tia_chop.sp` at the four
+points above, and `signoff sim signoff/enkib.toml tia_chop --corner slow --schematic`, 2026-12-24.
+
+| corner | `chop_error_lsb` | `chop_residue_lsb` |
+|---|---|---|
+| typical | below 0.0003 | 0.0055 |
+| ss, 1.08 V, 0 C | below 0.0003 | 0.0032 |
+| ff, 1.32 V | below 0.0003 | 0.0055 |
+| ff, 1.08 V, 105 C | below 0.0003 | 0.0037 |
+
+The crossings are printed to 0.1 uV (0.0003 LSB) and agree to the last digit at every point.
+
 ## Mismatch
 
 `tia_dc` at slow with mismatch on the comparator alone (`mm_ok=0` on the core and the bias, in a scratch copy of the
