@@ -166,10 +166,14 @@ The cm loop runs from the clamp's midpoint through the loads to the stage nodes,
 cascode drains' capacitance. It does not pass through a switch.
 
 The comparator's static current is unchanged: `idd_tia_ua` in `tia_dc` (core and TIA) reads 20.325 uA at typical
-against 20.331 before. `python3 -m enkib.supply --corner typical` (2026-12-24) gives 37.56 uA, with `chop` held at
-vss by `loop.py`, so it does not see the switching. In the recovery bench at slow, with VG held at the crossing, the
+against 20.331 before. `python3 -m enkib.supply --corner typical` (2026-12-24) gives 37.558 uA against 37.563
+before, with `chop` held at vss by `loop.py`, so it does not see the switching. In the recovery bench at slow, with VG held at the crossing, the
 TIA's supply delivers 107 and 49 fC at the two edges of `chop`, 0.08 uA at 1 MHz, and the controller's output charges
 the gates on `chop` besides.
+
+With `chop` held at vss, `python3 -m enkib.powerup --corner typical` (2026-12-24) reads as before: ready at 46.0 us,
+lock margin 7.56 us, gm*R error -0.028%, ripple 0.248% and two codes while tracking. The loop with `chop` toggling
+waits for the controller.
 
 ## Placements that were tried
 
