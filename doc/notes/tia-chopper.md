@@ -52,7 +52,7 @@ switches stay schematic in `enkib_tia`.
 
 `benches/tia_dc.sp` now sweeps VG twice in one run, with `chop` at 0 and then at 1, and prints both crossings and
 their difference `chop_shift_lsb`. Without mismatch the two phases differ only by the switches' own error. "Before"
-is the same bench on the comparator without switches (the commit before this work). Runs: `python3 -m enkib.sim
+is the same bench on the comparator without switches (commit 23a96c6). Runs: `python3 -m enkib.sim
 benches/tia_dc.sp --corner typical`, `slow`, `fast` and `fast --vdd 1.08 --temp 105`, 2026-12-24.
 
 | corner | crossing before (mV) | chop 0 (mV) | chop 1 (mV) | moved by the switches (LSB) | `chop_shift_lsb` |
@@ -181,8 +181,8 @@ waits for the controller.
   load acts as a cascode in triode and raised the transresistance at slow from 2.75 to 2.90 MOhm (2/0.13), 3.08
   (1/0.13) and 3.48 MOhm (0.5/0.13). `residue_lsb` rose to 0.68 at slow with `chop` toggling and 0.70 with it held.
   A scratch copy with the load switches replaced by 1 Ohm gave 2.76 MOhm and 0.53 again. That placement also leaves
-  the buffer's offset in. Crossing the cascode drains instead chops the buffer and the clamp as well, with eight
-  switches on the signal path in place of twelve.
-- The core drains crossed at the TIA's input, four PMOS switches that would chop the cascodes too. Each switch
-  carries a core current, and its drop lowered the core drains by 75 mV at slow. The crossing moved by +1.40 mV
-  (3.6 LSB) at slow and +0.10 mV (0.26 LSB) at typical. Not kept.
+  the buffer's offset in. Crossing the cascode drains instead chops the buffer and the clamp as well, with two sets
+  of switches in place of three.
+- The core drains crossed at the TIA's input (a scratch copy of the design), four PMOS switches that would chop the
+  cascodes too. Each switch carries a core current, and its drop lowered the core drains by 75 mV at slow. The
+  crossing moved by +1.40 mV (3.6 LSB) at slow and +0.10 mV (0.26 LSB) at typical. Not kept.
