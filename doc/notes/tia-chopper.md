@@ -177,7 +177,7 @@ waits for the controller.
 
 ## Placements that were tried
 
-- Switches in series with the load stacks and across the latch inputs, as first planned. A switch in series with a
+- Switches in series with the load stacks and across the latch inputs, the placement first built. A switch in series with a
   load acts as a cascode in triode and raised the transresistance at slow from 2.75 to 2.90 MOhm (2/0.13), 3.08
   (1/0.13) and 3.48 MOhm (0.5/0.13). `residue_lsb` rose to 0.68 at slow with `chop` toggling and 0.70 with it held.
   A scratch copy with the load switches replaced by 1 Ohm gave 2.76 MOhm and 0.53 again. That placement also leaves
