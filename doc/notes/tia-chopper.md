@@ -177,12 +177,12 @@ waits for the controller.
 
 ## Placements that were tried
 
-- Switches in series with the load stacks and across the latch inputs, the placement first built. A switch in series with a
-  load acts as a cascode in triode and raised the transresistance at slow from 2.75 to 2.90 MOhm (2/0.13), 3.08
-  (1/0.13) and 3.48 MOhm (0.5/0.13). `residue_lsb` rose to 0.68 at slow with `chop` toggling and 0.70 with it held.
-  A scratch copy with the load switches replaced by 1 Ohm gave 2.76 MOhm and 0.53 again. That placement also leaves
-  the buffer's offset in. Crossing the cascode drains instead chops the buffer and the clamp as well, with two sets
-  of switches in place of three.
+- Switches in series with the load stacks and across the latch inputs, the placement first built. A switch in series
+  with a load acts as a cascode in triode and raised the transresistance at slow from 2.75 to 2.90 MOhm (2/0.13),
+  3.08 (1/0.13) and 3.48 MOhm (0.5/0.13). `residue_lsb` rose to 0.68 at slow with `chop` toggling and 0.70 with it
+  held. A scratch copy with the load switches replaced by 1 Ohm gave 2.76 MOhm and 0.53 again. That placement also
+  leaves the buffer's offset in. Crossing the cascode drains instead chops the buffer and the clamp as well, with
+  two sets of switches in place of three.
 - The core drains crossed at the TIA's input (a scratch copy of the design), four PMOS switches that would chop the
   cascodes too. Each switch carries a core current, and its drop lowered the core drains by 75 mV at slow. The
   crossing moved by +1.40 mV (3.6 LSB) at slow and +0.10 mV (0.26 LSB) at typical. Not kept.
