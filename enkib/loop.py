@@ -73,8 +73,7 @@ XDRIVEROTATE3 rotate3_in rotate3 logic_supply 0 sg13g2_buf_1
 XDRIVEROTATE4 rotate4_in rotate4 logic_supply 0 sg13g2_buf_1
 
 * THE IP
-* chop held at vss until the controller drives it
-XIP vdd 0 vwin_hi vwin_lo clk cmp enable_in 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 isnk0 isnk1 isrc0 isrc1 enkib_analog
+XIP vdd 0 vwin_hi vwin_lo clk cmp enable_in chop_in d0 d1 d2 d3 d4 d5 d6 d7 d8 isnk0 isnk1 isrc0 isrc1 enkib_analog
 
 * CONSUMERS
 * Sinking outputs pull from diodes on a supply of their own, so i(vdd) holds none of their current.

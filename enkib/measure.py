@@ -248,12 +248,13 @@ def line_pct(time, signal, start, stop, frequency):
     mean = time_mean(time, signal, start, stop)
     if mean == 0:
         raise MeasureError("the mean is zero, so the line is undefined")
-    part_time, part = window(time, signal, start, stop)
-    if part_time[0] > start + 1e-12 or part_time[-1] < stop - 1e-12:
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    tolerance = 1e-6 * (stop - start)
+    if time[0] > start + tolerance or time[-1] < stop - tolerance:
         raise MeasureError(f"the signal does not span {start:.6g} to {stop:.6g} s")
     samples = int(round(periods)) * 64
     even = start + (stop - start) * np.arange(samples) / samples
-    values = np.interp(even, part_time, part)
+    values = np.interp(even, time, signal)
     phase = 2 * np.pi * frequency * (even - start)
     amplitude = 2 * abs(np.mean(values * np.exp(-1j * phase)))
     return float(2 * amplitude / abs(mean) * 100)

@@ -11,7 +11,9 @@ FINAL = 20e-6        # the last 20 us are the settled, tracking part
 SPAN = 2e-3          # V either side for the slope of I_A
 SWITCH_SPAN = 500e-9 # from the edge of enable to the next strobe
 BEFORE_EDGE = 20e-9  # VG is read this long before the edge that closes the switch
-CODE_SAVES = " ".join(f"v(code{bit})" for bit in range(9))
+CODE_SAVES = " ".join(f"v(code{bit})" for bit in range(9)) + " v(chop)"
+# The pattern of chop and rotation repeats every ten cycles, so its lines lie at 100 kHz and, for chop, 500 kHz.
+LINES = {"rotation": 100e3, "chop": 500e3}
 
 
 def microseconds(context, name):
@@ -51,7 +53,12 @@ def figures(context):
     before, after = loop.codes(plot, [switch - BEFORE_EDGE, switch + SWITCH_SPAN - BEFORE_EDGE])
     vg_pull = measure.value_at(time, vg, switch + SWITCH_SPAN - BEFORE_EDGE) - measure.value_at(time, vg, switch - BEFORE_EDGE)
 
-    tracking = loop.codes(plot, loop.strobes(final_start, stop))
+    moments = loop.strobes(final_start, stop)
+    tracking = loop.codes(plot, moments)
+    phases = measure.codes_at(time, [loop.flag_level(plot, "chop")], moments)
+    lines = {line: measure.worst({name: measure.line_pct(time, current, final_start, stop, frequency)
+                                  for name, current in currents.items()})[1]
+             for line, frequency in LINES.items()}
 
     found = {
         "ready_us": ready * 1e6,
@@ -63,6 +70,10 @@ def figures(context):
         "vg_switch_step_lsb": vg_step / lsb,
         "vg_switch_pull_lsb": vg_pull / lsb - (after - before),
         "tracking_codes": len(set(tracking)),
+        "tracking_codes_chop0": len({code for code, phase in zip(tracking, phases) if phase == 0}),
+        "tracking_codes_chop1": len({code for code, phase in zip(tracking, phases) if phase == 1}),
+        "ripple_rotation_line_pct": lines["rotation"],
+        "ripple_chop_line_pct": lines["chop"],
         "ripple_pct": ripple_worst,
         "peak_ratio": measure.worst({name: measure.peak_ratio(time, current, final_start) for name, current in currents.items()})[1],
         "vg_loop_mv": vg_mean * 1e3,
