@@ -3,6 +3,8 @@ DAC and filter step response at VG, at the corner's own crossing code, with comp
 .include $ROOT/design/enkib_filter.spice
 .include $ROOT/design/enkib_core.spice
 .include $ROOT/design/enkib_core_wells.spice
+.include $ROOT/design/enkib_rotate.spice
+.include $ROOT/design/enkib_pair.spice
 .include $ROOT/design/enkib_tia.spice
 .include $ROOT/design/enkib_tia_sources.spice
 .include $ROOT/design/enkib_tia_loads.spice
@@ -53,8 +55,7 @@ Rd8 s8 d8 {rbit}
 * DAC, FILTER AND VG LOAD
 Xdac vdd 0 vwin_hi vwin_lo d0 d1 d2 d3 d4 d5 d6 d7 d8 dac enkib_dac
 Xfilter dac vg 0 enkib_filter
-Xcore vg da db sb 0 vdd enkib_core
-Xwells sb 0 vdd enkib_core_wells
+Xcore vg da db sb 0 vdd vdd 0 0 0 0 enkib_pair
 Xtia vdd 0 da db vbp vbpc vbnc outp outn enkib_tia
 Xbias vdd 0 vg vbp vbpc vbnc enkib_bias
 XCWVG vg 0 cparasitic c=40f

@@ -3,6 +3,8 @@ DAC linearity over every code at DC, DAC and filter loaded by the core
 .include $ROOT/design/enkib_filter.spice
 .include $ROOT/design/enkib_core.spice
 .include $ROOT/design/enkib_core_wells.spice
+.include $ROOT/design/enkib_rotate.spice
+.include $ROOT/design/enkib_pair.spice
 
 .include $ROOT/benches/window.spice
 .param rwin=1 rbit=1k
@@ -41,8 +43,7 @@ Rd8 s8 d8 {rbit}
 * DC only, so the core drains are held at 0.5 V here instead of by the comparator.
 Xdac vdd 0 vwin_hi vwin_lo d0 d1 d2 d3 d4 d5 d6 d7 d8 dac enkib_dac
 Xfilter dac vg 0 enkib_filter
-Xcore vg da db sb 0 vdd enkib_core
-Xwells sb 0 vdd enkib_core_wells
+Xcore vg da db sb 0 vdd vdd 0 0 0 0 enkib_pair
 Vda da 0 0.5
 Vdb db 0 0.5
 

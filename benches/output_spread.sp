@@ -1,6 +1,8 @@
 ENKIB outputs, each output's current and its ratio to I_A at the decision point, for mismatch samples
 .include $ROOT/design/enkib_core.spice
 .include $ROOT/design/enkib_core_wells.spice
+.include $ROOT/design/enkib_rotate.spice
+.include $ROOT/design/enkib_pair.spice
 .include $ROOT/design/enkib_tia.spice
 .include $ROOT/design/enkib_tia_sources.spice
 .include $ROOT/design/enkib_tia_loads.spice
@@ -10,8 +12,7 @@ ENKIB outputs, each output's current and its ratio to I_A at the decision point,
 * COMPARATOR FOR THE DECISION POINT
 vcomp vddc 0 {vdd}
 vcore vgc 0 0.17
-xcore vgc dacore dbcore sb 0 vddc enkib_core
-xwells sb 0 vddc enkib_core_wells
+xcore vgc dacore dbcore sb 0 vddc vddc 0 0 0 0 enkib_pair
 vma da dacore 0
 vmb db dbcore 0
 xtia vddc 0 da db vbp vbpc vbnc outp outn enkib_tia

@@ -1,6 +1,8 @@
 TIA DC decision point and sign over the DAC window
 .include $ROOT/design/enkib_core.spice
 .include $ROOT/design/enkib_core_wells.spice
+.include $ROOT/design/enkib_rotate.spice
+.include $ROOT/design/enkib_pair.spice
 .include $ROOT/design/enkib_tia.spice
 .include $ROOT/design/enkib_tia_sources.spice
 .include $ROOT/design/enkib_tia_loads.spice
@@ -16,8 +18,7 @@ Vg vgs 0 0.17
 Rg vgs vg 10k
 
 * CORE, WITH AMMETERS ON THE DRAINS
-Xcore vg dacore dbcore sb 0 vddt enkib_core
-Xwells sb 0 vddt enkib_core_wells
+Xcore vg dacore dbcore sb 0 vddt vddt 0 0 0 0 enkib_pair
 Vma da dacore 0
 Vmb db dbcore 0
 
@@ -93,7 +94,7 @@ alter Vg dc = vcross
 op
 let src_margin_mv = (abs(@n.xtia.xsources.xmpa.nsg13_lv_pmos[vds]) - @n.xtia.xsources.xmpa.nsg13_lv_pmos[vdss])*1000
 let cascode_margin_mv = (abs(@n.xtia.xmca.nsg13_lv_pmos[vds]) - @n.xtia.xmca.nsg13_lv_pmos[vdss])*1000
-let core_margin_mv = (@n.xcore.xma.nsg13_lv_nmos[vds] - @n.xcore.xma.nsg13_lv_nmos[vdss])*1000
+let core_margin_mv = (@n.xcore.xcore.xmu0.nsg13_lv_nmos[vds] - @n.xcore.xcore.xmu0.nsg13_lv_nmos[vdss])*1000
 let load_margin_mv = (v(xtia.stagen) - @n.xtia.xloads.xmla1.nsg13_lv_nmos[vdss] - @n.xtia.xloads.xmla2.nsg13_lv_nmos[vds])*1000
 let buffer_tail_margin_mv = (abs(@n.xtia.xmbt.nsg13_lv_pmos[vds]) - @n.xtia.xmbt.nsg13_lv_pmos[vdss])*1000
 print src_margin_mv cascode_margin_mv core_margin_mv load_margin_mv buffer_tail_margin_mv

@@ -1,6 +1,8 @@
 TIA recovery from a full opposite decision, read at the strobe
 .include $ROOT/design/enkib_core.spice
 .include $ROOT/design/enkib_core_wells.spice
+.include $ROOT/design/enkib_rotate.spice
+.include $ROOT/design/enkib_pair.spice
 .include $ROOT/design/enkib_tia.spice
 .include $ROOT/design/enkib_tia_sources.spice
 .include $ROOT/design/enkib_tia_loads.spice
@@ -17,8 +19,7 @@ Rg vgs vg 10k
 XCWVG vg 0 cparasitic c=40f
 
 * CORE, WITH AMMETERS ON THE DRAINS
-Xcore vg dacore dbcore sb 0 vddt enkib_core
-Xwells sb 0 vddt enkib_core_wells
+Xcore vg dacore dbcore sb 0 vddt vddt 0 0 0 0 enkib_pair
 Vma da dacore 0
 Vmb db dbcore 0
 * differential test current for the output time constant, zero but in the ac run

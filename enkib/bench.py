@@ -10,9 +10,9 @@ from enkib import sim
 from enkib.measure import MeasureError
 
 ROOT = sim.ROOT
-CELLS = ["enkib_core", "enkib_tia_sources", "enkib_tia_loads", "enkib_latch", "enkib_bias", "enkib_dac", "enkib_filter", "enkib_outputs"]
+CELLS = ["enkib_core", "enkib_rotate", "enkib_tia_sources", "enkib_tia_loads", "enkib_latch", "enkib_bias", "enkib_dac", "enkib_filter", "enkib_outputs"]
 # A listed parent would hide its children's layouts, so the levels above the leaf cells are included apart.
-PARENTS = ["enkib_tia", "enkib_core_wells"]
+PARENTS = ["enkib_tia", "enkib_core_wells", "enkib_pair"]
 LSB_COUNT = 512
 
 

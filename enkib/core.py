@@ -6,7 +6,7 @@ from pathlib import Path
 
 from enkib import bench, crossover
 
-UNDRAWN = ["enkib_bias", "enkib_latch", "enkib_filter"]
+UNDRAWN = ["enkib_rotate", "enkib_bias", "enkib_latch", "enkib_filter"]
 
 
 def figures(context):

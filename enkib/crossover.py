@@ -1,11 +1,16 @@
-"""DC crossover of core, TIA and bias: the decision point and gm*R there, against the typical reference."""
+"""DC crossover of core, TIA and bias: the decision point and gm*R there over the five assignments of the unit
+devices, against the typical reference."""
 
 import sys
+
+import numpy as np
 
 from enkib import bench, measure
 
 STEP = 0.1e-3   # V, a quarter LSB of the window
 SPAN = 2e-3     # V either side of the point for the slope of I_A
+NARROW = 5e-3   # V either side of assignment 0's point for the other assignments' sweeps
+DEVICES = 5
 
 # Core, TIA, bias and latch fed through the filter. A static clock holds the latch in reset, so it loads the TIA as
 # in the loop.
@@ -13,9 +18,13 @@ COMPARATOR = """\
 VDD vdd 0 {vdd}
 VSWEEP sweep 0 0.17
 VCLK clk 0 {vdd}
+VROTATE0 rotate0 0 {vdd}
+VROTATE1 rotate1 0 0
+VROTATE2 rotate2 0 0
+VROTATE3 rotate3 0 0
+VROTATE4 rotate4 0 0
 XFILTER sweep vg 0 enkib_filter
-XCORE vg core_a core_b sb 0 vdd enkib_core
-XWELLS sb 0 vdd enkib_core_wells
+XPAIR vg core_a core_b sb 0 vdd rotate0 rotate1 rotate2 rotate3 rotate4 enkib_pair
 VSENSE_A da core_a 0
 VSENSE_B db core_b 0
 XTIA vdd 0 da db vbp vbpc vbnc outp outn enkib_tia
@@ -31,7 +40,7 @@ SWEEP = """\
 {comparator}
 * DRAIN HOLD
 * Open (1 TOhm) for the loaded sweep. Closed by alter in the same run, so a mismatch sample keeps its draws, which a
-* second deck would not. It sits on the TIA side of VSENSE_A, which still reads MA's own current.
+* second deck would not. It sits on the TIA side of VSENSE_A, which still reads the current of the device in A's place.
 VHOLD hold 0 0
 RHOLD hold da 1e12
 
@@ -50,6 +59,74 @@ write held.raw v(vg) v(da) i(vsense_a)
 """
 
 CROSSING = "meas dc held_vg find v(vg) when v(outp)=v(outn)"
+
+LOADED = "v(vg) v(outp) v(outn) v(da) i(vsense_a) i(vsense_b) v(sb)"
+
+# Device 0 first, over the whole window, and held at its own point as the fixed pair had it. The other assignments
+# follow by alter in the same run, so a mismatch sample keeps its draws, then every assignment is held at the mean
+# of the five points.
+ROTATION = """\
+.include "{root}/benches/window.spice"
+{comparator}
+* DRAIN HOLD
+VHOLD hold 0 0
+RHOLD hold da 1e12
+
+.control
+dc VSWEEP {low} {high} {step}
+write loaded0.raw {loaded}
+set loaded0 = $curplot
+let supply = v(vdd)[0]
+set supply = "$&supply"
+meas dc point0 find v(vg) when v(outp)=v(outn)
+set point0 = "$&point0"
+meas dc fixed_drain find v(da) when v(vg)=$point0
+let fixed_low = point0 - {reach}
+let fixed_high = point0 + {reach}
+let narrow_low = point0 - {narrow}
+let narrow_high = point0 + {narrow}
+set narrow_low = "$&narrow_low"
+set narrow_high = "$&narrow_high"
+alter vhold dc = $&fixed_drain
+alter rhold = 1e-3
+dc VSWEEP $&fixed_low $&fixed_high {step}
+write fixed.raw v(vg) v(da) i(vsense_a)
+alter rhold = 1e12
+{assignments}
+let mean = ($point0 + $point1 + $point2 + $point3 + $point4) / 5
+set mean = "$&mean"
+let held_low = mean - {reach}
+let held_high = mean + {reach}
+set held_low = "$&held_low"
+set held_high = "$&held_high"
+alter rhold = 1e-3
+{holds}
+.endc
+"""
+
+ASSIGNMENT = """\
+{select}
+dc VSWEEP $narrow_low $narrow_high {step}
+write loaded{index}.raw {loaded}
+set loaded{index} = $curplot
+meas dc point{index} find v(vg) when v(outp)=v(outn)
+set point{index} = "$&point{index}"
+"""
+
+HOLD = """\
+setplot $loaded{index}
+meas dc held_drain{index} find v(da) when v(vg)=$mean
+set held_drain{index} = "$&held_drain{index}"
+{select}
+alter vhold dc = $held_drain{index}
+dc VSWEEP $held_low $held_high {step}
+write held{index}.raw v(vg) v(da) i(vsense_a)
+"""
+
+
+def select(index):
+    """alter lines that put unit device index in A's place."""
+    return "\n".join(f"alter vrotate{device} dc = {'$supply' if device == index else 0}" for device in range(DEVICES))
 
 
 def characteristic(context, name, header=None, low=None, high=None, at=None):
@@ -77,7 +154,8 @@ def characteristic(context, name, header=None, low=None, high=None, at=None):
 
 def loaded_sweep(plot, high):
     vg = measure.vector(plot, "v(vg)")
-    measure.require_end(vg, high, tolerance=1e-4)
+    if high is not None:
+        measure.require_end(vg, high, tolerance=1e-4)
     return {
         "vg": vg,
         "difference": measure.vector(plot, "v(outp)") - measure.vector(plot, "v(outn)"),
@@ -101,33 +179,94 @@ def decision_point(loaded):
 
 
 def reference(context):
-    """gm*R of the typical corner at 27 C without mismatch, found the same way."""
+    """gm*R of the typical corner at 27 C without mismatch, found the same way, device 0 in A's place."""
     loaded, held = characteristic(context, "reference", bench.typical_header(context.header))
     return measure.held_gmr(loaded, held, decision_point(loaded), SPAN)
+
+
+def rotation(context, name, header=None):
+    """The five assignments in one run: their decision points, gm*R of each device at the mean point, and device 0
+    held at its own point. Returns {points, mean, devices: [held_gmr], fixed: held_gmr}."""
+    window_low, window_high = bench.window()
+    runner = context if header is None else bench.Context(header, context.netlist, context.folder, "typical", context.parameters)
+    reach = SPAN + 5 * STEP
+    common = dict(step=STEP, loaded=LOADED)
+    assignments = "".join(ASSIGNMENT.format(index=index, select=select(index), **common) for index in range(1, DEVICES))
+    holds = "".join(HOLD.format(index=index, select=select(index), step=STEP) for index in range(DEVICES))
+    body = ROTATION.format(root=bench.ROOT, comparator=COMPARATOR, low=window_low, high=window_high, reach=reach,
+                           narrow=NARROW, assignments=assignments, holds=holds, **common)
+    folder = runner.folder / name
+    raws = ["loaded0", "fixed"] + [f"loaded{index}" for index in range(1, DEVICES)] + [f"held{index}" for index in range(DEVICES)]
+    for stale in raws:
+        (folder / f"{stale}.raw").unlink(missing_ok=True)
+    try:
+        runner.run(name, body)
+    except RuntimeError:
+        # Name the assignment whose sweep never decided rather than the control block's error.
+        for index in range(DEVICES):
+            raw = folder / f"loaded{index}.raw"
+            if raw.exists():
+                try:
+                    decision_point(loaded_sweep(measure.read_raw(raw)[0], None))
+                except measure.MeasureError as error:
+                    raise measure.MeasureError(f"assignment {index}: {error}") from None
+        raise
+
+    first = loaded_sweep(measure.read_raw(folder / "loaded0.raw")[0], window_high)
+    start = decision_point(first)
+    loaded = [first] + [loaded_sweep(measure.read_raw(folder / f"loaded{index}.raw")[0], start + NARROW)
+                        for index in range(1, DEVICES)]
+    points = []
+    for index, sweep in enumerate(loaded):
+        try:
+            points.append(decision_point(sweep))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"assignment {index}: {error}") from None
+    mean = float(np.mean(points))
+    devices = [measure.held_gmr(sweep, held_sweep(measure.read_raw(folder / f"held{index}.raw")[0]), mean, SPAN)
+               for index, sweep in enumerate(loaded)]
+    fixed = measure.held_gmr(first, held_sweep(measure.read_raw(folder / "fixed.raw")[0]), start, SPAN)
+    return {"points": points, "mean": mean, "devices": devices, "fixed": fixed}
+
+
+def average(devices, name):
+    return float(np.mean([device[name] for device in devices]))
 
 
 def figures(context):
     window_low, window_high = bench.window()
     lsb = (window_high - window_low) / bench.LSB_COUNT
-    loaded, held = characteristic(context, "corner")
-    point = measure.held_gmr(loaded, held, decision_point(loaded), SPAN)
-    typical = reference(context)
-    error_pct = (point["gmr"] / typical["gmr"] - 1) * 100
-    return {
-        "gmr": point["gmr"],
-        "gmr_reference": typical["gmr"],
+    corner = rotation(context, "corner")
+    typical = rotation(context, "reference", bench.typical_header(context.header))
+    gmr = average(corner["devices"], "gmr")
+    gmr_typical = average(typical["devices"], "gmr")
+    error_pct = (gmr / gmr_typical - 1) * 100
+    slope = average(corner["devices"], "gmr_loaded_slope")
+    mean = corner["mean"]
+    shifts = [device["hold_current_shift"] for device in corner["devices"]]
+    found = {
+        "gmr": gmr,
+        "gmr_reference": gmr_typical,
         "gmr_error_pct": error_pct,
         "within_8pct": float(abs(error_pct) <= 8),
-        "vg_cross_mv": point["at"] * 1e3,
-        "window_margin_lsb": min(point["at"] - window_low, window_high - point["at"]) / lsb,
-        "current_a_ua": point["current_a"] * 1e6,
-        "gmr_loaded_slope": point["gmr_loaded_slope"],
-        "gmr_loaded_slope_error_pct": (point["gmr_loaded_slope"] / typical["gmr_loaded_slope"] - 1) * 100,
-        "drain_v": point["drain"],
-        "drain_slope": point["drain_slope"],
-        "drain_hold_spread_uv": point["drain_spread"] * 1e6,
-        "hold_current_shift_ppm": point["hold_current_shift"] * 1e6,
+        "vg_cross_mv": mean * 1e3,
+        "rotation_spread_lsb": (max(corner["points"]) - min(corner["points"])) / lsb,
+        "window_margin_lsb": min(mean - window_low, window_high - mean) / lsb,
+        "current_a_ua": average(corner["devices"], "current_a") * 1e6,
+        "gmr_loaded_slope": slope,
+        "gmr_loaded_slope_error_pct": (slope / average(typical["devices"], "gmr_loaded_slope") - 1) * 100,
+        "drain_v": average(corner["devices"], "drain"),
+        "drain_slope": average(corner["devices"], "drain_slope"),
+        "drain_hold_spread_uv": max(device["drain_spread"] for device in corner["devices"]) * 1e6,
+        "hold_current_shift_ppm": max(shifts, key=abs) * 1e6,
+        "gmr_fixed": corner["fixed"]["gmr"],
+        "gmr_fixed_error_pct": (corner["fixed"]["gmr"] / typical["fixed"]["gmr"] - 1) * 100,
+        "vg_cross_fixed_mv": corner["fixed"]["at"] * 1e3,
     }
+    for index, (point, device) in enumerate(zip(corner["points"], corner["devices"])):
+        found[f"vg_cross{index}_mv"] = point * 1e3
+        found[f"gmr{index}"] = device["gmr"]
+    return found
 
 
 if __name__ == "__main__":

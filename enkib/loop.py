@@ -67,7 +67,8 @@ XDRIVE8 d8 code8 logic_supply 0 sg13g2_buf_1
 XDRIVEENABLE enable_in enable logic_supply 0 sg13g2_buf_1
 
 * THE IP
-XIP vdd 0 vwin_hi vwin_lo clk cmp enable_in d0 d1 d2 d3 d4 d5 d6 d7 d8 isnk0 isnk1 isrc0 isrc1 enkib_analog
+* Device 0 holds A's place until the controller drives the rotation.
+XIP vdd 0 vwin_hi vwin_lo clk cmp enable_in vdd 0 0 0 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 isnk0 isnk1 isrc0 isrc1 enkib_analog
 
 * CONSUMERS
 * Sinking outputs pull from diodes on a supply of their own, so i(vdd) holds none of their current.

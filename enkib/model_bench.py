@@ -28,8 +28,7 @@ VG vg 0 0.17
 VDA da 0 {drain_a:.9g}
 VDB db 0 {drain_b:.9g}
 VRING vdd 0 {{vdd}}
-XCORE vg da db sb 0 vdd enkib_core
-XWELLS sb 0 vdd enkib_core_wells
+XCORE vg da db sb 0 vdd vdd 0 0 0 0 enkib_pair
 .options reltol=1e-5
 .control
 dc VG {low:.6g} {high:.6g} 0.5m
@@ -228,11 +227,11 @@ def devices(context, header, name, drain_a, drain_b):
 
 
 def unit_device():
-    """Model and sizes of MA from the core's netlist, so the held-source device is the unit as drawn."""
+    """Model and sizes of unit device 0 from the core's netlist, so the held-source device is the unit as drawn."""
     text = (bench.ROOT / "design/enkib_core.spice").read_text()
-    found = re.findall(r"^XMA\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_nmos\s.*?)\s*$", text, flags=re.M)
+    found = re.findall(r"^XMU0\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_nmos\s.*?)\s*$", text, flags=re.M)
     if len(found) != 1:
-        raise MeasureError(f"design/enkib_core.spice holds {len(found)} lines for MA where one was expected")
+        raise MeasureError(f"design/enkib_core.spice holds {len(found)} lines for unit device 0 where one was expected")
     return found[0]
 
 

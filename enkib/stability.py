@@ -92,8 +92,7 @@ XRDAC setpoint dac 0 rppd w=7u l=112u b=0
 XFILTER dac vg 0 enkib_filter
 
 * BLOCKS
-XCORE vg da db sb 0 vdd enkib_core
-XWELLS sb 0 vdd enkib_core_wells
+XCORE vg da db sb 0 vdd vdd 0 0 0 0 enkib_pair
 XTIA vdd 0 da db vbp vbpc vbnc outp outn cm_cm cm_cm_loop enkib_tia_cm
 XBIAS vdd 0 vg vbp vbpc vbnc bias_rep bias_rep_loop enkib_bias_amp
 XLATCH vdd 0 outp outn clk cmp enkib_latch

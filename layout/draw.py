@@ -163,8 +163,8 @@ def core(layout):
     unit = dict(w="100u", l="2u", ng="5")
     dummy = dict(w="20u", l="2u", ng="1")
 
-    # D B B A B B D, mirrored about A, every unit in a box of its own
-    units = [("sb", "db"), ("sb", "db"), ("vss", "da"), ("sb", "db"), ("sb", "db")]
+    # D U U U0 U U D, mirrored about unit 0, every unit in a box of its own with its own source and drain
+    units = [("source1", "drain1"), ("source2", "drain2"), ("source0", "drain0"), ("source3", "drain3"), ("source4", "drain4")]
     master = drawing.pcell("nmos", **unit)
     device = max(drawing.shapes(master, "activ", pya.DTrans()), key=lambda box: box.area())
     hole_width = BOX_EDGE + TAP_WIDTH + TAP_GAP + device.width() + BOX_EDGE
@@ -173,7 +173,7 @@ def core(layout):
                          cont_ring="O")
     bottom = BOX_EDGE
     top = bottom + device.height()
-    rails = {"vss": bottom + 2.5, "da": bottom + 7.5, "db": bottom + 12.5, "sb": bottom + 17.5}
+    rails = {"vss": bottom + 2.5, "source": bottom + 7.5, "drain": bottom + 12.5, "sb": bottom + 17.5}
 
     # DUMMIES AND BOXES
     dummy_master = drawing.pcell("nmos", **dummy)
@@ -218,12 +218,16 @@ def core(layout):
     drawing.box("metal2", fingers[0][0].left, top + 0.28, fingers[-1][-1].right, top + 0.68)
 
     # RAILS
-    for net, y in rails.items():
-        edges = [strip_x for strip_x, _ in strips]
-        start, end = (left + END_TAP / 2, right - END_TAP / 2) if net == "vss" else (min(edges) - 0.2, max(edges) + 0.2)
-        drawing.box("metal2", start, y - RAIL / 2, end, y + RAIL / 2)
+    # vss runs the whole row. Each unit's source and drain rails span its own strips only.
+    drawing.box("metal2", left + END_TAP / 2, rails["vss"] - RAIL / 2, right - END_TAP / 2, rails["vss"] + RAIL / 2)
+    spans = {}
     for strip_x, net in strips:
-        drawing.via1(strip_x, rails[net])
+        y = rails[net.rstrip("0123456789")]
+        low, high = spans.get(net, (strip_x, strip_x))[:2]
+        spans[net] = (min(low, strip_x), max(high, strip_x), y)
+        drawing.via1(strip_x, y)
+    for low, high, y in spans.values():
+        drawing.box("metal2", low - 0.2, y - RAIL / 2, high + 0.2, y + RAIL / 2)
 
     # RING SUPPLY
     # Each ring's contact row is joined on Metal2 above the boxes
@@ -273,12 +277,15 @@ def core(layout):
     drawing.via2(x, sb_end.center().y + 1.0)
     drawing.box("metal3", x - 0.15, sb_end.center().y + 1.0, x + 0.15, rails["sb"])
     drawing.via2(x, rails["sb"])
+    drawing.box("metal2", x - 1.0, rails["sb"] - RAIL / 2, x + 1.0, rails["sb"] + RAIL / 2)
 
     # PORTS
     drawing.label("vg", middle, top + 0.48)
     drawing.label("vdd", middle, ring_y)
-    for net, y in rails.items():
-        drawing.label(net, middle, y)
+    drawing.label("vss", middle, rails["vss"])
+    drawing.label("sb", x, rails["sb"])
+    for net, (low, high, y) in spans.items():
+        drawing.label(net, (low + high) / 2, y)
     return drawing.cell
 
 
