@@ -81,17 +81,21 @@ set supply = "$&supply"
 meas dc point0 find v(vg) when v(outp)=v(outn)
 set point0 = "$&point0"
 meas dc fixed_drain find v(da) when v(vg)=$point0
+meas dc fixed_current find i(vsense_a) when v(vg)=$point0
+set fixed_current = "$&fixed_current"
 let fixed_low = point0 - {reach}
 let fixed_high = point0 + {reach}
+meas dc fixed_first find i(vsense_a) when v(vg)=$&fixed_low
+set fixed_first = "$&fixed_first"
 let narrow_low = point0 - {narrow}
 let narrow_high = point0 + {narrow}
 set narrow_low = "$&narrow_low"
 set narrow_high = "$&narrow_high"
 alter vhold dc = $&fixed_drain
 alter rhold = 1e-3
-dc VSWEEP $&fixed_low $&fixed_high {step}
-write fixed.raw v(vg) v(da) i(vsense_a)
-alter rhold = 1e12
+set fixed_low = "$&fixed_low"
+set fixed_high = "$&fixed_high"
+{fixed}alter rhold = 1e12
 {assignments}
 let mean = ($point0 + $point1 + $point2 + $point3 + $point4) / 5
 set mean = "$&mean"
@@ -117,16 +121,38 @@ HOLD = """\
 setplot $loaded{index}
 meas dc held_drain{index} find v(da) when v(vg)=$mean
 set held_drain{index} = "$&held_drain{index}"
+meas dc loaded_current{index} find i(vsense_a) when v(vg)=$mean
+set loaded_current{index} = "$&loaded_current{index}"
+meas dc loaded_first{index} find i(vsense_a) when v(vg)=$held_low
+set loaded_first{index} = "$&loaded_first{index}"
 {select}
 alter vhold dc = $held_drain{index}
-dc VSWEEP $held_low $held_high {step}
-write held{index}.raw v(vg) v(da) i(vsense_a)
+{held}"""
+
+# Every dc sweep starts from a fresh operating point. Under the drain hold, dynamic gmin stepping can land it on a
+# false one with sb and B's nodes near -1.1 V and I_A two to ten times too large (seeds 1 and 6 at slow), while source
+# stepping alone fails elsewhere (typical, 0 C). A held sweep that misses the loaded current at its point, or by more
+# than 1% at its first step, is run again with source stepping.
+HELD = """\
+dc VSWEEP ${low} ${high} {step}
+meas dc held_current find i(vsense_a) when v(vg)=${at}
+let missed = (abs(held_current / ${current} - 1) gt 1e-4) + (abs(i(vsense_a)[0] / ${first} - 1) gt 1e-2)
+if missed gt 0
+option gminsteps=0
+dc VSWEEP ${low} ${high} {step}
+option gminsteps=1
+end
+write {raw}.raw v(vg) v(da) i(vsense_a)
 """
 
 
 def select(index):
     """alter lines that put unit device index in A's place."""
     return "\n".join(f"alter vrotate{device} dc = {'$supply' if device == index else 0}" for device in range(DEVICES))
+
+
+def held(raw, low, high, at, current, first):
+    return HELD.format(raw=raw, low=low, high=high, at=at, current=current, first=first, step=STEP)
 
 
 def characteristic(context, name, header=None, low=None, high=None, at=None):
@@ -192,9 +218,12 @@ def rotation(context, name, header=None):
     reach = SPAN + 5 * STEP
     common = dict(step=STEP, loaded=LOADED)
     assignments = "".join(ASSIGNMENT.format(index=index, select=select(index), **common) for index in range(1, DEVICES))
-    holds = "".join(HOLD.format(index=index, select=select(index), step=STEP) for index in range(DEVICES))
+    holds = "".join(HOLD.format(index=index, select=select(index), held=held(f"held{index}", "held_low", "held_high", "mean",
+                                                                              f"loaded_current{index}", f"loaded_first{index}"))
+                    for index in range(DEVICES))
+    fixed = held("fixed", "fixed_low", "fixed_high", "point0", "fixed_current", "fixed_first")
     body = ROTATION.format(root=bench.ROOT, comparator=COMPARATOR, low=window_low, high=window_high, reach=reach,
-                           narrow=NARROW, assignments=assignments, holds=holds, **common)
+                           narrow=NARROW, assignments=assignments, holds=holds, fixed=fixed, **common)
     folder = runner.folder / name
     raws = ["loaded0", "fixed"] + [f"loaded{index}" for index in range(1, DEVICES)] + [f"held{index}" for index in range(DEVICES)]
     for stale in raws:
@@ -214,7 +243,8 @@ def rotation(context, name, header=None):
 
     first = loaded_sweep(measure.read_raw(folder / "loaded0.raw")[0], window_high)
     start = decision_point(first)
-    loaded = [first] + [loaded_sweep(measure.read_raw(folder / f"loaded{index}.raw")[0], start + NARROW)
+    # ngspice may drop the last point of a sweep whose span is not a whole number of steps
+    loaded = [first] + [loaded_sweep(measure.read_raw(folder / f"loaded{index}.raw")[0], start + NARROW - STEP)
                         for index in range(1, DEVICES)]
     points = []
     for index, sweep in enumerate(loaded):
@@ -223,10 +253,18 @@ def rotation(context, name, header=None):
         except measure.MeasureError as error:
             raise measure.MeasureError(f"assignment {index}: {error}") from None
     mean = float(np.mean(points))
-    devices = [measure.held_gmr(sweep, held_sweep(measure.read_raw(folder / f"held{index}.raw")[0]), mean, SPAN)
+    devices = [measure.held_gmr(sweep, rising(folder / f"held{index}.raw", f"assignment {index}"), mean, SPAN)
                for index, sweep in enumerate(loaded)]
-    fixed = measure.held_gmr(first, held_sweep(measure.read_raw(folder / "fixed.raw")[0]), start, SPAN)
+    fixed = measure.held_gmr(first, rising(folder / "fixed.raw", "assignment 0 at its own point"), start, SPAN)
     return {"points": points, "mean": mean, "devices": devices, "fixed": fixed}
+
+
+def rising(raw, name):
+    """A held sweep whose current rises with VG at every step; a false operating point breaks that."""
+    held = held_sweep(measure.read_raw(raw)[0])
+    if np.any(np.diff(held["current_a"]) <= 0):
+        raise measure.MeasureError(f"{name}: the held current does not rise with VG at every step")
+    return held
 
 
 def average(devices, name):

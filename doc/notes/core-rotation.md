@@ -1,0 +1,161 @@
+# Rotation of the core's unit devices
+
+The core holds five equal unit devices, XMU0 to XMU4 in `enkib_core` (sg13_lv_nmos 100/2, ng=5, each in its own
+isolated p-well with its body on its own source). `enkib_rotate` puts one of them in A's place, drain on `da` and
+source on `vss`, and the other four in B's place, drains on `db` and sources on `sb`, as the one-hot inputs
+`rotate0` to `rotate4` select. When the controller gives A's place to each device in turn, the tracked code averages
+the core's own mismatch. Device 0 is the centre of the common centroid, and benches that do not rotate tie `rotate0`
+high and the others low.
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `enkib_pair` | `enkib_core`, `enkib_rotate`, `enkib_core_wells` | `vg da db sb vss vdd rotate0 .. rotate4` |
+| `enkib_core` (drawn) | XMU0 to XMU4, R (rppd 2/70.5) from `sb` to `vss` | `vg drain0 .. drain4 source0 .. source4 sb vss vdd` |
+| `enkib_rotate` | four switches and two inverters a device | `vdd vss da db sb drain0 .. drain4 source0 .. source4 rotate0 .. rotate4` |
+| `enkib_core_wells` | one `isolbox` a device, on its own source | `source0 .. source4 vss vdd` |
+
+## Switches
+
+| Switch | Device | Gate | On while |
+|---|---|---|---|
+| XSVk, source to `vss` | sg13_hv_nmos 150/0.45, ng=12 | `selectk` | device k in A's place |
+| XSBk, source to `sb` | sg13_hv_nmos 37.5/0.45, ng=3 | `deselectk` | device k in B's place |
+| XDAk, drain to `da` | sg13_lv_pmos 32/0.13, ng=8 | `deselectk` | device k in A's place |
+| XDBk, drain to `db` | sg13_lv_pmos 8/0.13, ng=2 | `selectk` | device k in B's place |
+| XINk/XIPk, XBNk/XBPk | inverters 1/2 and 2/4 um at L = 0.13 um | | make `deselectk` and `selectk` from `rotatek` |
+
+In A's place a device carries I through its `vss` switch, in B's place I/4 through its `sb` switch. The `vss` switch is
+four times as wide at the same L and finger width, so both drops are close and act as a common shift of VGS, which
+leaves the crossing current in place. The body of each unit device is on its own source, ahead of the switch, so the
+drop does not reach the body. The drain switches follow the same 4:1 rule so that A's and B's drains sit equally far
+below `da` and `db`.
+
+The source switches are thick-oxide devices at their minimum length. For a given drop they leak the least of the
+kit's NMOS devices. From a sweep of one 10 um device (on-resistance at ss, 1.08 V, 0 C, gate at the supply and 1 mV
+across it; off current at ff, 1.32 V, 105 C, gate at 0 and 50 mV across it, run on 2026-12-24):
+
+| Device | On-resistance | Off current | Product |
+|---|---|---|---|
+| sg13_lv_nmos L = 0.13 um | 70 Ohm | 14 nA | 9.8e-7 V |
+| sg13_lv_nmos L = 2 um | 565 Ohm | 113 nA | 6.4e-5 V |
+| sg13_hv_nmos L = 0.45 um | 694 Ohm | 97 pA | 6.7e-8 V |
+| sg13_hv_nmos L = 2 um | 3443 Ohm | 34 pA | 1.2e-7 V |
+
+A longer L does not help here, because it costs more in on-resistance than it saves in leakage. Four `vss` switches
+in B's place and the `sb` switch of A's device are off with V(sb) across them, and they carry that current from `sb`
+to `vss` past R. So the drop d at slow and the leaked share f of I_A at fast are tied, with f·d near 2e-7 V for these
+devices. We chose d near 0.2 mV, which puts f near 1e-3. The leakage then lowers gm·R by about 0.1% at ff 105 C, and
+a drop of 0.2 mV shifts VG by 0.2 mV and the gm read through the switch by about 0.6%.
+
+Operating points at the decision point, device 0 in A's place (`op` in the crossover comparator, 2026-12-24):
+
+| Corner | Drop, A's `vss` switch | Drop, a B `sb` switch | Drain below `da` | Leakage to `vss` | Share of I_A |
+|---|---|---|---|---|---|
+| typical | 0.148 mV | 0.166 mV | 0.81 mV | 7.6 pA | 1.6e-6 |
+| slow | 0.187 mV | 0.224 mV | 5.00 mV | 0.1 pA | 2.4e-8 |
+| fast (1.32 V) | 0.195 mV | 0.213 mV | 0.53 mV | 6.4 nA | 9.3e-4 |
+
+B's drop is 10 to 20% larger than A's because the `sb` switch has its source at V(sb) (40 to 57 mV) and its body on
+`vss`.
+
+### Capacitance added
+
+From an AC run at 1 MHz of the pair alone at typical, each node driven in turn with the others held (schematic
+junction areas, 2026-12-24):
+
+| Node | Fixed pair | With the switches | Added |
+|---|---|---|---|
+| `vg` | 1970 fF | 1965 fF | none (the gates are unchanged) |
+| `da` | 60 fF | 200 fF | 140 fF |
+| `db` | 242 fF | 384 fF | 142 fF |
+| `sb` | 2521 fF | 3265 fF | 744 fF, mostly the junctions of B's `vss` switches |
+
+### Supply current
+
+The gate charge of the switches is drawn from `vdd` each time the rotation advances. With `rotate` advancing every
+2 us, a transient of the pair alone draws 0.21 uA on average at typical and 0.43 uA at fast (1.32 V, 105 C), against
+1.4 nA with `rotate` held (2026-12-24).
+
+## How the benches take gm·R over the rotation
+
+`enkib.crossover` runs the five assignments in one ngspice run. The `rotate` sources are changed by `alter` between
+sweeps, so a mismatch sample keeps its draws.
+
+1. Assignment 0 is swept over the whole window, and its decision point is found as before. Device 0 is then held at
+   its own point for the figures of the fixed pair (`gmr_fixed`, `gmr_fixed_error_pct`, `vg_cross_fixed_mv`).
+2. Assignments 1 to 4 are swept over ±5 mV about assignment 0's point, each giving its own decision point.
+3. The loop's mean VG is taken as the mean of the five decision points.
+4. Each assignment is held there in turn, with `da` held where that assignment's loaded sweep had it. Each device's
+   gm is dI_A/dVG there with the drain held, and R is V(sb)/I_B from the same assignment's loaded sweep.
+5. gm·R is the mean over the five devices of gm times R. The typical reference is taken the same way.
+
+The bench prints `gmr`, `gmr_error_pct`, `within_8pct` and `vg_cross_mv` (now the mean point) as before, with
+`rotation_spread_lsb` (largest minus smallest decision point, in LSB of 0.3906 mV) and each assignment's point and
+gm·R (`vg_cross0_mv` .. `vg_cross4_mv`, `gmr0` .. `gmr4`). `enkib.core` takes the same figures on the drawn core.
+`powerup`, `stability` and `model_bench` keep device 0 in A's place.
+
+## Results
+
+### What the switches add to gm·R
+
+`python3 -m enkib.crossover --corner C` on the branch's base commit (fixed pair, no switches) against the rotated
+pair with device 0 in A's place (`gmr_fixed`), no mismatch, 2026-12-24:
+
+| Corner | gm·R, fixed pair | gm·R, with the switches | Change | `gmr_error_pct` before | after |
+|---|---|---|---|---|---|
+| typical | 1.31072 | 1.30390 | −0.52% | 0.000% | 0.000% |
+| slow | 1.31229 | 1.29878 | −1.03% | +0.120% | −0.393% |
+| fast | 1.29536 | 1.28906 | −0.49% | −1.172% | −1.139% |
+
+VG at the decision point rose by 0.15 mV (typical), 0.25 mV (slow) and 0.23 mV (fast), and I_A moved by under 0.1%.
+Most of the change in gm·R is the switches' resistance in the measured slope: the source switch's gm·R_on and the drain
+switch's g_ds·R_on, because the bench holds `da` and not the device's own drain. The other grid points of the
+specification's rows are in the table below.
+
+| Process, supply, temperature | `gmr_error_pct` before | after | `rotation_spread_lsb` |
+|---|---|---|---|
+| GRID |
+
+`signoff run signoff/enkib_core.toml -j 2` on the drawn core with the switches (2026-12-24) passed DRC, LVS,
+extraction, `core_gmr` and the planted layout fault. `core_gmr` read 0.000% at typical, −0.393% at slow and −1.140% at
+fast, and the extracted figures matched the schematic's to four digits.
+
+### Decision points over the rotation
+
+Without mismatch, `rotation_spread_lsb` was 7.8e-5 LSB at typical, 6.0e-5 at slow and 2.0e-4 at fast, against the
+own row `rotation_spread` of 0.25 LSB.
+
+The planted fault `tests/faults/rotate_switch_narrow.patch` draws the `vss` switch of device 3 as narrow as its `sb`
+switch. On a patched copy, `rotation_spread_lsb` read 2.09 LSB at typical, 2.66 at slow and 2.80 at fast (device 3's
+point 0.82 mV above the others at typical), while `gmr_error_pct` hardly moved because the typical reference holds the
+same fault.
+
+### Averaging over mismatch
+
+`python3 -m enkib.crossover --corner slow --seed N` (ss, 1.08 V, 0 C), 2026-12-24:
+
+| Seed | VG, devices 0 to 4 (mV) | Mean | Spread | `gmr_error_pct`, device 0 alone | over the rotation |
+|---|---|---|---|---|---|
+| SEEDS |
+
+## Failures met
+
+- The first drain switches were 8/2 um. At slow the drains sat 24 mV below `da`, and gm·R read 3.0% under the fixed
+  pair, of which about 2% was the unit's g_ds times the switch's resistance in the held-drain slope. At 32/8 um the
+  drain sits 5 mV below `da`.
+- The first source switches were 100/25 um, with a drop of 0.28 mV at slow. gm·R read 0.9% lower than now at slow.
+- With mismatch (seeds 1 and 6 at slow), the first point of a held sweep converged to a false operating point with
+  `sb` and the nodes of B's devices near −1.1 V and I_A two to ten times too large. Every `dc` sweep starts from a
+  fresh operating point, and dynamic gmin stepping landed there. `.nodeset` on the pair's nodes did not help. The
+  crossover decks now set `gminsteps=0`, so source stepping is used, and a held sweep whose current does not rise at
+  every step fails the run.
+- The base commit's crossover fails at ss, 1.08 V, 105 C ("I_A at the point moves by 4.93e+03 ppm when the drain is
+  held"). We guess this is the same false operating point. With `gminsteps=0` the rotated bench passes there.
+
+## Open points
+
+- The leaked share of I_A at ff 105 C is near 1e-3, not far under 1e-4. The product of on-resistance and off current
+  of the kit's devices does not allow both that and a drop well under 1 mV.
+- The outputs mirror VG onto units whose sources are on `vss` without a switch, so the drop raises each output by
+  about d/(n U_T), 0.5 to 0.7%.
+- `powerup`, `supply` and `stability` were not run with a rotating controller, which the lead wires.
