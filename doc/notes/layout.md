@@ -4,7 +4,7 @@ Three leaf cells are drawn by `layout/draw.py` from the PDK's PCells, placed one
 
 | Cell | Devices | Ports |
 |---|---|---|
-| `enkib_core` | MA, MB1 to MB4 (sg13_lv_nmos 100/2, ng=5), each in its own isolated p-well, R (rppd 2/70.5, b=0) | `vg da db sb vss vdd` |
+| `enkib_core` | XMU0 to XMU4 (sg13_lv_nmos 100/2, ng=5), each in its own isolated p-well, R (rppd 2/70.5, b=0) | `vg drain0 .. drain4 source0 .. source4 sb vss vdd` |
 | `enkib_tia_sources` | XMPA, XMPB (sg13_lv_pmos 40/9, ng=4) | `vdd vbp da db` |
 | `enkib_tia_loads` | XMLA1, XMLA2, XMLB1, XMLB2 (sg13_lv_nmos 14/10, ng=2) | `outn outp cm vss` |
 
@@ -20,13 +20,13 @@ Every cell is one row of devices with the same plan:
 - A contacted tap strip runs 3 um below the row (p+ for the NMOS cells, a 1 um wide n+ strip inside one common NWell for the PMOS cell). Metal2 spines at both ends tie it to the supply rail and carry the dummy gates.
 - Ports are labelled on Metal2 in the top cell, `sb` included.
 
-In `enkib_core` each unit device sits in an isolbox of its own (nBuLay under an n-well ring with a contacted ring, the kit's PCell), 18.3 by 25.28 um outside the ring. A 1 um p+ body tap stands beside the outer source strip of each device inside its well and is joined to that strip on Metal1, so MB's bodies are on `sb` and MA's on `vss`. The rings are tied to a `vdd` rail on Metal2 along the top of the row. That rail is a sixth port, `vdd`, which the architecture's port list of the core does not have. The dummies stand outside the wells on the substrate, and a substrate tap strip runs below the boxes. The resistor lies along the row under the tap strip. Its `vss` end is joined to the tap's Metal1, and its `sb` end climbs on Metal3 to the `sb` rail.
+In `enkib_core` each unit device sits in an isolbox of its own (nBuLay under an n-well ring with a contacted ring, the kit's PCell), 18.3 by 25.28 um outside the ring. A 1 um p+ body tap stands beside the outer source strip of each device inside its well and is joined to that strip on Metal1, so each unit's body is on its own source. Every unit has a source rail and a drain rail of its own on Metal2, each spanning that unit's strips only and labelled with its port (`source0` to `source4`, `drain0` to `drain4`). Only `vss` runs the whole row. The switches that connect the units to `da`, `db`, `sb` and `vss` are in the schematic cell `enkib_rotate` (see the core rotation note). The rings are tied to a `vdd` rail on Metal2 along the top of the row. The dummies stand outside the wells on the substrate, and a substrate tap strip runs below the boxes. The resistor lies along the row under the tap strip. Its `vss` end is joined to the tap's Metal1, and its `sb` end climbs on Metal3 to a short Metal2 stub labelled `sb`.
 
 ## Common centroid and dummies
 
 | Cell | Order along the row | Notes |
 |---|---|---|
-| `enkib_core` | D B B A B B D | the right-hand copies are mirrored, so source and drain strips sit symmetrically about A |
+| `enkib_core` | D U1 U2 U0 U3 U4 D | the right-hand units are mirrored, so source and drain strips sit symmetrically about unit 0 |
 | `enkib_tia_sources` | D A B B A D | each source is split into two halves of 20/9 with ng=2, which LVS merges as parallel devices |
 | `enkib_tia_loads` | D A1 B1 A2 B2 B2 A2 B1 A1 D | each device is split into two single fingers of 7/10, so every device of both stacks has its centroid in the middle |
 
@@ -34,8 +34,16 @@ Each dummy is a single finger of the row's own finger size (10/4, 10/9 or 7/10) 
 
 ## Results
 
-The isolated-well core was run with `signoff run signoff/enkib_core.toml -j 1` on 2026-12-24: SIGNOFF PASS, with DRC,
-LVS, extraction and the planted `mb_drain_on_da` caught. The cell is 3663.7 um², against 2434.9 um² for the core of
+The core with a pin per unit was run with `signoff run signoff/enkib_core.toml -j 2` on 2026-12-24: SIGNOFF PASS, with
+DRC, LVS, extraction and the planted `unit_drain_on_neighbour` (unit 4's drain strips on unit 3's drain rail) caught by
+LVS. The cell is 3663.7 um² as before. `core_gmr`, now taken over the five assignments with the schematic switches,
+read 0.000% at typical, −0.393% at slow and −1.140% at fast. The extracted netlist holds each unit's body on its own
+source. `make rules` found no violation.
+
+The runs below are from earlier versions of the core.
+
+The isolated-well core with MA and MB was run with `signoff run signoff/enkib_core.toml -j 1` on 2026-12-24: SIGNOFF PASS, with DRC,
+LVS, extraction and the planted `mb_drain_on_da` (the fault of that version) caught. The cell is 3663.7 um², against 2434.9 um² for the core of
 50/4 devices without wells. `core_gmr` was 0.0% at typical, +0.120% at slow and −1.173% at fast. `layout/rules.py`
 found no violation. The extracted netlist holds MB's bodies on `sb` and MA's on `vss`. The extraction leaves out the
 isolbox junctions (p-well to ring and ring to substrate), so the benches place the kit's `isolbox` for each well
