@@ -8,11 +8,11 @@
 
 * SOURCE SWITCHES
 * In A's place a device carries I through its vss switch, in B's place I/4 through its sb switch. The vss switch is
-* four times as wide (same L, same finger), so both drops match and only shift VG, which leaves the crossing current
-* and gm*R in place. The core device's body is on its own source, before the switch, so the drop is a pure VGS shift.
-* Thick-oxide devices at L = 0.45 um leak about a tenth per unit of on-conductance what thin-oxide ones do at ff
-* 105 C. An off vss switch in B's place and A's off sb switch carry sb to vss past R, so their width is a trade
-* between that leakage and the drop.
+* four times as wide (same L, same finger), so both drops nearly match and shift VG, leaving the crossing current in
+* place. The core device's body is on its own source, before the switch, so the drop is a pure VGS shift.
+* Thick oxide at L = 0.45 um leaks about a fifteenth of what thin oxide does at ff 105 C for the same on-resistance
+* at ss 0 C. The off vss switches in B's place and A's off sb switch carry sb to vss past R, so the width trades that
+* leakage (1e-3 of I_A at ff 105 C) against the drop (0.19 mV at ss 0 C).
 XSV0 source0 select0 vss vss sg13_hv_nmos w=150u l=0.45u ng=12 as=36p ad=36p ps=188.1u pd=188.1u
 XSB0 source0 deselect0 sb vss sg13_hv_nmos w=37.5u l=0.45u ng=3 as=9p ad=9p ps=47u pd=47u
 XSV1 source1 select1 vss vss sg13_hv_nmos w=150u l=0.45u ng=12 as=36p ad=36p ps=188.1u pd=188.1u
@@ -25,8 +25,9 @@ XSV4 source4 select4 vss vss sg13_hv_nmos w=150u l=0.45u ng=12 as=36p ad=36p ps=
 XSB4 source4 deselect4 sb vss sg13_hv_nmos w=37.5u l=0.45u ng=3 as=9p ad=9p ps=47u pd=47u
 
 * DRAIN SWITCHES
-* In series with a saturated device, so their resistance hardly matters. The da switch is four times as wide as
-* the db switch all the same, so A's and B's drains sit equally far below da and db and their VDS match.
+* In series with a saturated device, but the drain still moves with the current through g_ds, so they are wide
+* enough for 5 mV at ss 0 C. The da switch is four times as wide as the db switch, so A's and B's drains sit equally
+* far below da and db and their VDS match.
 XDA0 drain0 deselect0 da vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.7p ad=7.7p ps=40.8u pd=40.8u
 XDB0 drain0 select0 db vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.9p ad=1.9p ps=10.2u pd=10.2u
 XDA1 drain1 deselect1 da vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.7p ad=7.7p ps=40.8u pd=40.8u

@@ -44,8 +44,8 @@ across it; off current at ff, 1.32 V, 105 C, gate at 0 and 50 mV across it, run 
 A longer L does not help here, because it costs more in on-resistance than it saves in leakage. Four `vss` switches
 in B's place and the `sb` switch of A's device are off with V(sb) across them, and they carry that current from `sb`
 to `vss` past R. So the drop d at slow and the leaked share f of I_A at fast are tied, with f·d near 2e-7 V for these
-devices. We chose d near 0.2 mV, which puts f near 1e-3. The leakage then lowers gm·R by about 0.1% at ff 105 C, and
-a drop of 0.2 mV shifts VG by 0.2 mV and the gm read through the switch by about 0.6%.
+devices. We chose d near 0.2 mV, which puts f near 1e-3. We estimate that the leakage lowers gm·R by about its share,
+0.1% at ff 105 C, and that a drop of 0.2 mV lowers the gm read through the switch by about d/(n U_T), 0.6%.
 
 Operating points at the decision point, device 0 in A's place (`op` in the crossover comparator, 2026-12-24):
 
@@ -110,11 +110,23 @@ pair with device 0 in A's place (`gmr_fixed`), no mismatch, 2026-12-24:
 VG at the decision point rose by 0.15 mV (typical), 0.25 mV (slow) and 0.23 mV (fast), and I_A moved by under 0.1%.
 Most of the change in gm·R is the switches' resistance in the measured slope: the source switch's gm·R_on and the drain
 switch's g_ds·R_on, because the bench holds `da` and not the device's own drain. The other grid points of the
-specification's rows are in the table below.
+specification's rows, with `--vdd` and `--temp` at each process corner (res, cap and hbt as the corner has them),
+follow. The worst point is −2.03% at ss, 1.08 V, 105 C, within the ±3% stretch bound.
 
 | Process, supply, temperature | `gmr_error_pct` before | after | `rotation_spread_lsb` |
 |---|---|---|---|
-| GRID |
+| tt, 1.08 V, 0 C | +0.132% | −0.027% | 8.3e-5 |
+| tt, 1.08 V, 105 C | −1.598% | −1.887% | 8.0e-5 |
+| tt, 1.32 V, 0 C | +0.691% | +0.837% | 5.4e-5 |
+| tt, 1.32 V, 105 C | −1.042% | −1.013% | 5.6e-5 |
+| ss, 1.08 V, 0 C | +0.120% | −0.393% | 6.0e-5 |
+| ss, 1.08 V, 105 C | bench failed | −2.030% | 4.6e-5 |
+| ss, 1.32 V, 0 C | +0.725% | +0.834% | 8.8e-5 |
+| ss, 1.32 V, 105 C | −0.962% | −0.963% | 4.1e-5 |
+| ff, 1.08 V, 0 C | +0.108% | +0.063% | 5.9e-5 |
+| ff, 1.08 V, 105 C | −1.681% | −1.886% | 4.8e-5 |
+| ff, 1.32 V, 0 C | +0.626% | +0.785% | 8.2e-5 |
+| ff, 1.32 V, 105 C | −1.172% | −1.139% | 8.1e-5 |
 
 `signoff run signoff/enkib_core.toml -j 2` on the drawn core with the switches (2026-12-24) passed DRC, LVS,
 extraction, `core_gmr` and the planted layout fault. `core_gmr` read 0.000% at typical, −0.393% at slow and −1.140% at
@@ -136,26 +148,43 @@ same fault.
 
 | Seed | VG, devices 0 to 4 (mV) | Mean | Spread | `gmr_error_pct`, device 0 alone | over the rotation |
 |---|---|---|---|---|---|
-| SEEDS |
+| 1 | 187.638, 186.869, 186.444, 186.904, 186.436 | 186.858 | 3.08 LSB | +0.919% | −0.211% |
+| 2 | 186.744, 186.041, 186.854, 186.842, 187.404 | 186.777 | 3.49 LSB | −0.785% | −0.738% |
+| 3 | 187.070, 187.253, 187.169, 187.232, 186.791 | 187.103 | 1.18 LSB | +0.337% | +0.375% |
+| 4 | 185.542, 186.565, 187.188, 187.081, 186.744 | 186.624 | 4.21 LSB | −2.521% | −0.968% |
+| 5 | 186.482, 187.406, 186.549, 187.594, 187.161 | 187.038 | 2.85 LSB | −0.289% | +0.519% |
+| 6 | 187.663, 186.770, 187.649, 187.264, 187.024 | 187.274 | 2.29 LSB | +0.894% | +0.332% |
+| 7 | 187.197, 186.850, 186.415, 186.384, 186.243 | 186.618 | 2.44 LSB | −0.337% | −1.190% |
+| 8 | 186.705, 185.751, 187.865, 186.584, 187.121 | 186.805 | 5.41 LSB | −0.053% | +0.087% |
+
+Without mismatch the point is 186.820 mV. Over these eight samples the standard deviation of the decision point is
+0.69 mV for device 0 alone and 0.23 mV for the mean of the five, and that of `gmr_error_pct` is 1.10% against 0.66%.
+The rotation does not average R's mismatch or the comparator's offset, which remain in the mean.
 
 ## Failures met
 
-- The first drain switches were 8/2 um. At slow the drains sat 24 mV below `da`, and gm·R read 3.0% under the fixed
-  pair, of which about 2% was the unit's g_ds times the switch's resistance in the held-drain slope. At 32/8 um the
-  drain sits 5 mV below `da`.
-- The first source switches were 100/25 um, with a drop of 0.28 mV at slow. gm·R read 0.9% lower than now at slow.
-- With mismatch (seeds 1 and 6 at slow), the first point of a held sweep converged to a false operating point with
-  `sb` and the nodes of B's devices near −1.1 V and I_A two to ten times too large. Every `dc` sweep starts from a
-  fresh operating point, and dynamic gmin stepping landed there. `.nodeset` on the pair's nodes did not help. The
-  crossover decks now set `gminsteps=0`, so source stepping is used, and a held sweep whose current does not rise at
-  every step fails the run.
+- The first cut had source switches of 100/25 um and drain switches of 8/2 um. At slow the source drop was 0.28 mV,
+  the drains sat 24 mV below `da`, and gm·R read 1.27344, 2.96% under the fixed pair (`gmr_error_pct` −1.99%). We
+  estimate about 2% of that as the unit's g_ds (from the loaded and held slopes) times the drain switch's resistance,
+  which the held-drain slope includes. At 150/37.5 and 32/8 um the drop is 0.19 mV, the drain sits 5 mV below `da`,
+  and gm·R is 1.03% under the fixed pair.
+- With mismatch (seeds 1 and 6 at slow), a held sweep started on a false operating point with `sb` and the nodes of
+  B's devices near −1.1 V and I_A two to ten times too large. In seed 1 the sweep left it after about 2 mV, in seed 6
+  it stayed there. Every `dc` sweep starts from a fresh operating point, and dynamic gmin stepping landed there.
+  `.nodeset` on the pair's nodes did not help. Source stepping alone (`gminsteps=0`) fixed both but lost the loaded
+  sweep at typical, 1.32 V, 0 C and the held sweep at typical, 1.08 V, 0 C. The deck now runs a held sweep again with
+  source stepping when it misses the loaded current at its point (by 1e-4) or at its first step (by 1%), and the
+  measurement fails a held sweep whose current does not rise at every step.
 - The base commit's crossover fails at ss, 1.08 V, 105 C ("I_A at the point moves by 4.93e+03 ppm when the drain is
-  held"). We guess this is the same false operating point. With `gminsteps=0` the rotated bench passes there.
+  held"). We guess this is the same false operating point in its one held sweep, which has no retry. The rotated
+  bench passes there.
 
 ## Open points
 
 - The leaked share of I_A at ff 105 C is near 1e-3, not far under 1e-4. The product of on-resistance and off current
   of the kit's devices does not allow both that and a drop well under 1 mV.
-- The outputs mirror VG onto units whose sources are on `vss` without a switch, so the drop raises each output by
-  about d/(n U_T), 0.5 to 0.7%.
+- The outputs mirror VG onto units whose sources are on `vss` without a switch, so the shift of VG raises every
+  output. `benches/outputs.sp` gave `ratio_error_pct` 0.747, 0.614 and 0.645% on the base commit against 1.205, 1.493
+  and 1.098% now (typical, slow, fast, 2026-12-24), within the own row's 2%. A copy of the `vss` switch, always on, in
+  the source of each output unit would take this out.
 - `powerup`, `supply` and `stability` were not run with a rotating controller, which the lead wires.
