@@ -108,10 +108,10 @@ pair with device 0 in A's place (`gmr_fixed`), no mismatch, 2026-12-24:
 | fast | 1.29536 | 1.28906 | −0.49% | −1.172% | −1.139% |
 
 VG at the decision point rose by 0.15 mV (typical), 0.25 mV (slow) and 0.23 mV (fast), and I_A moved by under 0.1%.
-Most of the change in gm·R is the switches' resistance in the measured slope: the source switch's gm·R_on and the drain
+We attribute most of the change in gm·R to the switches' resistance in the measured slope: the source switch's gm·R_on and the drain
 switch's g_ds·R_on, because the bench holds `da` and not the device's own drain. The other grid points of the
 specification's rows, with `--vdd` and `--temp` at each process corner (res, cap and hbt as the corner has them),
-follow. The worst point is −2.03% at ss, 1.08 V, 105 C, within the ±3% stretch bound.
+follow. The worst of these points is −2.03% at ss, 1.08 V, 105 C, within the ±3% stretch bound.
 
 | Process, supply, temperature | `gmr_error_pct` before | after | `rotation_spread_lsb` |
 |---|---|---|---|
@@ -161,6 +161,29 @@ Without mismatch the point is 186.820 mV. Over these eight samples the standard 
 0.69 mV for device 0 alone and 0.23 mV for the mean of the five, and that of `gmr_error_pct` is 1.10% against 0.66%.
 The rotation does not average R's mismatch or the comparator's offset, which remain in the mean.
 
+### Other benches with device 0 in A's place
+
+Runs of 2026-12-24, base commit against the rotated pair:
+
+| Bench | Corner | Figure | Base | Now |
+|---|---|---|---|---|
+| `enkib.stability` | typical | `bias_phase_margin_deg` | 65.0 | 60.2 |
+| `enkib.stability` | slow, fast | `bias_phase_margin_deg` | not run | 62.0, 61.7 |
+| `benches/tia_recovery.sp` | typical | `residue_track_lsb`, `vg_left_window_lsb` | 0.032, 0.71 | 0.034, 2.64 |
+| `benches/tia_recovery.sp` | slow | `residue_lsb`, `vg_left_window_lsb` | 0.514, 16.0 | 0.593, 26.1 |
+| `benches/tia_recovery.sp` | fast, 1.08 V, 105 C | `residue_lsb`, `vg_left_window_lsb` | 0.763, 0.52 | 0.763, 0.42 |
+| `enkib.powerup` | typical, shift 0 | `ready_us`, `lock_margin_us`, `gmr_error_pct` | 46.0, 7.56, −0.028 | 46.0, 8.01, −0.409 |
+| `enkib.model_bench` | typical | `gmr_disagreement_pct` | not run | 0.362 |
+| `enkib.supply` | typical | `idd_ua` | 37.563 | 37.568 |
+| `benches/dac_dnl.sp` | typical | `dnl_max_lsb` | not run | 0.074 |
+
+Both powerup runs track the same two codes (loop VG 127.113 mV, outputs equal to six digits). The new decision point
+lies 0.16 mV above that VG, and gm·R at the loop's VG is read through the switches, so `gmr_error_pct` moves while the
+outputs do not.
+The larger `vg_left_window_lsb` at typical and slow (VG off at the strobe after a start at a window end) is not
+explained. We guess it comes from the 744 fF added on `sb` or from the drain switches, whose resistance rises when a
+large step pulls `da` or `db` low.
+
 ## Failures met
 
 - The first cut had source switches of 100/25 um and drain switches of 8/2 um. At slow the source drop was 0.28 mV,
@@ -185,6 +208,6 @@ The rotation does not average R's mismatch or the comparator's offset, which rem
   of the kit's devices does not allow both that and a drop well under 1 mV.
 - The outputs mirror VG onto units whose sources are on `vss` without a switch, so the shift of VG raises every
   output. `benches/outputs.sp` gave `ratio_error_pct` 0.747, 0.614 and 0.645% on the base commit against 1.205, 1.493
-  and 1.098% now (typical, slow, fast, 2026-12-24), within the own row's 2%. A copy of the `vss` switch, always on, in
-  the source of each output unit would take this out.
+  and 1.098% now (typical, slow, fast, 2026-12-24), within the own row's 2%. We expect that a copy of the `vss` switch,
+  always on, in the source of each output unit would take this out.
 - `powerup`, `supply` and `stability` were not run with a rotating controller, which the lead wires.
