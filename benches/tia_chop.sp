@@ -1,6 +1,8 @@
 TIA chopper switches, decision point of the two phases and the charge left at the strobe
 .include $ROOT/design/enkib_core.spice
 .include $ROOT/design/enkib_core_wells.spice
+.include $ROOT/design/enkib_rotate.spice
+.include $ROOT/design/enkib_pair.spice
 .include $ROOT/design/enkib_tia.spice
 .include $ROOT/design/enkib_tia_sources.spice
 .include $ROOT/design/enkib_tia_loads.spice
@@ -17,8 +19,7 @@ Rg vgs vg 10k
 XCWVG vg 0 cparasitic c=40f
 
 * CORE
-Xcore vg da db sb 0 vddt enkib_core
-Xwells sb 0 vddt enkib_core_wells
+Xcore vg da db sb 0 vddt vddt 0 0 0 0 enkib_pair
 
 * COMPARATOR AND BIAS
 * chop low for the first sweeps, high for the second
