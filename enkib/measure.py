@@ -173,6 +173,15 @@ def held_gm(vg, current_a, drain, at, drain_at, current_at, span=2e-3, drain_tol
     return slope_at(vg, current_a, at, span)
 
 
+def own_gm_factor(vg, source, at, span=2e-3):
+    """dVG/dVGS of a device whose source sits on a switch, at VG = at: gm read against VG times this is the device's
+    own dI/dVGS."""
+    pull = slope_at(np.asarray(vg, float), np.asarray(source, float), at, span)
+    if not (np.isfinite(pull) and 0 <= pull < 0.5):
+        raise MeasureError(f"the source moves by {pull:.3g} V a volt of VG, not a switch's small drop")
+    return 1 / (1 - pull)
+
+
 def held_gmr(loaded, held, at=None, span=2e-3):
     """gm*R at the decision point, or at VG = at when given.
 

@@ -339,7 +339,7 @@ def figures(context):
         grid, well = sources(context, hot, f"sources_{temp}", drains["drain_a"], drains["drain_b"])
         fitted = model.fit_predictive(sweep, grid, temp, FIT_SPAN, body_on_source=BODY_ON_SOURCE, well=well)
         loaded, held = crossover.characteristic(context, f"transistors_{temp}", hot)
-        transistors = measure.held_gmr(loaded, held, crossover.decision_point(loaded), crossover.SPAN)
+        transistors = crossover.own_gmr(loaded, held, crossover.decision_point(loaded))
         disagreement = (fitted["gmr"] / transistors["gmr"] - 1) * 100
         worst = max(worst, abs(disagreement))
         local = model.fit_at_crossing(sweep, temp, body_on_source=BODY_ON_SOURCE)

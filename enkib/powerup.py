@@ -85,7 +85,7 @@ def figures(context):
         print("note: closed-loop gm*R is not taken for a mismatch sample, whose DC characteristic would draw other values", file=sys.stderr)
     else:
         loaded, held = crossover.characteristic(context, "characteristic", low=vg_mean - 3 * SPAN, high=vg_mean + 3 * SPAN, at=vg_mean)
-        point = measure.held_gmr(loaded, held, vg_mean, SPAN)
+        point = crossover.own_gmr(loaded, held, vg_mean, SPAN)
         typical = crossover.reference(context)
         found |= {
             "gmr_error_pct": (point["gmr"] / typical["gmr"] - 1) * 100,

@@ -288,3 +288,16 @@ def test_reads_ngspice_raw_files(tmp_path, kind):
     plot = measure.read_raw(tmp_path / "divider.raw")[0]
     assert measure.vector(plot, "v(out)") == pytest.approx([0, 0.1875, 0.375, 0.5625, 0.75])
     assert measure.vector(plot, "i(v1)") == pytest.approx([0, -62.5e-6, -125e-6, -187.5e-6, -250e-6])
+
+
+def test_own_gm_factor_of_a_known_source_pull():
+    vg = np.linspace(0.1, 0.11, 101)
+    assert measure.own_gm_factor(vg, 0.03 * vg + 1e-4, 0.105) == pytest.approx(1 / 0.97, rel=1e-9)
+    assert measure.own_gm_factor(vg, np.zeros_like(vg), 0.105) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("pull", [-0.01, 0.9])
+def test_own_gm_factor_of_a_source_that_is_no_switch_fails(pull):
+    vg = np.linspace(0.1, 0.11, 101)
+    with pytest.raises(measure.MeasureError, match="switch"):
+        measure.own_gm_factor(vg, pull * vg, 0.105)

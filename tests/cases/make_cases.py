@@ -95,9 +95,11 @@ def moving_drain(name, slope):
         "held_other_sample": (held_drain, 1.003 * current_a_at(held_vg, held_drain)),
     }
     for variant, (drain_values, current) in variants.items():
+        # A's source sits on vss here, with no switch between, so its source node reads 0 V.
         write_raw(HERE / f"{name}_{variant}.raw", f"synthetic held sweep ({variant}), written by tests/cases/make_cases.py",
-                  "DC transfer characteristic", ["v(v-sweep)", "v(vg)", "v(da)", "i(vsense_a)"],
-                  ["voltage", "voltage", "voltage", "current"], [held_vg, held_vg, drain_values, current])
+                  "DC transfer characteristic", ["v(v-sweep)", "v(vg)", "v(da)", "i(vsense_a)", "v(xpair.source0)"],
+                  ["voltage", "voltage", "voltage", "current", "voltage"],
+                  [held_vg, held_vg, drain_values, current, np.zeros_like(held_vg)])
     write_raw(HERE / f"{name}_held_without_drain.raw", "synthetic held sweep without its drain, written by tests/cases/make_cases.py",
               "DC transfer characteristic", ["v(v-sweep)", "v(vg)", "i(vsense_a)"], ["voltage", "voltage", "current"],
               [held_vg, held_vg, current_a_at(held_vg, held_drain)])
