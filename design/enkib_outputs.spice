@@ -43,7 +43,10 @@ XCF vgf vss cap_cmim w=63.2u l=63.2u
 * four of MA's 20 um fingers at its L, so 0.8 I_A
 * MA's current moves by about 0.05 % per mV of its drain voltage, so the replica drain is left on vpc, which XRP
 * places within 6 mV of the core's drains as the comparator holds them, rather than cascoded to a fixed level
-XMR vpc vgf vss vss sg13_lv_nmos w=80u l=2u ng=4 as=19.4p ad=17.6p ps=90u pd=80u
+XMR vpc vgf replica_source vss sg13_lv_nmos w=80u l=2u ng=4 as=19.4p ad=17.6p ps=90u pd=80u
+* A's source reaches vss through a rotation switch, whose drop VG carries, so the replica sees the same drop through
+* a copy of that switch scaled to its 0.8 I_A, always on
+XMRS replica_source vdd vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
 
 * SOURCING REFERENCE
 * two units as in the outputs, so five output units give 2 I_A from the replica's 0.8 I_A
@@ -125,6 +128,7 @@ XMQC1 isrc1 vpc nq1 vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u
 XCWF0 f0 vss cparasitic c=2f
 XCWEB enableb vss cparasitic c=2f
 XCWF vgf vss cparasitic c=20f
+XCWRS replica_source vss cparasitic c=2f
 XCWPM vpm vss cparasitic c=40f
 XCWPC vpc vss cparasitic c=40f
 XCWGN vgn vss cparasitic c=30f

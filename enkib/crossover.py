@@ -9,7 +9,8 @@ from enkib import bench, measure, tracking
 
 STEP = 0.1e-3   # V, a quarter LSB of the window
 SPAN = 2e-3     # V either side of the point for the slope of I_A
-NARROW = 5e-3   # V either side of assignment 0's point for the other assignments' sweeps
+NARROW = 10e-3  # V either side of device 0's point for the other states' sweeps
+NARROW_STEP = 0.2e-3
 DEVICES = tracking.UNITS
 
 # Core, TIA, bias and latch fed through the filter. A static clock holds the latch in reset, so it loads the TIA as
@@ -116,7 +117,7 @@ alter rhold = 1e-3
 STATE = """\
 {select}
 alter vchop dc = {chop}
-dc VSWEEP $narrow_low $narrow_high {step}
+dc VSWEEP $narrow_low $narrow_high {narrow_step}
 write loaded{index}c{phase}.raw {loaded}
 set loaded{index}c{phase} = $curplot
 meas dc point{index}c{phase} find v(vg) when v(outp)=v(outn)
@@ -239,7 +240,8 @@ def rotation(context, name, header=None):
     reach = SPAN + 5 * STEP
     common = dict(step=STEP, loaded=LOADED)
     order = [(index, phase) for index in range(DEVICES) for phase in range(tracking.CHOP_PHASES)]
-    states = "".join(STATE.format(index=index, phase=phase, select=select(index), chop="$supply" if phase else 0, **common)
+    states = "".join(STATE.format(index=index, phase=phase, select=select(index), chop="$supply" if phase else 0,
+                                  narrow_step=NARROW_STEP, **common)
                      for index, phase in order[1:])
     total = " + ".join(f"$point{index}c{phase}" for index, phase in order)
     holds = "".join(HOLD.format(index=index, select=select(index), plot=plot_name(index, 0),
@@ -272,7 +274,7 @@ def rotation(context, name, header=None):
     for index, phase in order:
         # ngspice may drop the last point of a sweep whose span is not a whole number of steps
         sweeps[index, phase] = first if (index, phase) == (0, 0) else \
-            loaded_sweep(measure.read_raw(folder / f"{plot_name(index, phase)}.raw")[0], start + NARROW - STEP)
+            loaded_sweep(measure.read_raw(folder / f"{plot_name(index, phase)}.raw")[0], start + NARROW - NARROW_STEP)
     points = []
     for index, phase in order:
         try:
