@@ -83,6 +83,7 @@ XCWCMP cmp 0 cparasitic c=10f
 
 * The wells' junction diodes stall the first operating point at slow, so the comparator starts near its answer
 .nodeset v(da)={vdd-0.4} v(db)={vdd-0.4} v(outp)=0.38 v(outn)=0.38 v(sb)=0.05
+.nodeset v(xcore.source0)=0 v(xcore.source1)=0.05 v(xcore.source2)=0.05 v(xcore.source3)=0.05 v(xcore.source4)=0.05
 .nodeset v(vbp)={vdd-0.57} v(vbpc)={vdd-0.8} v(vbnc)=0.81
 .options method=gear reltol=1e-5 vntol=1n abstol=1e-14
 .save v(vg) v(outp) v(outn)

@@ -19,6 +19,7 @@ xtia vddc 0 da db vbp vbpc vbnc 0 outp outn enkib_tia
 xbias vddc 0 vgc vbp vbpc vbnc enkib_bias
 * start near the crossing, as for the outputs below
 .nodeset v(da)={vdd-0.4} v(db)={vdd-0.4} v(outp)=0.38 v(outn)=0.38 v(sb)=0.05
+.nodeset v(xcore.source0)=0 v(xcore.source1)=0.05 v(xcore.source2)=0.05 v(xcore.source3)=0.05 v(xcore.source4)=0.05
 .nodeset v(vbp)={vdd-0.57} v(vbpc)={vdd-0.8} v(vbnc)=0.81
 
 * OUTPUTS

@@ -34,6 +34,7 @@ XBIAS vdd 0 vg vbp vbpc vbnc enkib_bias
 XLATCH vdd 0 outp outn clk cmp enkib_latch
 * The wells' junction diodes can stall the first operating point at slow, so the comparator starts near its answer
 .nodeset v(da)={vdd-0.4} v(db)={vdd-0.4} v(outp)=0.38 v(outn)=0.38 v(sb)=0
+.nodeset v(xpair.source0)=0 v(xpair.source1)=0 v(xpair.source2)=0 v(xpair.source3)=0 v(xpair.source4)=0
 .nodeset v(vbp)={vdd-0.57} v(vbpc)={vdd-0.8} v(vbnc)=0.81
 """
 

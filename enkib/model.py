@@ -547,3 +547,30 @@ def averaged_sigma(vt_sigma, chopped_sigma, unchopped_sigma, gmr, lsb, samples=4
         states.append(points.mean() - crossing)
         loop.append(tracking.mean_code(points / lsb, middle, decisions) * lsb - crossing)
     return {"states": float(np.std(states)), "loop": float(np.std(loop))}
+
+
+def cancelled_offsets(device, resistance, vg, lsb, vt_sigma, chopped_current, unchopped_current, ratio=WIDTH_RATIO,
+                      step=1e-4, body_on_source=False):
+    """Sigma of gm*R over mismatch, in %, with unit 0 fixed in A's place, over the ten states, and in the loop.
+
+    The comparator's current offsets, split into the part that changes sign with chop and the part that does not,
+    are referred to VG through d(I_A - I_B)/dVG; each unit's VT shift moves the point as assignment_offsets has it.
+    """
+    gmr = float(device.gm(vg)) * resistance
+    gmr_slope = (float(device.gm(vg + step)) - float(device.gm(vg - step))) / (2 * step) * resistance
+    current_b_slope = (degenerated_current(device, vg + step, resistance, ratio, body_on_source)
+                       - degenerated_current(device, vg - step, resistance, ratio, body_on_source)) / (2 * step)
+    difference_slope = float(device.gm(vg)) - current_b_slope
+    if difference_slope <= 0:
+        raise MeasureError("I_A - I_B does not rise with VG at the crossing")
+    chopped, unchopped = chopped_current / difference_slope, unchopped_current / difference_slope
+    beta = 1 / (1 + gmr)
+    assignment = vt_sigma * math.sqrt(1 + beta ** 2 / (UNITS - 1)) / (1 - beta)
+    averaged = averaged_sigma(vt_sigma, chopped, unchopped, gmr, lsb)
+    percent = abs(gmr_slope) / gmr * 100
+    return {
+        "chopped": chopped, "unchopped": unchopped, "assignment": assignment,
+        "fixed_pct": percent * math.sqrt(assignment ** 2 + chopped ** 2 + unchopped ** 2),
+        "states_pct": percent * averaged["states"],
+        "loop_pct": percent * averaged["loop"],
+    }

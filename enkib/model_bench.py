@@ -28,7 +28,10 @@ VG vg 0 0.17
 VDA da 0 {drain_a:.9g}
 VDB db 0 {drain_b:.9g}
 VRING vdd 0 {{vdd}}
-XCORE vg da db sb 0 vdd vdd 0 0 0 0 enkib_pair
+* The drawn core without its rotation switches, unit 0 as A: the model describes the units themselves, and the
+* switches' common drop stays out of both the fit and the transistors' gm, which is taken against each unit's own VGS.
+XCORE vg da db db db db 0 sb sb sb sb sb 0 vdd enkib_core
+XWELLS 0 sb sb sb sb 0 vdd enkib_core_wells
 .options reltol=1e-5
 .control
 dc VG {low:.6g} {high:.6g} 0.5m
@@ -59,9 +62,34 @@ COMPARATOR = """\
 .control
 dc VSWEEP {low:.6g} {high:.6g} 0.1m
 write sweep.raw v(vg) v(outp) v(outn) v(da) v(db) i(vsense_a) i(vsense_b)
-{noise}
+{chop}{noise}
 .endc
 """
+
+# The same sample in chop phase 1, by alter in the same run
+COMPARATOR_CHOP = """\
+let supply = v(vdd)[0]
+alter vchop dc = $&supply
+dc VSWEEP {low:.6g} {high:.6g} 0.1m
+write sweep_chop.raw v(vg) v(outp) v(outn) v(da) v(db) i(vsense_a) i(vsense_b)
+alter vchop dc = 0
+"""
+
+# The five unit devices of the drawn core alone, each drain held where A's sits at the decision point and each
+# source on vss, over a millivolt about that point
+UNITS = """\
+VG vg 0 {vg:.9g}
+VRING vdd 0 {{vdd}}
+VSB sb 0 0
+{drains}XCORE vg drain0 drain1 drain2 drain3 drain4 0 0 0 0 0 sb 0 vdd enkib_core
+XWELLS 0 0 0 0 0 0 vdd enkib_core_wells
+.options reltol=1e-6
+.control
+dc VG {low:.9g} {high:.9g} 0.1m
+write units.raw v(vg) {currents}
+.endc
+"""
+UNIT_REACH = 1e-3   # V either side of the decision point
 
 COMPARATOR_NOISE = """\
 meas dc decision find v(sweep) when v(outp)=v(outn)
@@ -143,23 +171,31 @@ def run_with_header(context, header, name, body):
 
 # COMPARATOR
 
-def comparator(context, header, name, noise=True):
-    """Decision point, drains there and, with noise, the input-referred noise current of core, TIA and latch load."""
-    low, high = bench.window()
-    noise_runs = COMPARATOR_NOISE.format(start=NOISE_BAND[0], stop=NOISE_BAND[1]) if noise else ""
-    text = COMPARATOR.format(comparator=crossover.COMPARATOR, low=low, high=high, noise=noise_runs)
-    folder = run_with_header(context, header, name, text)
-    plot = measure.read_raw(folder / "sweep.raw")[0]
+def decision(plot, high):
+    """Decision point of one comparator sweep, the drains there and the current offset I_A - I_B it needs."""
     vg = measure.vector(plot, "v(vg)")
     measure.require_end(vg, high, tolerance=1e-4)
     difference = measure.vector(plot, "v(outp)") - measure.vector(plot, "v(outn)")
     at = measure.crossing(vg, difference)
-    found = {
+    return {
         "vg": at,
         "drain_a": measure.value_at(vg, measure.vector(plot, "v(da)"), at),
         "drain_b": measure.value_at(vg, measure.vector(plot, "v(db)"), at),
         "offset": measure.value_at(vg, measure.vector(plot, "i(vsense_a)") - measure.vector(plot, "i(vsense_b)"), at),
     }
+
+
+def comparator(context, header, name, noise=True, chop=False):
+    """Decision point, drains there and, with noise, the input-referred noise current of core, TIA and latch load.
+    With chop, the offset in chop phase 1 of the same sample as well."""
+    low, high = bench.window()
+    noise_runs = COMPARATOR_NOISE.format(start=NOISE_BAND[0], stop=NOISE_BAND[1]) if noise else ""
+    chop_runs = COMPARATOR_CHOP.format(low=low, high=high) if chop else ""
+    text = COMPARATOR.format(comparator=crossover.COMPARATOR, low=low, high=high, noise=noise_runs, chop=chop_runs)
+    folder = run_with_header(context, header, name, text)
+    found = decision(measure.read_raw(folder / "sweep.raw")[0], high)
+    if chop:
+        found["offset_chop"] = decision(measure.read_raw(folder / "sweep_chop.raw")[0], high)["offset"]
     if noise:
         spectrum = measure.read_raw(folder / "comparator_noise.raw")[0]
         output = measure.vector(spectrum, "onoise_spectrum")
@@ -169,6 +205,23 @@ def comparator(context, header, name, noise=True):
         found["noise_current"] = totals["onoise_total"] / found["transresistance"]
         found["rppd_share"] = rppd_share(totals)
     return found
+
+
+def unit_shifts(context, header, name, vg, drain):
+    """VT shift of each unit device against the five's mean, as -(I - mean I)/gm at the decision point."""
+    drains = "".join(f"VD{index} drain{index} 0 {drain:.9g}\n" for index in range(model.UNITS))
+    currents = " ".join(f"i(vd{index})" for index in range(model.UNITS))
+    deck = UNITS.format(vg=vg, drains=drains, currents=currents, low=vg - UNIT_REACH, high=vg + UNIT_REACH)
+    folder = run_with_header(context, header, name, deck)
+    plot = measure.read_raw(folder / "units.raw")[0]
+    sweep = measure.vector(plot, "v(vg)")
+    measure.require_end(sweep, vg + UNIT_REACH, tolerance=1e-6)
+    current = np.array([-measure.value_at(sweep, measure.vector(plot, f"i(vd{index})"), vg) for index in range(model.UNITS)])
+    gm = np.array([-measure.slope_at(sweep, measure.vector(plot, f"i(vd{index})"), vg, UNIT_REACH)
+                   for index in range(model.UNITS)])
+    if np.any(current <= 0) or np.any(gm <= 0):
+        raise MeasureError("a unit device carries no current or its current falls with VG")
+    return -(current - current.mean()) / gm
 
 
 def noise_totals(log, label):
@@ -326,11 +379,18 @@ def figures(context):
     lsb = step["lsb_mv"] * 1e-3
     tau = step["tau_ns"] * 1e-9
     decision = comparator(context, header, "comparator")
-    offsets = [comparator(context, with_mismatch(header, seed), f"offset_{seed}", noise=False)["offset"]
+    samples = [comparator(context, with_mismatch(header, seed), f"offset_{seed}", noise=False, chop=True)
                for seed in OFFSET_SEEDS]
+    offsets = [sample["offset"] for sample in samples]
     offset_sigma = float(np.std(offsets, ddof=1))
     if offset_sigma == 0:
         raise MeasureError("every mismatch sample gives the same offset, so no mismatch was drawn")
+    chopped_sigma = float(np.std([(sample["offset"] - sample["offset_chop"]) / 2 for sample in samples], ddof=1))
+    unchopped_sigma = float(np.std([(sample["offset"] + sample["offset_chop"]) / 2 for sample in samples], ddof=1))
+    shifts = np.concatenate([unit_shifts(context, with_mismatch(header, seed), f"units_{seed}", decision["vg"],
+                                         decision["drain_a"]) for seed in OFFSET_SEEDS])
+    # each seed's five shifts are taken about their own mean, which leaves four of five degrees of freedom
+    vt_sigma = float(np.sqrt(np.sum(shifts ** 2) / (len(shifts) * (model.UNITS - 1) / model.UNITS)))
 
     for temp in TEMPERATURES:
         hot = at_temperature(header, temp)
@@ -372,6 +432,21 @@ def figures(context):
                                offset_sigma=offset_sigma, noise_sigma=decision["noise_current"],
                                body_on_source=BODY_ON_SOURCE)
     figures |= {f"spread_{name}_pct": value for name, value in spread.items()}
+
+    # Offsets under chopping and rotation, and the sigma of gm*R that they leave
+    cancelled = model.cancelled_offsets(own["device"], own["resistance"], own["vg"], lsb, vt_sigma, chopped_sigma,
+                                        unchopped_sigma, body_on_source=BODY_ON_SOURCE)
+    figures |= {
+        "unit_vt_sigma_mv": vt_sigma * 1e3,
+        "offset_chopped_sigma_lsb": cancelled["chopped"] / lsb,
+        "offset_unchopped_sigma_lsb": cancelled["unchopped"] / lsb,
+        "offset_assignment_sigma_lsb": cancelled["assignment"] / lsb,
+        "sigma_fixed_pct": cancelled["fixed_pct"],
+        "sigma_states_pct": cancelled["states_pct"],
+        "sigma_loop_pct": cancelled["loop_pct"],
+    }
+    print("sigma_* figures are predictions of the model: fixed is unit 0 in A's place in chop phase 0, states the mean "
+          "of the ten states of chop and rotation, loop the mean code of the controller's two trackers")
     figures["lsb_mv"] = step["lsb_mv"]
     figures["filter_tau_ns"] = step["tau_ns"]
     figures["comparator_offset_sigma_na"] = offset_sigma * 1e9

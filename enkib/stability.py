@@ -125,6 +125,7 @@ RSRC1 drain isrc1 100
 .nodeset v(sink_ref_vgn)=0.41 v(sink_ref_vgn_return)=0.41 v(xout.vcn)=0.38 v(xout.na0)=0.2
 .nodeset v(xout.ns0)=0.2 v(xout.ns1)=0.2
 .nodeset v(da)={{vdd-0.4}} v(db)={{vdd-0.4}} v(outp)=0.38 v(outn)=0.38 v(sb)=0.05
+.nodeset v(xcore.source0)=0 v(xcore.source1)=0.05 v(xcore.source2)=0.05 v(xcore.source3)=0.05 v(xcore.source4)=0.05
 .nodeset v(vbp)={{vdd-0.57}} v(vbpc)={{vdd-0.8}} v(vbnc)=0.81
 
 .control

@@ -343,3 +343,20 @@ def test_the_loop_without_offsets_is_left_with_its_quantisation():
 def test_negative_sigma_fails():
     with pytest.raises(MeasureError):
         model.averaged_sigma(-1e-3, 0.0, 0.0, 1.3, 0.39e-3)
+
+
+def test_cancelled_offsets_keep_only_what_chop_and_rotation_leave():
+    device = model.Device(SLOPE, SPECIFIC, THRESHOLD, TEMP, IDEALITY)
+    resistance = 10e3
+    vg = model.crossing(device, resistance)
+    lsb = 0.39e-3
+    plain = model.cancelled_offsets(device, resistance, vg, lsb, 0.3e-3, 0.0, 0.0)
+    assert plain["states_pct"] == pytest.approx(0, abs=1e-9)
+    assert plain["fixed_pct"] > 0.5
+    beta = 1 / (1 + model.gmr_at_crossing(device, resistance)["gmr"])
+    assert plain["assignment"] == pytest.approx(0.3e-3 * math.sqrt(1 + beta ** 2 / 4) / (1 - beta))
+    chopped = model.cancelled_offsets(device, resistance, vg, lsb, 0.0, 20e-9, 0.0)
+    assert chopped["states_pct"] == pytest.approx(0, abs=1e-9)
+    assert chopped["fixed_pct"] > 0
+    kept = model.cancelled_offsets(device, resistance, vg, lsb, 0.0, 0.0, 20e-9)
+    assert kept["states_pct"] == pytest.approx(kept["fixed_pct"], rel=0.15)
