@@ -25,6 +25,7 @@ def synthetic_plot(lock_at, enable_at=30e-6, tau=2e-6, pull_lsb=0.0):
         "v(vdd)": np.full_like(time, SUPPLY),
         "v(lock)": SUPPLY * (time >= lock_at),
         "v(enable)": SUPPLY * on,
+        "v(chop)": SUPPLY * (np.maximum(index, 0) % 2),
         "v(xip.vg)": 0.127 + lsb * (code - 294 + pull_lsb * on),
         "i(vsense_snk0)": -current,
         "i(vsense_snk1)": -current,
@@ -49,6 +50,9 @@ def test_margin_from_the_band_to_lock(monkeypatch):
     assert found["ready_us"] == pytest.approx(45, abs=0.01)
     assert found["lock_to_ready_us"] == pytest.approx(0, abs=0.01)
     assert found["tracking_codes"] == 2
+    # the code follows chop here, so each phase holds one code
+    assert found["tracking_codes_chop0"] == 1 and found["tracking_codes_chop1"] == 1
+    assert found["ripple_rotation_line_pct"] == pytest.approx(0, abs=1e-6)
 
 
 def test_lock_before_the_band_gives_a_negative_margin(monkeypatch):
