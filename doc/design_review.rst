@@ -300,3 +300,57 @@ itself.
        at a time. The reference branches are back to 8.9 uA at typical and the PMOS units are at L = 4 um, paid in
        area. MA and the replica alone give 1.35% at slow, so the rows stay pending for the offsets work.
      - ``output_spread_*`` (pending, with the budget); ``supply_current``
+   * - 38
+     - One tracked code under a chopped comparator does not cancel its offset. With the decision point at c + o in
+       one phase and c − o in the other, every code between them is stable (up, down, up, down), so the loop keeps a
+       dead band of ±o. A code step only after both phases agree keeps the same band.
+     - blocking
+     - One tracked code a chop phase, each moved only by its own phase's decisions, so each settles about its own
+       point and the DAC alternates between them. The outputs' filter takes the mean, in which the offset cancels. A
+       study of the rule in Python (``enkib/tracking.py``, ``model.averaged_sigma``) leaves 0.2 LSB of quantisation
+       whatever the offset, and what a bang-bang loop leaves of the rotation.
+     - ``tests/test_tracking.py`` (the dead band of one tracker from either side, the mean of two); the logic bench's
+       offset cases (within 0.5 LSB with a chop offset up to ±3 LSB); ``crossover`` ``gmr_loop_rule_error_pct``
+   * - 39
+     - A chopper phase out of step: the decision is undone with the wrong ``chop``, or steps the other phase's code,
+       so one phase's decisions are inverted and the loop runs to an end or doubles the offset.
+     - blocking
+     - The decision is ``cmp`` exclusive-or the registered ``chop`` of the cycle in which the latch decided, and each
+       decision steps only its own phase's code.
+     - ``logic_bench`` (the reference model every cycle, ``chop`` alternating every cycle, the offset cases); planted
+       ``ctrl_chop_not_restored`` (34,218 failed checks)
+   * - 40
+     - A rotation that skips a device or holds one too long weights the devices' offsets unequally, so the mean keeps
+       part of the core's mismatch.
+     - major
+     - A one-hot ring from 5'b00001 that advances as ``chop`` falls, with no decoder, so every device holds A's place
+       for both phases once in ten cycles.
+     - ``logic_bench`` (one-hot every cycle, each state of device and phase exactly once in every ten cycles, device
+       offset cases within 1 LSB); a variant skipping device 4 gave 51,448 failed checks
+   * - 41
+     - The chopper's switches could move the decision point through their resistance on the source and cascode
+       drains, their leakage and the charge left at the strobe. Switches in series with the loads raised the
+       transresistance by 5 to 26%, and a source swap that breaks before it makes kicked VG by 10 LSB.
+     - major
+     - The sources' drains swap through PMOS 4/0.13 um switches that make before they break, and the cascode drains
+       cross to the stage through 2/0.13 um transmission gates, so the loads, clamp, buffer and latch are chopped too.
+       Without mismatch the switches move the point by at most 0.006 LSB and the two phases agree within 0.0013 LSB.
+     - own rows ``chop_phase_shift`` and ``chop_residue`` (``benches/tia_chop.sp``) at every corner; ``tia_dc`` and
+       ``tia_recovery``; the stability bench
+   * - 42
+     - The rotation switches sit in series with the unit devices. Unequal drops in A's and B's sources move the point,
+       the switch resistance enters gm read against VG, off switches carry current past R, and a common drop raises
+       every output, which mirrors VG onto units without a switch (``output_ratio`` 3.0 to 3.3%).
+     - major
+     - The ``vss`` switch is four times the ``sb`` switch and the ``da`` switch four times the ``db`` switch, so the
+       drops are common to A and B. gm is taken against each device's own VGS. The output replica has a copy of A's
+       ``vss`` switch, always on, scaled to its current (``output_ratio`` 0.30 to 0.54%).
+     - own row ``rotation_spread`` (at most 0.25 LSB, every corner) and planted ``rotate_switch_narrow`` (13 LSB at
+       typical); ``core_gmr``, ``gmr_spread``, ``output_ratio``
+   * - 43
+     - A crossing nearer an end of the window than the chop offset pins one tracked code at the end, so ``enable``
+       never rises and the mean is biased.
+     - minor
+     - None in the logic: the window keeps at least 10 LSB to each end at every crossing, against a chop offset of
+       0.65 LSB sigma at typical (``model`` bench, 16 samples).
+     - ``crossover`` ``window_margin_lsb``; the logic bench's end case with no crossing

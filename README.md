@@ -11,14 +11,15 @@ The DAC window lies above the zero-current state, so every code gives a live cor
   vwin_hi vwin_lo                                      vdd
      |       |                                          |
   +-----------+  dac  +--------+  vg   +-------------+  da, db  +----------+ outp, outn +-------------+
-  | enkib_dac |------>| filter |--+--->| enkib_core  |--------->| enkib_tia|----------->| enkib_latch |--+ cmp
+  | enkib_dac |------>| filter |--+--->| enkib_pair  |--------->| enkib_tia|----------->| enkib_latch |--+ cmp
   +-----------+       +--------+  |    +-------------+          +----------+            +-------------+  |
-        ^ d0..d8                  |    +-------------+ vbp vbpc vbnc ^                         ^ clk      |
-        |                         +--->| enkib_bias  |---------------+                                    |
-  +------------+ lock             |    +-------------+                                                    |
-  | enkib_ctrl |<-----------------|-------------------------------------------------------------------------+
-  +------------+ enable           |    +--------------------------------+
-     ^ clk rst_n   |              +--->| enkib_outputs (RC of ~1.5 us)  |--> isnk0 isnk1 isrc0 isrc1
+        ^ d0..d8                  |      ^ rotate    +-------------+ ^ chop  ^ vbp vbpc vbnc  ^ clk     |
+        |                         +------|---------->| enkib_bias  |-|-------+                        |
+  +------------+ lock             |      |           +-------------+ |                                  |
+  | enkib_ctrl |<-----------------|------|---------------------------|----------------------------------+
+  +------------+ rotate, chop ----|------+---------------------------+
+     ^ clk rst_n   | enable       |    +--------------------------------+
+                   |              +--->| enkib_outputs (RC of ~1.5 us)  |--> isnk0 isnk1 isrc0 isrc1
                    +------------------>|                                |
                                        +--------------------------------+
 ```
@@ -96,7 +97,8 @@ the bias (doc/notes/tia-recovery.md).
 
 The core pair with its resistor and the TIA's PMOS sources and NMOS loads are drawn in common centroid with dummies
 by `layout/draw.py` (details in doc/notes/layout.md). Each of the core's five unit devices sits in an isolated p-well
-of its own, whose ring is tied to a sixth port, `vdd`. `signoff run signoff/enkib_core.toml -j 1` on 2026-12-24 gave
+of its own, whose ring is tied to the port `vdd`, and has its own drain and source pins, so that the rotation
+switches of `enkib_rotate` (a schematic) can give A's place to each in turn. `signoff run signoff/enkib_core.toml -j 1` on 2026-12-24 gave
 zero DRC errors, an LVS match in all three cells, SIGNOFF PASS, and the row below on the extracted cells, with the
 blocks not yet drawn as schematics and the wells' junctions (which extraction leaves out) placed beside the core.
 `layout/rules.py` found no violation of LU.b or of the wide-metal spacing rules in the three GDS files.
@@ -115,7 +117,7 @@ The wiring of the TIA cells is from the earlier run of the layout note; the new 
 
 ![Drawn core](doc/layout_core.png)
 
-The picture shows `enkib_core` as drawn (D B B A B B D along the row, each unit in its well, rppd below the tap strip), rendered by
+The picture shows `enkib_core` as drawn (D U1 U2 U0 U3 U4 D along the row, each unit in its well, rppd below the tap strip), rendered by
 `scripts/plot_layout.py` through `make picture`.
 
 ## Getting started
@@ -170,9 +172,9 @@ DNL of the DAC against the source resistance of both window references, with mis
 | `design/enkib.spice` | top level `enkib_analog` |
 | `layout/` | `draw.py` draws the drawn cells into `build/gds/`, `rules.py` checks LU.b and wide-metal spacing on them |
 | `rtl/enkib_ctrl.sv` | controller; `rtl/enkib_ctrl_cosim.v` wraps it for ngspice's d_cosim |
-| `benches/` | plain ngspice decks: `dac.sp`, `dac_dnl.sp`, `outputs.sp`, `latch.sp`, `tia_recovery.sp`, `tia_dc.sp`, and `window.spice` with the DAC window; the controller's Icarus testbenches `enkib_ctrl_tb.sv` and `enkib_ctrl_reset_tb.sv` with the reference model `enkib_ctrl_model.sv` |
+| `benches/` | plain ngspice decks: `dac.sp`, `dac_dnl.sp`, `outputs.sp`, `latch.sp`, `tia_recovery.sp`, `tia_dc.sp`, `tia_chop.sp`, and `window.spice` with the DAC window; the controller's Icarus testbenches `enkib_ctrl_tb.sv` and `enkib_ctrl_reset_tb.sv` with the reference model `enkib_ctrl_model.sv` |
 | `flow/` | configuration, constraints and timing script of the controller's stock OpenROAD flow (`scripts/flow.py`) |
-| `enkib/` | command benches (`crossover`, `powerup`, `supply`, `stability`, `core`, `logic`, and `review` for the review's whole-circuit cases) and the measurement code `measure.py` |
+| `enkib/` | command benches (`crossover`, `powerup`, `supply`, `stability`, `core`, `model_bench`, `logic`, and `review` for the review's whole-circuit cases), the measurement code `measure.py`, the model `model.py` and the controller's tracking rule `tracking.py` |
 | `scripts/` | controller synthesis (`synth_ctrl.ys`), its SPICE netlist writer, the power-up and layout plots, the crossings and review runs, the DNL sweep, the output spread and its stage budget, the deck runner (`decks.py`), the controller's flow (`flow.py`), the datasheet writer (`datasheet.py`) and its curves (`curves.py`) |
 | `tests/` | tests of the measurement code and the rule check, test cases under `tests/cases/`, planted faults under `tests/faults/` |
 | `signoff/` | `enkib.toml`, `enkib_core.toml` for the drawn cells, the locked limits files and `pending` |

@@ -18,8 +18,8 @@ high and the others low.
 
 | Switch | Device | Gate | On while |
 |---|---|---|---|
-| XSVk, source to `vss` | sg13_hv_nmos 150/0.45, ng=12 | `selectk` | device k in A's place |
-| XSBk, source to `sb` | sg13_hv_nmos 37.5/0.45, ng=3 | `deselectk` | device k in B's place |
+| XSVk, source to `vss` | sg13_lv_nmos 4/0.13 | `selectk` | device k in A's place |
+| XSBk, source to `sb` | sg13_lv_nmos 1/0.13 | `deselectk` | device k in B's place |
 | XDAk, drain to `da` | sg13_lv_pmos 32/0.13, ng=8 | `deselectk` | device k in A's place |
 | XDBk, drain to `db` | sg13_lv_pmos 8/0.13, ng=2 | `selectk` | device k in B's place |
 | XINk/XIPk, XBNk/XBPk | inverters 1/2 and 2/4 um at L = 0.13 um | | make `deselectk` and `selectk` from `rotatek` |
@@ -30,9 +30,11 @@ leaves the crossing current in place. The body of each unit device is on its own
 drop does not reach the body. The drain switches follow the same 4:1 rule so that A's and B's drains sit equally far
 below `da` and `db`.
 
-The source switches are thick-oxide devices at their minimum length. For a given drop they leak the least of the
-kit's NMOS devices. From a sweep of one 10 um device (on-resistance at ss, 1.08 V, 0 C, gate at the supply and 1 mV
-across it; off current at ff, 1.32 V, 105 C, gate at 0 and 50 mV across it, run on 2026-12-24):
+The first cut used thick-oxide source switches (sg13_hv_nmos 150/0.45 and 37.5/0.45 um), which for a given drop
+leak the least of the kit's NMOS devices. The design is held to sg13_lv devices, rppd and cap_cmim, so the source
+switches are now thin-oxide devices at their minimum length, 4/0.13 um to `vss` and 1/0.13 um to `sb`. From a sweep
+of one 10 um device (on-resistance at ss, 1.08 V, 0 C, gate at the supply and 1 mV across it; off current at ff,
+1.32 V, 105 C, gate at 0 and 50 mV across it, run on 2026-12-24):
 
 | Device | On-resistance | Off current | Product |
 |---|---|---|---|
@@ -43,10 +45,12 @@ across it; off current at ff, 1.32 V, 105 C, gate at 0 and 50 mV across it, run 
 
 A longer L does not help here, because it costs more in on-resistance than it saves in leakage. Four `vss` switches
 in B's place and the `sb` switch of A's device are off with V(sb) across them, and they carry that current from `sb`
-to `vss` past R. So the drop d at slow and the leaked share f of I_A at fast are tied, with f·d near 2e-7 V for these
-devices. We chose d near 0.2 mV, which puts f near 1e-3. We estimate that the leakage lowers gm·R by about its share,
-0.1% at ff 105 C, and that a drop of 0.2 mV lowers the gm read through the switch by about d/(n U_T), 0.6%.
+to `vss` past R. So the drop d at slow and the leaked share f of I_A at fast are tied, with f·d near 3e-6 V for the
+thin-oxide devices. From the table, 4 um puts d near 0.7 mV at slow and f near 3e-3 at ff 105 C (an estimate from the
+table, not an operating point). The drop is common to A and B, so it shifts VG and leaves the crossing in place. It
+no longer enters gm·R either, because the benches now take each device's gm against its own VGS (see below).
 
+The operating points below are those of the thick-oxide first cut (`op` in the crossover comparator, 2026-12-24).
 Operating points at the decision point, device 0 in A's place (`op` in the crossover comparator, 2026-12-24):
 
 | Corner | Drop, A's `vss` switch | Drop, a B `sb` switch | Drain below `da` | Leakage to `vss` | Share of I_A |
@@ -78,21 +82,29 @@ The gate charge of the switches is drawn from `vdd` each time the rotation advan
 
 ## How the benches take gm·R over the rotation
 
-`enkib.crossover` runs the five assignments in one ngspice run. The `rotate` sources are changed by `alter` between
-sweeps, so a mismatch sample keeps its draws.
+`enkib.crossover` runs the ten states of rotation and chop in one ngspice run, in the controller's order: both chop
+phases with device 0 in A's place, then device 1, and so on. The `rotate` and `chop` sources are changed by `alter`
+between sweeps, so a mismatch sample keeps its draws.
 
-1. Assignment 0 is swept over the whole window, and its decision point is found as before. Device 0 is then held at
-   its own point for the figures of the fixed pair (`gmr_fixed`, `gmr_fixed_error_pct`, `vg_cross_fixed_mv`).
-2. Assignments 1 to 4 are swept over ±5 mV about assignment 0's point, each giving its own decision point.
-3. The loop's mean VG is taken as the mean of the five decision points.
-4. Each assignment is held there in turn, with `da` held where that assignment's loaded sweep had it. Each device's
-   gm is dI_A/dVG there with the drain held, and R is V(sb)/I_B from the same assignment's loaded sweep.
-5. gm·R is the mean over the five devices of gm times R. The typical reference is taken the same way.
+1. Device 0 in chop phase 0 is swept over the whole window, and its decision point is found as before. Device 0 is
+   then held at its own point for the figures of the fixed pair (`gmr_fixed`, `gmr_fixed_error_pct`,
+   `vg_cross_fixed_mv`).
+2. The nine other states are swept over ±10 mV about that point in 0.2 mV steps, each giving its own decision point.
+3. The mean of the ten decision points is the point that the loop averages toward (`vg_cross_mv`).
+4. Each device is held there in turn in chop phase 0, with `da` held where that device's loaded sweep had it. Each
+   device's gm is dI/dVGS there with the drain held. It is read as dI/dVG and divided by dVGS/dVG, which the sweep
+   gives from the device's own source node, so the source switch's drop stays out of gm. R is V(sb)/I_B from the
+   same loaded sweep.
+5. gm·R is the mean over the five devices of gm times R (`gmr`, `gmr_error_pct`). The typical reference is taken the
+   same way.
+6. The controller's rule (one tracker a chop phase, `enkib/tracking.py`) is run over the ten points on the DAC's code
+   grid, and gm·R at its mean code is printed as `gmr_loop_rule_error_pct`. It holds the loop's quantisation and
+   what a bang-bang loop leaves of the rotation. `within_8pct` takes the worse of the two figures.
 
-The bench prints `gmr`, `gmr_error_pct`, `within_8pct` and `vg_cross_mv` (now the mean point) as before, with
-`rotation_spread_lsb` (largest minus smallest decision point, in LSB of 0.3906 mV) and each assignment's point and
-gm·R (`vg_cross0_mv` .. `vg_cross4_mv`, `gmr0` .. `gmr4`). `enkib.core` takes the same figures on the drawn core.
-`powerup`, `stability` and `model_bench` keep device 0 in A's place.
+The bench also prints `rotation_spread_lsb` (largest minus smallest of each device's mean over its two phases) and
+`chop_spread_lsb` (largest difference between a device's two phases). `enkib.core` takes the same figures on the
+drawn core. `powerup`, `stability` and `model_bench` keep device 0 in A's place for their DC characteristics. The
+model's device sweeps take the units of `enkib_core` without the switches.
 
 ## Results
 
@@ -144,7 +156,8 @@ same fault.
 
 ### Averaging over mismatch
 
-`python3 -m enkib.crossover --corner slow --seed N` (ss, 1.08 V, 0 C), 2026-12-24:
+`python3 -m enkib.crossover --corner slow --seed N` (ss, 1.08 V, 0 C), 2026-12-24, on the first cut (thick-oxide
+switches, five assignments without chop, gm read against VG):
 
 | Seed | VG, devices 0 to 4 (mV) | Mean | Spread | `gmr_error_pct`, device 0 alone | over the rotation |
 |---|---|---|---|---|---|
@@ -163,7 +176,7 @@ The rotation does not average R's mismatch or the comparator's offset, which rem
 
 ### Other benches with device 0 in A's place
 
-Runs of 2026-12-24, base commit against the rotated pair:
+Runs of 2026-12-24 on the first cut, base commit against the rotated pair:
 
 | Bench | Corner | Figure | Base | Now |
 |---|---|---|---|---|
@@ -202,12 +215,29 @@ large step pulls `da` or `db` low.
   held"). We guess this is the same false operating point in its one held sweep, which has no retry. The rotated
   bench passes there.
 
+## Thin-oxide switches
+
+With the thin-oxide source switches (4/0.13 and 1/0.13 um) and gm taken against each device's own VGS,
+`python3 -m enkib.crossover` gave, without mismatch (2026-12-24):
+
+| Corner | `gmr_error_pct` | `gmr_loop_rule_error_pct` | `rotation_spread_lsb` |
+|---|---|---|---|
+| slow | −0.366% | −0.590% | 4.3e-5 |
+| fast | −1.090% | −1.345% | 1.9e-5 |
+| ff, 1.08 V, 105 C | −1.831% | −1.943% | 2.4e-5 |
+| typical, 105 C | −1.334% | −1.849% | 3.6e-5 |
+
+Against the thick-oxide cut, taken the same way, fast read −1.135% and ff, 1.08 V, 105 C −1.700%, so the thin-oxide
+leakage costs about 0.13% at the hot, low-supply corner. An 8/2 um pair of switches stopped the typical reference's
+operating point ("timestep too small") and was dropped. The planted `rotate_switch_narrow` now reads 13.1 LSB at
+typical, with device 3's point about 5 mV away, which is why the states are swept over ±10 mV.
+
+The larger drop raised every output against 2 I_A, to 3.0, 3.3 and 3.2% (`benches/outputs.sp`, typical, slow, fast).
+The output replica now has a copy of A's `vss` switch in its source, scaled to its 0.8 I_A (3.2/0.13 um, always on),
+and `ratio_error_pct` reads 0.48, 0.54 and 0.30% (2026-12-24).
+
 ## Open points
 
-- The leaked share of I_A at ff 105 C is near 1e-3, not far under 1e-4. The product of on-resistance and off current
-  of the kit's devices does not allow both that and a drop well under 1 mV.
-- The outputs mirror VG onto units whose sources are on `vss` without a switch, so the shift of VG raises every
-  output. `benches/outputs.sp` gave `ratio_error_pct` 0.747, 0.614 and 0.645% on the base commit against 1.205, 1.493
-  and 1.098% now (typical, slow, fast, 2026-12-24), within the own row's 2%. We expect that a copy of the `vss` switch,
-  always on, in the source of each output unit would take this out.
-- `powerup`, `supply` and `stability` were not run with a rotating controller, which the lead wires.
+- The leaked share of I_A at ff 105 C is estimated near 3e-3 with the thin-oxide switches. The product of
+  on-resistance and off current of the kit's thin-oxide devices does not allow both a small share and a drop well
+  under 1 mV.
