@@ -38,7 +38,7 @@ XLATCH vdd 0 outp outn clk cmp enkib_latch
 .nodeset v(vbp)={vdd-0.57} v(vbpc)={vdd-0.8} v(vbnc)=0.81
 """
 
-SWEEP = """\
+HOLD = """\
 .include "{root}/benches/window.spice"
 {comparator}
 * DRAIN HOLD
@@ -47,6 +47,9 @@ SWEEP = """\
 VHOLD hold 0 0
 RHOLD hold da 1e12
 
+"""
+
+SWEEP = HOLD + """\
 .control
 dc VSWEEP {low} {high} {step}
 write sweep.raw v(vg) v(outp) v(outn) v(da) i(vsense_a) i(vsense_b) v(sb)
@@ -69,13 +72,7 @@ LOADED = "v(vg) v(outp) v(outn) v(da) i(vsense_a) i(vsense_b) v(sb)"
 # other states follow by alter in the same run, so a mismatch sample keeps its draws: phase 1 of device 0, then both
 # phases of each other device. Every device is then held at the mean of the ten points, in phase 0, because the
 # held drain takes the chop's source swap out of the reading.
-ROTATION = """\
-.include "{root}/benches/window.spice"
-{comparator}
-* DRAIN HOLD
-VHOLD hold 0 0
-RHOLD hold da 1e12
-
+ROTATION = HOLD + """\
 .control
 dc VSWEEP {low} {high} {step}
 write loaded0.raw {loaded}
@@ -125,7 +122,7 @@ meas dc point{index}c{phase} find v(vg) when v(outp)=v(outn)
 set point{index}c{phase} = "$&point{index}c{phase}"
 """
 
-HOLD = """\
+HELD_AT_MEAN = """\
 setplot ${plot}
 meas dc held_drain{index} find v(da) when v(vg)=$mean
 set held_drain{index} = "$&held_drain{index}"
@@ -245,7 +242,7 @@ def rotation(context, name, header=None):
                                   narrow_step=NARROW_STEP, **common)
                      for index, phase in order[1:])
     total = " + ".join(f"$point{index}c{phase}" for index, phase in order)
-    holds = "".join(HOLD.format(index=index, select=select(index), plot=plot_name(index, 0),
+    holds = "".join(HELD_AT_MEAN.format(index=index, select=select(index), plot=plot_name(index, 0),
                                 held=held(f"held{index}", "held_low", "held_high", "mean", f"loaded_current{index}",
                                           f"loaded_first{index}", index))
                     for index in range(DEVICES))

@@ -467,6 +467,18 @@ def value_at_finite(x, y, at):
 
 # SPREAD OF THE CLOSED LOOP
 
+def slopes(device, resistance, vg, ratio=WIDTH_RATIO, step=1e-4, body_on_source=False):
+    """gm*R at vg, its slope against VG, and d(I_A - I_B)/dVG, which refers a current offset to VG."""
+    gmr = float(device.gm(vg)) * resistance
+    gmr_slope = (float(device.gm(vg + step)) - float(device.gm(vg - step))) / (2 * step) * resistance
+    current_b_slope = (degenerated_current(device, vg + step, resistance, ratio, body_on_source)
+                       - degenerated_current(device, vg - step, resistance, ratio, body_on_source)) / (2 * step)
+    difference_slope = float(device.gm(vg)) - current_b_slope
+    if difference_slope <= 0:
+        raise MeasureError("I_A - I_B does not rise with VG at the crossing")
+    return gmr, gmr_slope, difference_slope
+
+
 def loop_spread(device, resistance, vg, lsb, tau, strobe, offset_sigma, noise_sigma, ratio=WIDTH_RATIO, step=1e-4,
                 body_on_source=False):
     """Bound on the loop's gm*R error about the crossing at vg, in % of gm*R there, term by term.
@@ -478,13 +490,7 @@ def loop_spread(device, resistance, vg, lsb, tau, strobe, offset_sigma, noise_si
     """
     if lsb <= 0 or tau <= 0 or strobe <= 0 or offset_sigma < 0 or noise_sigma < 0:
         raise MeasureError("the spread needs a positive LSB, time constant and strobe delay")
-    gmr = float(device.gm(vg)) * resistance
-    gmr_slope = (float(device.gm(vg + step)) - float(device.gm(vg - step))) / (2 * step) * resistance
-    current_b_slope = (degenerated_current(device, vg + step, resistance, ratio, body_on_source)
-                       - degenerated_current(device, vg - step, resistance, ratio, body_on_source)) / (2 * step)
-    difference_slope = float(device.gm(vg)) - current_b_slope
-    if difference_slope <= 0:
-        raise MeasureError("I_A - I_B does not rise with VG at the crossing")
+    gmr, gmr_slope, difference_slope = slopes(device, resistance, vg, ratio, step, body_on_source)
     shifts = {
         "quantisation": lsb / 2,
         "settling": lsb * math.exp(-strobe / tau),
@@ -556,13 +562,7 @@ def cancelled_offsets(device, resistance, vg, lsb, vt_sigma, chopped_current, un
     The comparator's current offsets, split into the part that changes sign with chop and the part that does not,
     are referred to VG through d(I_A - I_B)/dVG; each unit's VT shift moves the point as assignment_offsets has it.
     """
-    gmr = float(device.gm(vg)) * resistance
-    gmr_slope = (float(device.gm(vg + step)) - float(device.gm(vg - step))) / (2 * step) * resistance
-    current_b_slope = (degenerated_current(device, vg + step, resistance, ratio, body_on_source)
-                       - degenerated_current(device, vg - step, resistance, ratio, body_on_source)) / (2 * step)
-    difference_slope = float(device.gm(vg)) - current_b_slope
-    if difference_slope <= 0:
-        raise MeasureError("I_A - I_B does not rise with VG at the crossing")
+    gmr, gmr_slope, difference_slope = slopes(device, resistance, vg, ratio, step, body_on_source)
     chopped, unchopped = chopped_current / difference_slope, unchopped_current / difference_slope
     beta = 1 / (1 + gmr)
     assignment = vt_sigma * math.sqrt(1 + beta ** 2 / (UNITS - 1)) / (1 - beta)
