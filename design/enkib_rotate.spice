@@ -7,23 +7,25 @@
 * inverter.
 
 * SOURCE SWITCHES
-* In A's place a device carries I through its vss switch, in B's place I/4 through its sb switch. The vss switch is
-* four times as wide (same L, same finger), so both drops nearly match and shift VG, leaving the crossing current in
-* place. The core device's body is on its own source, before the switch, so the drop is a pure VGS shift.
+* In A's place a device carries I through its vss switch, in B's place I/4 through its sb switch. The sb switch sits
+* about 40 mV up on sb with its body on vss, so at a quarter of the vss switch's width it dropped 19 to 29% more
+* (typical, slow). At 1.15/4 of it the drops match within 0.08 mV from slow to fast and shift VG alike, leaving the
+* crossing current in place. The core device's body is on its own source, before the switch, so the drop is a pure
+* VGS shift.
 * Thin oxide, as the rest of the core: a thick-oxide switch leaks less for the same drop, but is not a device of
 * this design. The off vss switches in B's place and A's off sb switch carry sb to vss past R, so the width trades
-* that leakage (about 3e-3 of I_A at ff 105 C) against the drop (about 0.7 mV at ss 0 C), which the 4:1 widths make
+* that leakage (about 3e-3 of I_A at ff 105 C) against the drop (0.75 mV at ss 0 C), which the widths make
 * common to A and B.
 XSV0 source0 select0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSB0 source0 deselect0 sb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB0 source0 deselect0 sb vss sg13_lv_nmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u
 XSV1 source1 select1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSB1 source1 deselect1 sb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB1 source1 deselect1 sb vss sg13_lv_nmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u
 XSV2 source2 select2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSB2 source2 deselect2 sb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB2 source2 deselect2 sb vss sg13_lv_nmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u
 XSV3 source3 select3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSB3 source3 deselect3 sb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB3 source3 deselect3 sb vss sg13_lv_nmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u
 XSV4 source4 select4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSB4 source4 deselect4 sb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSB4 source4 deselect4 sb vss sg13_lv_nmos w=1.15u l=0.13u ng=1 as=0.391p ad=0.391p ps=2.98u pd=2.98u
 
 * DRAIN SWITCHES
 * In series with a saturated device, but the drain still moves with the current through g_ds, so they are wide

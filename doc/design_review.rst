@@ -342,8 +342,9 @@ itself.
        the switch resistance enters gm read against VG, off switches carry current past R, and a common drop raises
        every output, which mirrors VG onto units without a switch (``output_ratio`` 3.0 to 3.3%).
      - major
-     - The ``vss`` switch is four times the ``sb`` switch and the ``da`` switch four times the ``db`` switch, so the
-       drops are common to A and B. gm is taken against each device's own VGS. The output replica has a copy of A's
+     - The ``vss`` switch is 4/1.15 times the ``sb`` switch, whose source sits on ``sb`` with its body on ``vss``, and
+       the ``da`` switch four times the ``db`` switch, so the drops are common to A and B (within 0.08 mV from slow to
+       fast). gm is taken against each device's own VGS. The output replica has a copy of A's
        ``vss`` switch, always on, scaled to its current (``output_ratio`` 0.30 to 0.54%).
      - own row ``rotation_spread`` (at most 0.25 LSB, every corner) and planted ``rotate_switch_narrow`` (13 LSB at
        typical); ``core_gmr``, ``gmr_spread``, ``output_ratio``

@@ -19,7 +19,7 @@ high and the others low.
 | Switch | Device | Gate | On while |
 |---|---|---|---|
 | XSVk, source to `vss` | sg13_lv_nmos 4/0.13 | `selectk` | device k in A's place |
-| XSBk, source to `sb` | sg13_lv_nmos 1/0.13 | `deselectk` | device k in B's place |
+| XSBk, source to `sb` | sg13_lv_nmos 1.15/0.13 | `deselectk` | device k in B's place |
 | XDAk, drain to `da` | sg13_lv_pmos 32/0.13, ng=8 | `deselectk` | device k in A's place |
 | XDBk, drain to `db` | sg13_lv_pmos 8/0.13, ng=2 | `selectk` | device k in B's place |
 | XINk/XIPk, XBNk/XBPk | inverters 1/2 and 2/4 um at L = 0.13 um | | make `deselectk` and `selectk` from `rotatek` |
@@ -32,7 +32,7 @@ below `da` and `db`.
 
 The first cut used thick-oxide source switches (sg13_hv_nmos 150/0.45 and 37.5/0.45 um), which for a given drop
 leak the least of the kit's NMOS devices. The design is held to sg13_lv devices, rppd and cap_cmim, so the source
-switches are now thin-oxide devices at their minimum length, 4/0.13 um to `vss` and 1/0.13 um to `sb`. From a sweep
+switches are now thin-oxide devices at their minimum length, 4/0.13 um to `vss` and 1.15/0.13 um to `sb`. From a sweep
 of one 10 um device (on-resistance at ss, 1.08 V, 0 C, gate at the supply and 1 mV across it; off current at ff,
 1.32 V, 105 C, gate at 0 and 50 mV across it, run on 2026-12-24):
 
@@ -217,7 +217,7 @@ large step pulls `da` or `db` low.
 
 ## Thin-oxide switches
 
-With the thin-oxide source switches (4/0.13 and 1/0.13 um) and gm taken against each device's own VGS,
+With the thin-oxide source switches at 4/0.13 and 1/0.13 um and gm taken against each device's own VGS,
 `python3 -m enkib.crossover` gave, without mismatch (2026-12-24):
 
 | Corner | `gmr_error_pct` | `gmr_loop_rule_error_pct` | `rotation_spread_lsb` |
@@ -229,12 +229,23 @@ With the thin-oxide source switches (4/0.13 and 1/0.13 um) and gm taken against 
 
 Against the thick-oxide cut, taken the same way, fast read −1.135% and ff, 1.08 V, 105 C −1.700%, so the thin-oxide
 leakage costs about 0.13% at the hot, low-supply corner. An 8/2 um pair of switches stopped the typical reference's
-operating point ("timestep too small") and was dropped. The planted `rotate_switch_narrow` now reads 13.1 LSB at
-typical, with device 3's point about 5 mV away, which is why the states are swept over ±10 mV.
+operating point ("timestep too small") and was dropped. A planted fault with device 3's `vss` switch as narrow as its `sb` switch read 13.1 LSB at typical, with
+device 3's point about 5 mV away, which is why the states are swept over ±10 mV. In the clean-clone run at 2fb010a the
+same fault stopped the bench at slow (a held drain 12 uV off its operating point), so no figure failed. The planted
+`rotate_switch_narrow` now draws that switch at half its width, and reads 4.0, 4.1 and 6.0 LSB at typical, slow and
+fast (with the `sb` switches at 1.15 um, 2026-12-25).
 
 The larger drop raised every output against 2 I_A, to 3.0, 3.3 and 3.2% (`benches/outputs.sp`, typical, slow, fast).
 The output replica now has a copy of A's `vss` switch in its source, scaled to its 0.8 I_A (3.2/0.13 um, always on),
 and `ratio_error_pct` reads 0.48, 0.54 and 0.30% (2026-12-24).
+
+At a quarter of the `vss` switch's width, the `sb` switch dropped 0.963 mV against A's 0.747 mV at slow and 0.913
+against 0.766 mV at typical (`op` at the decision point, device 0 in A's place, 2026-12-25), because it sits about
+40 mV up on `sb` with its body on `vss`. The unequal drops moved the crossing, and the model, which describes the units
+without their switches, disagreed with the transistors by 0.82% at slow in the clean-clone run at 2fb010a. At
+1.15 um the drops are 0.747 and 0.824 mV at slow, 0.766 and 0.785 mV at typical and 1.131 and 1.117 mV at fast, and
+the model bench at slow reads 0.48% (`python3 -m enkib.model_bench --corner slow`, 2026-12-25). The crossover then
+reads −1.82% at ss, 1.08 V, 105 C and −1.72% at ff, 1.08 V, 105 C, against −1.93% and −1.83% with 1 um.
 
 ## Open points
 
