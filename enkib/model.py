@@ -561,16 +561,19 @@ def cancelled_offsets(device, resistance, vg, lsb, vt_sigma, chopped_current, un
 
     The comparator's current offsets, split into the part that changes sign with chop and the part that does not,
     are referred to VG through d(I_A - I_B)/dVG; each unit's VT shift moves the point as assignment_offsets has it.
+    Over the states the mean of the five devices' gm is taken at the mean point, where their own shifts cancel.
     """
     gmr, gmr_slope, difference_slope = slopes(device, resistance, vg, ratio, step, body_on_source)
     chopped, unchopped = chopped_current / difference_slope, unchopped_current / difference_slope
     beta = 1 / (1 + gmr)
     assignment = vt_sigma * math.sqrt(1 + beta ** 2 / (UNITS - 1)) / (1 - beta)
+    # A's own VT shift a moves its gm as well as the point: A's overdrive moves by delta - a = beta (a - b) / (1 - beta)
+    own = vt_sigma * math.sqrt(1 + 1 / (UNITS - 1)) * beta / (1 - beta)
     averaged = averaged_sigma(vt_sigma, chopped, unchopped, gmr, lsb)
     percent = abs(gmr_slope) / gmr * 100
     return {
         "chopped": chopped, "unchopped": unchopped, "assignment": assignment,
-        "fixed_pct": percent * math.sqrt(assignment ** 2 + chopped ** 2 + unchopped ** 2),
+        "fixed_pct": percent * math.sqrt(own ** 2 + chopped ** 2 + unchopped ** 2),
         "states_pct": percent * averaged["states"],
         "loop_pct": percent * averaged["loop"],
     }

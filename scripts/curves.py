@@ -106,13 +106,16 @@ def gmr_temperature(spec, image):
     save(figure, image)
 
 
-def mismatch_samples(spec):
-    """{temp: [gm*R error of each mismatch sample]} of the crossover runs under spec."""
+def mismatch_samples(spec, figure="gmr_error_pct"):
+    """{temp: [figure of each mismatch sample]} of the crossover runs under spec, by default the gm*R error."""
     samples = {}
     for folder in run_folders(Path(spec) / "crossover"):
         corner, settings = conditions(folder.name)
         if "sample" in settings:
-            samples.setdefault(settings["temp"], []).append(figures(run_log(folder))["gmr_error_pct"])
+            found = figures(run_log(folder))
+            if figure not in found:
+                raise MissingData(f"{folder} prints no {figure}")
+            samples.setdefault(settings["temp"], []).append(found[figure])
     if not samples:
         raise MissingData("the crossover runs hold no mismatch sample")
     return samples

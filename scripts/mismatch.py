@@ -1,4 +1,5 @@
-"""gm*R over several seed sets of mismatch samples at slow, 1.08 V, 0 and 105 C, outside CI."""
+"""gm*R over several seed sets of mismatch samples at slow, 1.08 V, 0 and 105 C, outside CI: over the ten states of chop
+and rotation, at the loop's mean code, and with unit 0 fixed."""
 
 import argparse
 import csv
@@ -15,6 +16,9 @@ import curves  # noqa: E402
 SEEDS = [1, 2, 3, 4, 5]   # five sets of 40 samples
 SAMPLES = 40
 LIMIT_PCT = 8
+# gm*R at the mean of the ten states of chop and rotation, at the loop's mean code by the controller's rule, and with
+# unit 0 fixed in A's place in chop phase 0
+FIGURES = {"states": "gmr_error_pct", "loop": "gmr_loop_rule_error_pct", "fixed": "gmr_fixed_error_pct"}
 
 
 def run_set(seed, folder, jobs):
@@ -40,29 +44,31 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    table = {}
+    tables = {label: {} for label in FIGURES}
     for seed in SEEDS:
         folder = out / f"seed_{seed}"
         run_set(seed, folder, args.jobs)
-        try:
-            samples = curves.mismatch_samples(folder / "spec")
-        except curves.MissingData as error:
-            raise SystemExit(f"seed set {seed}: {error}") from None
-        for temp, values in samples.items():
-            if len(values) != SAMPLES:
-                raise SystemExit(f"seed set {seed} at {temp:g} C holds {len(values)} samples where {SAMPLES} were asked")
-            table.setdefault(temp, {})[seed] = values
+        for label, figure in FIGURES.items():
+            try:
+                samples = curves.mismatch_samples(folder / "spec", figure)
+            except curves.MissingData as error:
+                raise SystemExit(f"seed set {seed}: {error}") from None
+            for temp, values in samples.items():
+                if len(values) != SAMPLES:
+                    raise SystemExit(f"seed set {seed} at {temp:g} C holds {len(values)} samples where {SAMPLES} were asked")
+                tables[label].setdefault(temp, {})[seed] = values
 
     with open(out / "summary.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, ["temp", "seed", "samples", "mean_pct", "sigma_pct", "within_8pct"])
+        writer = csv.DictWriter(handle, ["figure", "temp", "seed", "samples", "mean_pct", "sigma_pct", "within_8pct"])
         writer.writeheader()
-        for temp, sets in sorted(table.items()):
-            every = summary(temp, "all", np.concatenate(list(sets.values())))
-            for row in [summary(temp, seed, values) for seed, values in sets.items()] + [every]:
-                writer.writerow(row | {key: f"{row[key]:.4f}" for key in ("mean_pct", "sigma_pct")})
-            print(f"slow 1.08 V {temp:g} C: {every['samples']} samples, mean {every['mean_pct']:+.3f}%, "
-                  f"sigma {every['sigma_pct']:.3f}%, 3 sigma {3 * every['sigma_pct']:.3f}%, "
-                  f"within 8%: {every['within_8pct']}")
+        for label, table in tables.items():
+            for temp, sets in sorted(table.items()):
+                every = summary(temp, "all", np.concatenate(list(sets.values())))
+                for row in [summary(temp, seed, values) for seed, values in sets.items()] + [every]:
+                    writer.writerow({"figure": label} | row | {key: f"{row[key]:.4f}" for key in ("mean_pct", "sigma_pct")})
+                print(f"{label}, slow 1.08 V {temp:g} C: {every['samples']} samples, mean {every['mean_pct']:+.3f}%, "
+                      f"sigma {every['sigma_pct']:.3f}%, 3 sigma {3 * every['sigma_pct']:.3f}%, "
+                      f"within 8%: {every['within_8pct']}")
 
 
 if __name__ == "__main__":

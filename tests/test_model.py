@@ -355,6 +355,10 @@ def test_cancelled_offsets_keep_only_what_chop_and_rotation_leave():
     assert plain["fixed_pct"] > 0.5
     beta = 1 / (1 + model.gmr_at_crossing(device, resistance)["gmr"])
     assert plain["assignment"] == pytest.approx(0.3e-3 * math.sqrt(1 + beta ** 2 / 4) / (1 - beta))
+    # the fixed pair's gm*R moves with A's overdrive, beta (a - b) / (1 - beta)
+    gmr, gmr_slope, _ = model.slopes(device, resistance, vg)
+    own = 0.3e-3 * math.sqrt(1.25) * beta / (1 - beta)
+    assert plain["fixed_pct"] == pytest.approx(abs(gmr_slope) / gmr * 100 * own, rel=1e-6)
     chopped = model.cancelled_offsets(device, resistance, vg, lsb, 0.0, 20e-9, 0.0)
     assert chopped["states_pct"] == pytest.approx(0, abs=1e-9)
     assert chopped["fixed_pct"] > 0
