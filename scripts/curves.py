@@ -86,7 +86,8 @@ def gmr_temperature(spec, image):
     points = {}
     for folder in run_folders(Path(spec) / "crossover"):
         corner, settings = conditions(folder.name)
-        if "sample" in settings:
+        # rows without a grid (rotation_spread) run each corner at its own supply and temperature, which the grid has
+        if "sample" in settings or "vdd" not in settings:
             continue
         value = figures(run_log(folder))["gmr_error_pct"]
         points.setdefault((corner, settings["vdd"]), []).append((settings["temp"], value))
