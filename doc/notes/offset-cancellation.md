@@ -51,7 +51,10 @@ the extracted drawn cells), sigma of gm·R against typical 27 C:
 | mean of the ten states (`gmr_error_pct`) | 0.080% | 0.074% |
 | the loop's rule over the ten states (`gmr_loop_rule_error_pct`) | 0.378% | 0.309% |
 
-Every sample lies within 8% in every figure (largest 3.33%, fixed pair at 105 C). The mean over the ten states takes
+Every sample lies within 8% in every figure (largest 3.33%, fixed pair at 105 C). Over the 200 samples of
+`make mismatch` (five seed sets of 40 on the circuits of ee869e1, 2026-12-25) the same three figures read 0.083%,
+0.433% and 1.074% at 0 C and 0.071%, 0.338% and 0.723% at 105 C, against 1.09% and 0.72% for the fixed pair before
+the chopper and rotation. The mean over the ten states takes
 the offsets out to a sixteenth. What the loop keeps is its quantisation and what a bang-bang code leaves of the
 rotation, near the 0.3% aimed at. One tracked code a chop phase and device would take the loop near the states' figure
 (0.09 LSB in the study of the rule), at ten times slower tracking, which the 60 us ready row does not leave room for
