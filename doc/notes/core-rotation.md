@@ -230,7 +230,7 @@ With the thin-oxide source switches at 4/0.13 and 1/0.13 um and gm taken against
 Against the thick-oxide cut, taken the same way, fast read −1.135% and ff, 1.08 V, 105 C −1.700%, so the thin-oxide
 leakage costs about 0.13% at the hot, low-supply corner. An 8/2 um pair of switches stopped the typical reference's
 operating point ("timestep too small") and was dropped. A planted fault with device 3's `vss` switch as narrow as its `sb` switch read 13.1 LSB at typical, with
-device 3's point about 5 mV away, which is why the states are swept over ±10 mV. In the clean-clone run at 2fb010a the
+device 3's point about 5 mV away, which is why the states are swept over ±10 mV. In the clean-clone run at 7f2ded2 the
 same fault stopped the bench at slow (a held drain 12 uV off its operating point), so no figure failed. The planted
 `rotate_switch_narrow` now draws that switch at half its width, and reads 4.0, 4.1 and 6.0 LSB at typical, slow and
 fast (with the `sb` switches at 1.15 um, 2026-12-25).
@@ -242,7 +242,7 @@ and `ratio_error_pct` reads 0.48, 0.54 and 0.30% (2026-12-24).
 At a quarter of the `vss` switch's width, the `sb` switch dropped 0.963 mV against A's 0.747 mV at slow and 0.913
 against 0.766 mV at typical (`op` at the decision point, device 0 in A's place, 2026-12-25), because it sits about
 40 mV up on `sb` with its body on `vss`. The unequal drops moved the crossing, and the model, which describes the units
-without their switches, disagreed with the transistors by 0.82% at slow in the clean-clone run at 2fb010a. At
+without their switches, disagreed with the transistors by 0.82% at slow in the clean-clone run at 7f2ded2. At
 1.15 um the drops are 0.747 and 0.824 mV at slow, 0.766 and 0.785 mV at typical and 1.131 and 1.117 mV at fast, and
 the model bench at slow reads 0.48% (`python3 -m enkib.model_bench --corner slow`, 2026-12-25). The crossover then
 reads −1.82% at ss, 1.08 V, 105 C and −1.72% at ff, 1.08 V, 105 C, against −1.93% and −1.83% with 1 um.
