@@ -22,3 +22,13 @@ comparator's outputs crossing between codes 0 and 16, where both devices carry p
 crossing near code 465. `meas ... cross=1` took the first. The bench now takes the last rising crossing, which gave
 step code 464 at slow. `measure.crossing` in the Python benches already fails on more than one crossing, so it needed
 no change.
+
+## The wells on the rotated units
+
+With the rotation, each well sits on its own unit's source (`source0` to `source4` inside `enkib_pair`), behind a
+switch to `vss` or `sb`. The model bench then stopped at typical in its mismatch sample 2 ("Transient op failed,
+timestep too small", with the trouble on the isolbox diode of unit 0's well at the sweep's first point,
+`python3 -m enkib.model_bench --corner typical`, 2026-12-24). A copy of that deck with `.nodeset` on the five source
+nodes ran. The comparator of `enkib/crossover.py` now sets them to 0 V, and `benches/dac.sp`, `benches/outputs.sp`,
+`benches/output_spread.sp` and the stability bench set unit 0's to 0 V and the others' to 50 mV, next to `sb`. With
+it, the model bench ran at typical, slow and fast (2026-12-24 and 2026-12-25), as did the clean-clone sign-off runs.
