@@ -15,7 +15,7 @@ from enkib import sim  # noqa: E402
 
 DECK = ROOT / "benches/output_spread.sp"
 OUTPUTS = ["isnk0", "isnk1", "isrc0", "isrc1"]
-KIT_DEVICES = re.compile(r"\b(sg13_lv_nmos|sg13_lv_pmos|sg13_hv_nmos|rppd)\b")
+KIT_DEVICES = re.compile(r"\b(sg13_lv_nmos|sg13_lv_pmos|rppd)\b")
 
 # Each group keeps its own mismatch and every other kit device gets mm_ok=0. "rest" is every device outside the named
 # groups (cascodes, the sink cascode bias, the unit devices in B's place, the rotation switches, the comparator, the bias
