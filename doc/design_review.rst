@@ -150,8 +150,9 @@ A row that is measured and not met is listed in ``signoff/pending``.
        references. The worst margin is 52.8 degrees, on the common-mode loop at slow.
      - ``stability``; the planted fault of the bias amplifier's length
    * - 21
-     - The window pins need a source resistance near 1 Ohm, because the ladder draws 11 to 24 uA that change with the
-       code. DNL at slow is 0.05, 0.27, 0.82 and 2.73 LSB at 1, 10, 30 and 100 Ohm.
+     - The window pins need a low source resistance, because the ladder draws a current that changes with the code,
+       from none at code 0 to its most at the codes of alternating bits. DNL at slow is 0.05, 0.27, 0.82 and 2.73 LSB
+       at 1, 10, 30 and 100 Ohm.
      - major
      - Window inputs that draw no code-dependent current change the architecture and wait until the specification
        stands. The port table states the requirement with the curve of DNL against source resistance.
@@ -355,3 +356,9 @@ itself.
      - None in the logic: the window keeps at least 10 LSB to each end at every crossing, against a chop offset of
        0.65 LSB sigma at typical (``model`` bench, 16 samples).
      - ``crossover`` ``window_margin_lsb``; the logic bench's end case with no crossing
+   * - 44
+     - Documents claimed more than runs showed: ``lock`` as outputs valid with mismatch, the ladder's current range,
+       and ready without its reset release.
+     - minor
+     - README and datasheet narrowed.
+     - none; documents only

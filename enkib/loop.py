@@ -27,7 +27,8 @@ DECK = """\
 VDD vdd 0 pwl(0 0 {ramp} {{vdd}})
 
 * WINDOW FROM THE CHIP REFERENCE
-* The ladder draws 11 to 24 uA that change with the code, so the reference must stay near 1 ohm to hold the DNL.
+* The ladder draws a current that changes with the code, from none at code 0 to its most at the codes of alternating
+* bits (170 and 341). The pin tables allow 10 ohm at that current; this bench holds 1 ohm, and ready counts with it.
 VWINLO window_lo 0 {window_lo}
 RWINLO window_lo vwin_lo 1
 VWINHI window_hi 0 {window_hi}

@@ -13,7 +13,7 @@ module enkib_ctrl (
   localparam logic [8:0] TOP = 9'd511;
   localparam logic [2:0] OUTWARD_LIMIT = 3'd4;
   // The outputs' gate filter is charged from VG once enable rises, which pulls VG away by several LSB. Lock waits this
-  // many decisions after that, and again after leaving an end, so that it means the outputs are valid.
+  // many decisions after that, and again after leaving an end, so that without mismatch the outputs are in their band.
   localparam logic [4:0] SETTLE_CYCLES = 5'd16;
 
   // RESET SYNCHRONISER

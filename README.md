@@ -35,9 +35,13 @@ The outputs stay off, each pulled to its consumer's rail, until the controller r
 have reversed after the search, which is at least four decisions after the search ends. A search that finds no
 crossing sees no reversal, so the outputs stay off until tracking reaches one. Once on, they rise once to the locked current and
 stay on until the next reset, also while `lock` is low at an end code. `lock` first rises at a reversal at least 17
-decisions after `enable`, once the output filter and the loop have settled, so a high `lock` means that every output
-is within 1.5% of its final value. `powerup` shows at least 4.5 us between the outputs entering that band and the
-rise of `lock` at every corner and window shift (note *Lock that means the outputs are valid*, 2026-12-24).
+decisions after `enable`, once the output filter and the loop have settled. Without mismatch, a high `lock` means that
+every output is within 1.5% of its final value: `powerup`, which like every whole-circuit bench of the project runs
+without mismatch, shows at least 4.5 us between the outputs entering that band and the rise of `lock` at every corner
+and window shift (note *Lock that means the outputs are valid*, 2026-12-24). With mismatch the rotation leaves a
+100 kHz line on the outputs, and whole-circuit runs at slow with mismatch samples (made outside the project's benches;
+see the datasheet's *Limitations*) showed ripple above 1.5% peak to peak and an output leaving its 1.5% band after
+`lock` rose.
 
 ## Results
 
@@ -149,10 +153,10 @@ generated parts of `doc/datasheet.md` and the results table above from `build/si
 | Port | Kind | Notes |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, 0 to 105 C |
-| `vwin_hi`, `vwin_lo` | analog in | DAC window, 0.205 and 0.005 V. The ladder draws 11 to 24 uA that move with the code, so the reference must have an output resistance of 10 ohm at most (table below) |
+| `vwin_hi`, `vwin_lo` | analog in | DAC window, 0.205 and 0.005 V. The ladder draws a current that changes with the code, from none at code 0 to its most at the codes of alternating bits (170 and 341), so each reference must hold 10 ohm or less at that current (table below) |
 | `clk` | digital in | 1 MHz. The code changes on the rising edge and the latch decides on the falling edge |
-| `rst_n` | digital in | asynchronous assertion, synchronised release inside the controller, which starts the search and the chopping and rotation. The window must be valid before `rst_n` rises. The code is held at 511 during reset, and the outputs are off from reset until both tracked codes have reversed |
-| `lock` | digital out | outputs valid. Rises at a reversal of tracking at least 17 decisions after `enable`, and again after tracking leaves an end code, at a reversal at least 17 decisions after both codes have reversed there. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |
+| `rst_n` | digital in | asynchronous assertion, synchronised release inside the controller, which starts the search and the chopping and rotation. The window must be valid before `rst_n` rises. The code is held at 511 during reset, and the outputs are off from reset until both tracked codes have reversed. Ready counts from the start of a 10 us supply ramp, with `rst_n` released 2.25 us after the ramp ends and 1 ohm in each window reference. A later release delays ready by as much |
+| `lock` | digital out | tracking has settled (without mismatch, every output within 1.5% of its final value). Rises at a reversal of tracking at least 17 decisions after `enable`, and again after tracking leaves an end code, at a reversal at least 17 decisions after both codes have reversed there. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |
 | `code[8:0]` | digital out | DAC code, the tracked code of the present chop phase. The mean of two cycles is a process and temperature readout |
 | `isnk0`, `isnk1`, `isrc0`, `isrc1` | analog out | about 10 uA each at typical, cascoded, for a consumer's diode. Held at the consumer's rail until `enable` rises |
 

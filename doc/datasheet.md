@@ -41,10 +41,10 @@ through Verilator in the whole-circuit benches and as the kit's standard cells i
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V, 0 to 105 C |
-| `vwin_hi`, `vwin_lo` | analog in | DAC window, 0.205 and 0.005 V. The ladder draws 11 to 24 uA that change with the code, so each reference must have a source resistance of 10 ohm at most (see the DNL curves) |
+| `vwin_hi`, `vwin_lo` | analog in | DAC window, 0.205 and 0.005 V. The ladder draws a current that changes with the code, from none at code 0 to its most at the codes of alternating bits (170 and 341), so each reference must hold 10 ohm or less at that current (see the DNL curves) |
 | `clk` | digital in | 1 MHz. The code changes on the rising edge, and the latch decides on the falling edge |
-| `rst_n` | digital in | asserted asynchronously, released through a synchroniser in the controller, which starts the search. The window must be valid before `rst_n` rises. The code holds 511 during reset, and the outputs are off from reset until the first reversal of tracking |
-| `lock` | digital out | outputs valid. Rises at a reversal of tracking at least 17 decisions after `enable`, and again after leaving an end code, at a reversal at least 17 decisions after the first reversal there. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |
+| `rst_n` | digital in | asserted asynchronously, released through a synchroniser in the controller, which starts the search. The window must be valid before `rst_n` rises. The code holds 511 during reset, and the outputs are off from reset until the first reversal of tracking. Ready counts from the start of a 10 us supply ramp, with `rst_n` released 2.25 us after the ramp ends and 1 ohm in each window reference. A later release delays ready by as much |
+| `lock` | digital out | tracking has settled (without mismatch, every output within 1.5% of its final value). Rises at a reversal of tracking at least 17 decisions after `enable`, and again after leaving an end code, at a reversal at least 17 decisions after the first reversal there. Falls after four outward decisions in a row at code 0 or 511, which leaves the outputs on |
 | `code[8:0]` | digital out | DAC code, a readout of process and temperature |
 | `isnk0`, `isnk1` | analog out | sinking, about 10 uA each at typical, for a consumer's PMOS diode. Pulled to `vdd` until `enable` rises |
 | `isrc0`, `isrc1` | analog out | sourcing, about 10 uA each at typical, for a consumer's NMOS diode. Pulled to `vss` until `enable` rises |
@@ -203,9 +203,13 @@ VG down by 1 to 8 LSB at the next strobe (`vg_switch_pull_lsb`, the code's own s
 out before `lock` rises at least 17 decisions later. `vg_switch_step_lsb`, the largest move of VG within 500 ns of
 the switch closing, also holds that tracking step and the latch's reset kick. The outputs enter their 1.5% band at
 least 5.07 us before `lock` rises at every corner and shift (`lock_margin_us` of `powerup` in the sign-off run below).
+Ready counts from the start of a 10 us supply ramp, with `rst_n` released 2.25 us after the ramp ends and 1 ohm in each
+window reference. A later release delays ready by as much.
 The ripple holds the rotation's own line at 100 kHz and the chopper's at 500 kHz (`ripple_rotation_line_pct`,
 `ripple_chop_line_pct`), both under 0.001% at every corner and shift without mismatch but 0.2% for the chopper at
-fast, window shift ¾ (doc/notes/offset-cancellation.md).
+fast, window shift ¾ (doc/notes/offset-cancellation.md). `powerup` runs without mismatch. The rotation line grows with
+the unit devices' mismatch, and whole-circuit runs with mismatch samples have shown it above the 1.5% ripple row
+(*Limitations*).
 
 Before the chopper and the rotation, a window that came up 30 us after the start gave the following. The search
 runs on a dead window and ends at code 511 without a reversal. The outputs stay off while tracking walks down to the crossing, and then peak at 1.0015 times their final
@@ -508,3 +512,9 @@ Sigma of each output current over 100 mismatch samples against I_A at slow, from
 - The rotation and chopper switches are schematics, and the isolated wells' junctions are placed beside the drawn core
   because extraction leaves them out.
 - Output current noise is an estimate from `.noise`.
+- The rotation leaves a 100 kHz line on the outputs that grows with the unit devices' mismatch, and no bench of the
+  project runs the whole circuit with mismatch. Whole-circuit runs made outside the project's benches, with the shipped
+  controller and eight fixed mismatch samples at slow, typical and fast, read 1.37 to 2.77% ripple peak to peak, above
+  the 1.5% row in six of them, against 0.42 to 0.55% without mismatch. At slow an output left its 1.5% band after
+  `lock` rose, so with mismatch a high `lock` means that tracking has settled, not that every output is in its band.
+  gm·R at the loop's mean stayed within −0.91 to +0.36% of its typical value in those runs.

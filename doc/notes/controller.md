@@ -70,7 +70,7 @@ far from both ends.
 | `rst_n` | in | asynchronous assertion, release through a two-stage synchroniser |
 | `cmp` | in | 1 when VG lies above the crossing, inverted while `chop` is 1 |
 | `code[8:0]` | out | DAC code, the tracked code of the present chop phase. 511 through reset |
-| `lock` | out | outputs valid |
+| `lock` | out | tracking has settled (without mismatch, every output within 1.5% of its final value) |
 | `enable` | out | outputs on |
 | `chop` | out | 1 swaps the TIA's source and load pairs and the latch's inputs. 0 through reset |
 | `rotate[4:0]` | out | one-hot, `rotate[k]` puts unit device k in A's place. 5'b00001 through reset |
