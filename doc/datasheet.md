@@ -513,8 +513,9 @@ Sigma of each output current over 100 mismatch samples against I_A at slow, from
   because extraction leaves them out.
 - Output current noise is an estimate from `.noise`.
 - The rotation leaves a 100 kHz line on the outputs that grows with the unit devices' mismatch, and no bench of the
-  project runs the whole circuit with mismatch. Whole-circuit runs made outside the project's benches, with the shipped
-  controller and eight fixed mismatch samples at slow, typical and fast, read 1.37 to 2.77% ripple peak to peak, above
-  the 1.5% row in six of them, against 0.42 to 0.55% without mismatch. At slow an output left its 1.5% band after
-  `lock` rose, so with mismatch a high `lock` means that tracking has settled, not that every output is in its band.
-  gm·R at the loop's mean stayed within −0.91 to +0.36% of its typical value in those runs.
+  project runs the whole circuit with mismatch. Whole-circuit runs made outside the project's benches and reported in
+  the issue *Documents: lock and ripple on a part with mismatch, the window references' current, and the reset release
+  behind the ready time* (shipped controller, 100 us each, mismatch seeds 1, 2, 3 and 32 at slow and 1 and 2 at
+  typical and fast) read 1.37 to 2.77% ripple peak to peak, above the 1.5% row in six of the eight, against 0.42 to
+  0.55% without mismatch. At slow, seed 32, an output left its 1.5% band after `lock` rose. gm·R at the loop's mean
+  stayed within −0.91 to +0.36% of its typical value in those runs.
